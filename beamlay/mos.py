@@ -1,0 +1,348 @@
+"""Multi-finger sg13_lv_nmos and sg13_lv_pmos, drawn as our own device view."""
+
+import klayout.db as db
+
+from beamlay import route, tech
+from beamlay.route import um
+
+KINDS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+MAX_FINGERS = 64
+MAX_CELLS = 32
+
+# Fixed sizes of the wiring around the fingers, in um. Each is a design choice at or above its rule.
+BUS_HEIGHT = 0.8
+SIDE_STRAP = 0.3
+SOURCE_STRAP = 0.8
+DRAIN_STRAP = 0.8
+
+
+def min_finger_width():
+    """Narrowest finger that still takes a contact column: the kit's minimum or Cnt.a + 2 Cnt.c."""
+    return max(tech.quantity("nmos_minW"), tech.rule("Cnt.a") + 2 * tech.rule("Cnt.c"))
+
+
+def check_kind(kind):
+    if kind not in KINDS:
+        raise ValueError(f"kind must be one of {', '.join(KINDS)}, not {kind!r}")
+
+
+def check_length(name, value, low, high):
+    """A length in um: inside [low, high] and on the kit's 5 nm grid."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"{name} must be a number of um from {low:g} to {high:g}, not {value!r}")
+    if not low - 1e-9 <= value <= high + 1e-9:
+        raise ValueError(f"{name} = {value:g} um is outside its range of {low:g} to {high:g} um")
+    if not tech.on_grid(value):
+        raise ValueError(f"{name} = {value:g} um is off the {tech.grid() * 1000:g} nm grid")
+
+
+def check_count(name, value, low, high):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ValueError(f"{name} must be a whole number from {low} to {high}, not {value!r}")
+    if not low <= value <= high:
+        raise ValueError(f"{name} = {value} is outside its range of {low} to {high}")
+
+
+def check(kind, wf, nf, n, l):
+    check_kind(kind)
+    check_length("wf", wf, min_finger_width(), tech.quantity("nmos_maxW"))
+    check_count("nf", nf, 1, MAX_FINGERS)
+    check_count("n", n, 1, MAX_CELLS)
+    check_length("l", l, tech.quantity("nmos_minL"), tech.quantity("nmos_maxL"))
+
+
+def default_name(prefix, **sizes):
+    parts = [prefix]
+    for key, value in sizes.items():
+        text = f"{value:g}".replace(".", "p") if isinstance(value, float) else str(value)
+        parts.append(f"{key}{text}")
+    return "_".join(parts)
+
+
+class Fingers:
+    """Vertical plan of one row of fingers, shared by the transistor and the cascode.
+
+    The row's active area spans y = 0 to wf. Bars of gate contacts lie below and above it, the
+    drain bus above the top bar. With a middle net, its Metal1 strap lies between the active area
+    and the bottom bar.
+    """
+
+    def __init__(self, wf, l, middle=False):
+        rule = tech.rule
+        self.wf, self.l = um(wf), um(l)
+        self.contact = um(rule("Cnt.a"))
+        self.region = self.contact + 2 * um(rule("Cnt.f"))
+        self.pitch = self.region + self.l
+        self.via = um(rule("V1.a"))
+        self.strip1 = self.via + 2 * um(rule("V1.c"))
+        self.strip2 = min(um(0.39), route.snap_down(self.pitch - um(rule("Mn.b"))))
+        self.strip2 -= self.strip2 % (2 * um(tech.grid()))
+
+        # Metal1 strips reach far enough to cover the contacts and one Via1
+        cover = um(rule("Cnt.c")) - um(rule("M1.c1"))
+        via_cover = route.snap_down((self.wf - self.via) // 2) - um(rule("V1.c1"))
+        self.strip_low = min(cover, via_cover)
+        self.strip_high = self.wf - self.strip_low
+
+        # source strips on Metal2 and Metal3 grow down past the active area to the minimum area
+        step = um(tech.grid())
+        length = -(-round(rule("Mn.d") / (self.strip2 * tech.DBU) / tech.DBU) // step) * step
+        self.source_low = min(self.strip_low, self.strip_high - length)
+
+        # middle strap and bottom bar
+        below = self.strip_low - um(rule("M1.b"))
+        self.middle = None
+        if middle:
+            self.middle = (below - um(SIDE_STRAP), below)
+            below = self.middle[0] - um(rule("M1.b"))
+        contact_top = min(-um(rule("Cnt.e")), below - um(rule("M1.c1")))
+        if middle:
+            # the bottom bar clears the upper gates' end caps
+            endcap_clear = -um(rule("Gat.c")) - um(rule("Gat.b")) - um(rule("Cnt.d"))
+            contact_top = min(contact_top, endcap_clear)
+        contact_bottom = contact_top - self.contact
+        self.bar_contact = (contact_bottom, contact_top)
+        self.bar_poly = (contact_bottom - um(rule("Cnt.d")), contact_top + um(rule("Cnt.d")))
+        self.bar_metal = (contact_bottom - um(rule("M1.c1")), contact_top + um(rule("M1.c1")))
+
+        # top bar mirrors the bottom one without the middle strap
+        top_contact_bottom = self.wf + max(um(rule("Cnt.e")), um(rule("M1.b")) - self.strip_low + um(rule("M1.c1")))
+        self.top_contact = (top_contact_bottom, top_contact_bottom + self.contact)
+        self.top_poly = (top_contact_bottom - um(rule("Cnt.d")), top_contact_bottom + self.contact + um(rule("Cnt.d")))
+        self.top_metal = (top_contact_bottom - um(rule("M1.c1")), top_contact_bottom + self.contact + um(rule("M1.c1")))
+        self.endcap = um(rule("Gat.c"))
+
+        self.bus = (self.top_metal[1] + um(rule("Mn.b")), self.top_metal[1] + um(rule("Mn.b")) + um(BUS_HEIGHT))
+        bus_centre = (self.bus[0] + self.bus[1]) // 2
+        bar_centre = (self.bar_poly[0] + self.bar_poly[1]) // 2
+        self.mirror_axis = bus_centre
+        self.period = 2 * (bus_centre - bar_centre)
+
+    def width(self, fingers):
+        return fingers * self.pitch + self.region
+
+    def region_x(self, index):
+        return index * self.pitch
+
+    def gate_x(self, index):
+        return index * self.pitch + self.region
+
+    def row_origin(self, row):
+        """(y offset, mirrored) of a row; odd rows mirror about the drain bus they share."""
+        return (row // 2) * self.period, row % 2 == 1
+
+
+def place(box, offset, mirrored, axis):
+    """Move a row-local box into the cell, mirroring about y = axis for odd rows."""
+    if mirrored:
+        return db.Box(box.left, offset + 2 * axis - box.top, box.right, offset + 2 * axis - box.bottom)
+    return db.Box(box.left, box.bottom + offset, box.right, box.top + offset)
+
+
+def draw_row(cell, plan, row, roles, gate_nets, bars):
+    """One row of fingers.
+
+    roles gives each diffusion region's net (S, D or MID), gate_nets each finger's gate net and
+    bars the gate net of the bottom and of the top bar (None for no bar). Returns the row's gate
+    bars, drain bus, source plate and outline, placed in the cell.
+    """
+    offset, mirrored = plan.row_origin(row)
+
+    def placed(box):
+        return place(box, offset, mirrored, plan.mirror_axis)
+
+    def put(name, box):
+        return route.rect(cell, name, placed(box))
+
+    fingers = len(gate_nets)
+    width = plan.width(fingers)
+    put("Activ", db.Box(0, 0, width, plan.wf))
+
+    # contacted regions: Metal1 strips, and the via stacks of source and drain
+    for index, role in enumerate(roles):
+        left = plan.region_x(index)
+        centre = left + plan.region // 2
+        route.cuts(cell, "Cont", placed(db.Box(left, 0, left + plan.region, plan.wf)), enclosure=tech.rule("Cnt.c"))
+        low = plan.middle[0] if role == "MID" else plan.strip_low
+        put("Metal1", db.Box(centre - plan.strip1 // 2, low, centre + plan.strip1 // 2, plan.strip_high))
+        if role == "MID":
+            continue
+        upper = db.Box(centre - plan.strip2 // 2, plan.strip_low, centre + plan.strip2 // 2, plan.strip_high)
+        route.cuts(cell, "Via1", placed(upper), enclosure=(tech.rule("V1.c"), tech.rule("V1.c1")))
+        if role == "D":
+            put("Metal2", db.Box(upper.left, upper.bottom, upper.right, plan.bus[1]))
+            continue
+        put("Metal2", db.Box(upper.left, plan.source_low, upper.right, upper.top))
+        put("Metal3", db.Box(upper.left, plan.source_low, upper.right, upper.top))
+        for cut in ("Via2", "Via3"):
+            route.cuts(cell, cut, placed(upper), enclosure=(tech.rule("Mn.c"), tech.rule("Mn.c1")))
+
+    # gate fingers, then a contacted poly bar at each end that has a net
+    for index, net in enumerate(gate_nets):
+        left = plan.gate_x(index)
+        bottom = plan.bar_poly[0] if net == bars["bottom"] else -plan.endcap
+        top = plan.top_poly[1] if net == bars["top"] else plan.wf + plan.endcap
+        put("GatPoly", db.Box(left, bottom, left + plan.l, top))
+    drawn = {"bars": [], "bus": [], "plate": [], "middle": []}
+    for side, poly, metal in (("bottom", plan.bar_poly, plan.bar_metal), ("top", plan.top_poly, plan.top_metal)):
+        reached = [index for index, net in enumerate(gate_nets) if net == bars[side]]
+        if not reached:
+            continue
+        left = plan.gate_x(reached[0])
+        right = plan.gate_x(reached[-1]) + plan.l
+        short = plan.contact + 2 * um(tech.rule("Cnt.d")) - (right - left)
+        if short > 0:
+            pad = route.snap_down(short // 2) + um(tech.grid())
+            left, right = left - pad, right + pad
+        route.cuts(cell, "Cont", put("GatPoly", db.Box(left, poly[0], right, poly[1])), enclosure=tech.rule("Cnt.d"))
+        drawn["bars"].append((bars[side], placed(db.Box(left, metal[0], right, metal[1]))))
+
+    drawn["bus"].append(placed(db.Box(plan.region_x(1), plan.bus[0], width, plan.bus[1])))
+    drawn["plate"].append(placed(db.Box(0, plan.strip_low, width, plan.strip_high)))
+    if plan.middle:
+        drawn["middle"].append(placed(db.Box(0, plan.middle[0], width, plan.middle[1])))
+    drawn["outline"] = placed(db.Box(0, plan.bar_poly[0], width, plan.bus[1]))
+    return drawn
+
+
+def draw_rows(cell, plan, rows, roles, gate_nets, bars):
+    """Every row of a device, with the results of draw_row gathered by kind."""
+    drawn = {"bars": [], "bus": [], "plate": [], "middle": [], "outline": []}
+    for row in range(rows):
+        part = draw_row(cell, plan, row, roles, gate_nets, bars)
+        for key in ("bars", "bus", "plate", "middle"):
+            drawn[key] += part[key]
+        drawn["outline"].append(part["outline"])
+    return drawn
+
+
+def side_margin():
+    """Space from the active area to the gate straps, in database units."""
+    return um(0.9)
+
+
+def tap_offset():
+    """Space from the active area to the inner edge of the body taps, in database units."""
+    return side_margin() + um(SOURCE_STRAP) + 2 * um(tech.rule("M1.b"))
+
+
+def check_latchup(kind, plan, fingers):
+    """Every point of the diffusion must lie within LU.b (LU.a in NWell) of a tap."""
+    limit = tech.rule("LU.b") if kind == "nmos" else tech.rule("LU.a")
+    reach = (plan.width(fingers) / 2 + tap_offset()) * tech.DBU
+    if reach > limit:
+        raise ValueError(f"nf = {fingers} at l = {plan.l * tech.DBU:g} um puts diffusion {reach:.1f} um "
+                         f"from the body taps, over the {limit:g} um of the latch-up rule; "
+                         "use fewer fingers and more parallel cells (n)")
+
+
+def draw_body(cell, kind, core):
+    """Tap strips on both sides of the core box, joined by a Metal1 strap below it.
+
+    NMOS gets p+ taps in the substrate, PMOS n+ taps in an NWell that also holds the core under
+    pSD. Returns the left tap's box, which carries the pin.
+    """
+    rule = tech.rule
+    tap = um(rule("Cnt.a")) + 2 * um(rule("Cnt.c"))
+    gap = 2 * um(rule("M1.b"))
+    left = db.Box(core.left - gap - tap, core.bottom - gap - um(SIDE_STRAP), core.left - gap, core.top)
+    right = db.Box(core.right + gap, left.bottom, core.right + gap + tap, core.top)
+    for box in (left, right):
+        route.rect(cell, "Activ", box)
+        route.rect(cell, "Metal1", box)
+        route.cuts(cell, "Cont", box, enclosure=rule("Cnt.c"))
+    route.rect(cell, "Metal1", db.Box(left.left, left.bottom, right.right, left.bottom + um(SIDE_STRAP)))
+    if kind == "nmos":
+        grow = um(max(rule("pSD.c1"), rule("Cnt.g2") - rule("Cnt.c")))
+        for box in (left, right):
+            route.rect(cell, "pSD", box.enlarged(grow, grow))
+    else:
+        route.rect(cell, "pSD", core)
+        well = um(rule("NW.c"))
+        route.rect(cell, "NWell", db.Box(left.left - well, left.bottom - well, right.right + well, core.top + well))
+    return left
+
+
+def finish(cell, kind, plan, fingers, drawn, gate_sides):
+    """Gate straps, drain strap, source strap, body and the common pins around the rows.
+
+    gate_sides maps each gate net to the sides ('left', 'right') whose Metal1 straps collect its
+    bars. Returns the gate straps by net.
+    """
+    width = plan.width(fingers)
+    margin = side_margin()
+    strap = um(SIDE_STRAP)
+    low = min(box.bottom for box in drawn["outline"])
+    high = max(box.top for box in drawn["outline"])
+
+    # gate straps, and each bar stretched to the straps of its net
+    bar_low = min(box.bottom for _, box in drawn["bars"])
+    bar_high = max(box.top for _, box in drawn["bars"])
+    columns = {"left": (-margin - strap, -margin), "right": (width + margin, width + margin + strap)}
+    gates = {}
+    for net, sides in gate_sides.items():
+        for side in sides:
+            left, right = columns[side]
+            box = route.rect(cell, "Metal1", db.Box(left, bar_low, right, bar_high))
+            gates.setdefault(net, box)
+    for net, box in drawn["bars"]:
+        reach = [columns[side] for side in gate_sides[net]]
+        left = min([box.left] + [column[0] for column in reach])
+        right = max([box.right] + [column[1] for column in reach])
+        route.rect(cell, "Metal1", db.Box(left, box.bottom, right, box.top))
+
+    # drain buses on Metal2 and Metal3, gathered by one strap on Metal3
+    drain_left = width + um(0.4)
+    drain = db.Box(drain_left, min(b.bottom for b in drawn["bus"]), drain_left + um(DRAIN_STRAP),
+                   max(b.top for b in drawn["bus"]))
+    for box in drawn["bus"]:
+        bus = db.Box(box.left, box.bottom, drain.right, box.top)
+        route.rect(cell, "Metal2", bus)
+        route.rect(cell, "Metal3", bus)
+        route.cuts(cell, "Via2", bus)
+    route.rect(cell, "Metal3", drain)
+
+    # source plates on Metal4, gathered by one strap on the left
+    source = db.Box(-margin - um(SOURCE_STRAP), min(b.bottom for b in drawn["plate"]),
+                    -margin, max(b.top for b in drawn["plate"]))
+    route.rect(cell, "Metal4", source)
+    for box in drawn["plate"]:
+        route.rect(cell, "Metal4", db.Box(source.left, box.bottom, box.right, box.top))
+
+    core = db.Box(-tap_offset() + 2 * um(tech.rule("M1.b")), low,
+                  max(width + margin + strap, drain.right), high)
+    body = draw_body(cell, kind, core)
+    route.pin(cell, "Metal3", drain, "D")
+    route.pin(cell, "Metal4", source, "S")
+    route.pin(cell, "Metal1", body, "B")
+    return gates
+
+
+def mos(layout, kind="nmos", wf=2.0, nf=1, n=1, l=0.13, ends=2, name=None):
+    """A multi-finger transistor of n parallel rows of nf fingers, each wf wide and l long.
+
+    Gates are contacted at both ends (ends = 2) or at the bottom only (ends = 1). Ports: D on
+    Metal3, G on Metal1, S on Metal4, B on Metal1.
+    """
+    check(kind, wf, nf, n, l)
+    check_count("ends", ends, 1, 2)
+    plan = Fingers(wf, l)
+    check_latchup(kind, plan, nf)
+    cell = layout.create_cell(name or default_name(kind, wf=float(wf), nf=nf, n=n, l=float(l)))
+
+    roles = ["S" if index % 2 == 0 else "D" for index in range(nf + 1)]
+    bars = {"bottom": "G", "top": "G" if ends == 2 else None}
+    drawn = draw_rows(cell, plan, n, roles, ["G"] * nf, bars)
+    gates = finish(cell, kind, plan, nf, drawn, {"G": ("left", "right")})
+    route.pin(cell, "Metal1", gates["G"], "G")
+    return cell
+
+
+def spice(kind="nmos", wf=2.0, nf=1, n=1, l=0.13, name=None):
+    """The subcircuit of mos() at the same parameters."""
+    check(kind, wf, nf, n, l)
+    name = name or default_name(kind, wf=float(wf), nf=nf, n=n, l=float(l))
+    width = round(wf * nf, 6)
+    return (f".subckt {name} D G S B\n"
+            f"XM1 D G S B {KINDS[kind]} w={width:g}u l={l:g}u ng={nf} m={n}\n"
+            f".ends {name}\n")

@@ -1,0 +1,150 @@
+"""Rectangles, via arrays, via stacks, straps and pins on the SG13G2 stack."""
+
+import klayout.db as db
+
+from beamlay import tech
+
+
+def um(value):
+    return tech.to_dbu(value)
+
+
+def snap_down(value):
+    step = um(tech.grid())
+    return (value // step) * step
+
+
+def rect(cell, name, box):
+    """Draw a db.Box (in database units) on the layer called name."""
+    layout = cell.layout()
+    cell.shapes(layout.layer(*tech.layer(name))).insert(box)
+    return box
+
+
+def cut_rules(cut):
+    """Size, space, array space, array threshold and the (lower, upper) enclosures of a cut."""
+    rule = tech.rule
+    if cut == "Cont":
+        return rule("Cnt.a"), rule("Cnt.b"), rule("Cnt.b1"), 4, (rule("Cnt.c"), rule("M1.c1"))
+    if cut == "Via1":
+        return rule("V1.a"), rule("V1.b"), rule("V1.b1"), 3, (rule("V1.c1"), rule("Mn.c1"))
+    if cut in ("Via2", "Via3", "Via4"):
+        return rule("Vn.a"), rule("Vn.b"), rule("Vn.b1"), 3, (rule("Mn.c1"), rule("Mn.c1"))
+    if cut == "TopVia1":
+        return rule("TV1.a"), rule("TV1.b"), None, 0, (rule("TV1.c"), rule("TV1.d"))
+    if cut == "TopVia2":
+        return rule("TV2.a"), rule("TV2.b"), None, 0, (rule("TV2.c"), rule("TV2.d"))
+    raise ValueError(f"unknown cut layer {cut}")
+
+
+def _fit(length, size, space):
+    if length < size:
+        return 0
+    return (length + space) // (size + space)
+
+
+def cuts(cell, cut, box, enclosure=None):
+    """Fill box, shrunk by the enclosure (one value or x and y), with a centred array of cuts.
+
+    Returns the count. Without an enclosure the larger of the cut's two rules is kept on every side.
+    """
+    size, space, array_space, threshold, enclosures = cut_rules(cut)
+    if enclosure is None:
+        enclosure = max(enclosures)
+    inset_x, inset_y = enclosure if isinstance(enclosure, tuple) else (enclosure, enclosure)
+    size, space = um(size), um(space)
+    left, bottom = box.left + um(inset_x), box.bottom + um(inset_y)
+    right, top = box.right - um(inset_x), box.top - um(inset_y)
+    if right - left < size or top - bottom < size:
+        return 0
+    inner = db.Box(left, bottom, right, top)
+    columns = _fit(inner.width(), size, space)
+    rows = _fit(inner.height(), size, space)
+    if array_space is not None and columns > threshold and rows > threshold:
+        space = um(array_space)
+        columns = _fit(inner.width(), size, space)
+        rows = _fit(inner.height(), size, space)
+    used_x = columns * size + (columns - 1) * space
+    used_y = rows * size + (rows - 1) * space
+    left = inner.left + snap_down((inner.width() - used_x) // 2)
+    bottom = inner.bottom + snap_down((inner.height() - used_y) // 2)
+    layout = cell.layout()
+    shapes = cell.shapes(layout.layer(*tech.layer(cut)))
+    for column in range(columns):
+        for row in range(rows):
+            x = left + column * (size + space)
+            y = bottom + row * (size + space)
+            shapes.insert(db.Box(x, y, x + size, y + size))
+    return columns * rows
+
+
+def via_stack(cell, box, bottom="Metal1", top="TopMetal2"):
+    """Every metal from bottom to top over box, joined by via arrays."""
+    low = tech.METALS.index(bottom)
+    high = tech.METALS.index(top)
+    if high < low:
+        raise ValueError(f"via_stack: {top} lies below {bottom}")
+    for index in range(low, high + 1):
+        rect(cell, tech.METALS[index], box)
+    for index in range(low, high):
+        cut = tech.VIAS[index]
+        if cuts(cell, cut, box) == 0:
+            raise ValueError(f"via_stack: no {cut} fits in a box of "
+                             f"{box.width() * tech.DBU:.3f} x {box.height() * tech.DBU:.3f} um")
+    return box
+
+
+def strap(cell, metal, start, end, width):
+    """A horizontal or vertical strap of the given width between two points, in database units."""
+    (x1, y1), (x2, y2) = start, end
+    half = width // 2
+    if y1 == y2:
+        box = db.Box(min(x1, x2), y1 - half, max(x1, x2), y1 - half + width)
+    elif x1 == x2:
+        box = db.Box(x1 - half, min(y1, y2), x1 - half + width, max(y1, y2))
+    else:
+        raise ValueError("strap: the two points must share x or y")
+    return rect(cell, metal, box)
+
+
+def pin(cell, metal, box, name):
+    """A port: the shape on the metal's pin purpose, with its label on the same purpose."""
+    rect(cell, metal + ".pin", box)
+    layout = cell.layout()
+    text = db.Text(name, db.Trans(box.center()))
+    cell.shapes(layout.layer(*tech.layer(metal + ".text"))).insert(text)
+    return box
+
+
+def ports(cell):
+    """Ports of a cell by name: {name: (metal, box)}, read back from its pin shapes."""
+    layout = cell.layout()
+    found = {}
+    for metal in ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]:
+        index = layout.find_layer(*tech.layer(metal + ".pin"))
+        if index is None:
+            continue
+        labels = layout.find_layer(*tech.layer(metal + ".text"))
+        texts = [] if labels is None else [shape.text for shape in cell.shapes(labels).each() if shape.is_text()]
+        boxes = [shape.bbox() for shape in cell.shapes(index).each() if shape.is_box() or shape.is_polygon()]
+        for text in texts:
+            point = text.trans.disp
+            for box in boxes:
+                if box.contains(db.Point(point.x, point.y)):
+                    found[text.string] = (metal, box)
+    return found
+
+
+def expose(top, instance, names=None, rename=None):
+    """Copy the ports of an instance's cell into the top cell, moved with the instance.
+
+    names picks some ports (default all), rename maps a port to its name in the top cell.
+    """
+    rename = rename or {}
+    placed = {}
+    for name, (metal, box) in ports(instance.cell).items():
+        if names is not None and name not in names:
+            continue
+        moved = box.transformed(instance.trans)
+        placed[rename.get(name, name)] = pin(top, metal, moved, rename.get(name, name))
+    return placed
