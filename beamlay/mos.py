@@ -59,6 +59,12 @@ def default_name(prefix, **sizes):
     return "_".join(parts)
 
 
+def min_length(area, width):
+    """Shortest length on the grid, in database units, that gives a strip of this width the area in um2."""
+    step = um(tech.grid())
+    return -(-round(area / (width * tech.DBU) / tech.DBU) // step) * step
+
+
 class Fingers:
     """Vertical plan of one row of fingers, shared by the transistor and the cascode.
 
@@ -67,27 +73,26 @@ class Fingers:
     and the bottom bar.
     """
 
-    def __init__(self, wf, l, middle=False):
+    def __init__(self, wf, shortest, middle=False):
         rule = tech.rule
-        self.wf, self.l = um(wf), um(l)
+        self.wf = um(wf)
         self.contact = um(rule("Cnt.a"))
         self.region = self.contact + 2 * um(rule("Cnt.f"))
-        self.pitch = self.region + self.l
+        self.pitch = self.region + um(shortest)
         self.via = um(rule("V1.a"))
         self.strip1 = self.via + 2 * um(rule("V1.c"))
         self.strip2 = min(um(0.39), route.snap_down(self.pitch - um(rule("Mn.b"))))
         self.strip2 -= self.strip2 % (2 * um(tech.grid()))
 
-        # Metal1 strips reach far enough to cover the contacts and one Via1
+        # Metal1 strips cover the contacts and one Via1, and reach the minimum area
         cover = um(rule("Cnt.c")) - um(rule("M1.c1"))
         via_cover = route.snap_down((self.wf - self.via) // 2) - um(rule("V1.c1"))
-        self.strip_low = min(cover, via_cover)
+        area_cover = route.snap_down((self.wf - min_length(rule("M1.d"), self.strip1)) // 2)
+        self.strip_low = min(cover, via_cover, area_cover)
         self.strip_high = self.wf - self.strip_low
 
         # source strips on Metal2 and Metal3 grow down past the active area to the minimum area
-        step = um(tech.grid())
-        length = -(-round(rule("Mn.d") / (self.strip2 * tech.DBU) / tech.DBU) // step) * step
-        self.source_low = min(self.strip_low, self.strip_high - length)
+        self.source_low = min(self.strip_low, self.strip_high - min_length(rule("Mn.d"), self.strip2))
 
         # middle strap and bottom bar
         below = self.strip_low - um(rule("M1.b"))
@@ -96,9 +101,9 @@ class Fingers:
             self.middle = (below - um(SIDE_STRAP), below)
             below = self.middle[0] - um(rule("M1.b"))
         contact_top = min(-um(rule("Cnt.e")), below - um(rule("M1.c1")))
+        # with two gate nets, each bar clears the end caps of the other net's fingers
+        endcap_clear = -um(rule("Gat.c")) - um(rule("Gat.b")) - um(rule("Cnt.d"))
         if middle:
-            # the bottom bar clears the upper gates' end caps
-            endcap_clear = -um(rule("Gat.c")) - um(rule("Gat.b")) - um(rule("Cnt.d"))
             contact_top = min(contact_top, endcap_clear)
         contact_bottom = contact_top - self.contact
         self.bar_contact = (contact_bottom, contact_top)
@@ -107,6 +112,8 @@ class Fingers:
 
         # top bar mirrors the bottom one without the middle strap
         top_contact_bottom = self.wf + max(um(rule("Cnt.e")), um(rule("M1.b")) - self.strip_low + um(rule("M1.c1")))
+        if middle:
+            top_contact_bottom = max(top_contact_bottom, self.wf - endcap_clear)
         self.top_contact = (top_contact_bottom, top_contact_bottom + self.contact)
         self.top_poly = (top_contact_bottom - um(rule("Cnt.d")), top_contact_bottom + self.contact + um(rule("Cnt.d")))
         self.top_metal = (top_contact_bottom - um(rule("M1.c1")), top_contact_bottom + self.contact + um(rule("M1.c1")))
@@ -118,14 +125,14 @@ class Fingers:
         self.mirror_axis = bus_centre
         self.period = 2 * (bus_centre - bar_centre)
 
-    def width(self, fingers):
-        return fingers * self.pitch + self.region
+    def width(self, lengths):
+        return self.region_x(lengths, len(lengths)) + self.region
 
-    def region_x(self, index):
-        return index * self.pitch
+    def region_x(self, lengths, index):
+        return index * self.region + sum(lengths[:index])
 
-    def gate_x(self, index):
-        return index * self.pitch + self.region
+    def gate_x(self, lengths, index):
+        return self.region_x(lengths, index) + self.region
 
     def row_origin(self, row):
         """(y offset, mirrored) of a row; odd rows mirror about the drain bus they share."""
@@ -139,12 +146,13 @@ def place(box, offset, mirrored, axis):
     return db.Box(box.left, box.bottom + offset, box.right, box.top + offset)
 
 
-def draw_row(cell, plan, row, roles, gate_nets, bars):
+def draw_row(cell, plan, row, lengths, roles, gate_nets, bars):
     """One row of fingers.
 
-    roles gives each diffusion region's net (S, D or MID), gate_nets each finger's gate net and
-    bars the gate net of the bottom and of the top bar (None for no bar). Returns the row's gate
-    bars, drain bus, source plate and outline, placed in the cell.
+    lengths gives each finger's gate length in database units, roles each diffusion region's net
+    (S, D or MID), gate_nets each finger's gate net and bars the gate net of the bottom and of the
+    top bar (None for no bar). Returns the row's gate bars, drain bus, source plate and outline,
+    placed in the cell.
     """
     offset, mirrored = plan.row_origin(row)
 
@@ -154,13 +162,12 @@ def draw_row(cell, plan, row, roles, gate_nets, bars):
     def put(name, box):
         return route.rect(cell, name, placed(box))
 
-    fingers = len(gate_nets)
-    width = plan.width(fingers)
+    width = plan.width(lengths)
     put("Activ", db.Box(0, 0, width, plan.wf))
 
     # contacted regions: Metal1 strips, and the via stacks of source and drain
     for index, role in enumerate(roles):
-        left = plan.region_x(index)
+        left = plan.region_x(lengths, index)
         centre = left + plan.region // 2
         route.cuts(cell, "Cont", placed(db.Box(left, 0, left + plan.region, plan.wf)), enclosure=tech.rule("Cnt.c"))
         low = plan.middle[0] if role == "MID" else plan.strip_low
@@ -179,17 +186,17 @@ def draw_row(cell, plan, row, roles, gate_nets, bars):
 
     # gate fingers, then a contacted poly bar at each end that has a net
     for index, net in enumerate(gate_nets):
-        left = plan.gate_x(index)
+        left = plan.gate_x(lengths, index)
         bottom = plan.bar_poly[0] if net == bars["bottom"] else -plan.endcap
         top = plan.top_poly[1] if net == bars["top"] else plan.wf + plan.endcap
-        put("GatPoly", db.Box(left, bottom, left + plan.l, top))
+        put("GatPoly", db.Box(left, bottom, left + lengths[index], top))
     drawn = {"bars": [], "bus": [], "plate": [], "middle": []}
     for side, poly, metal in (("bottom", plan.bar_poly, plan.bar_metal), ("top", plan.top_poly, plan.top_metal)):
         reached = [index for index, net in enumerate(gate_nets) if net == bars[side]]
         if not reached:
             continue
-        left = plan.gate_x(reached[0])
-        right = plan.gate_x(reached[-1]) + plan.l
+        left = plan.gate_x(lengths, reached[0])
+        right = plan.gate_x(lengths, reached[-1]) + lengths[reached[-1]]
         short = plan.contact + 2 * um(tech.rule("Cnt.d")) - (right - left)
         if short > 0:
             pad = route.snap_down(short // 2) + um(tech.grid())
@@ -197,7 +204,7 @@ def draw_row(cell, plan, row, roles, gate_nets, bars):
         route.cuts(cell, "Cont", put("GatPoly", db.Box(left, poly[0], right, poly[1])), enclosure=tech.rule("Cnt.d"))
         drawn["bars"].append((bars[side], placed(db.Box(left, metal[0], right, metal[1]))))
 
-    drawn["bus"].append(placed(db.Box(plan.region_x(1), plan.bus[0], width, plan.bus[1])))
+    drawn["bus"].append(placed(db.Box(plan.region_x(lengths, 1), plan.bus[0], width, plan.bus[1])))
     drawn["plate"].append(placed(db.Box(0, plan.strip_low, width, plan.strip_high)))
     if plan.middle:
         drawn["middle"].append(placed(db.Box(0, plan.middle[0], width, plan.middle[1])))
@@ -205,11 +212,11 @@ def draw_row(cell, plan, row, roles, gate_nets, bars):
     return drawn
 
 
-def draw_rows(cell, plan, rows, roles, gate_nets, bars):
-    """Every row of a device, with the results of draw_row gathered by kind."""
+def draw_rows(cell, plan, rows, bars):
+    """Every row of a device, each given as (lengths, roles, gate nets), gathered by kind."""
     drawn = {"bars": [], "bus": [], "plate": [], "middle": [], "outline": []}
-    for row in range(rows):
-        part = draw_row(cell, plan, row, roles, gate_nets, bars)
+    for row, (lengths, roles, gate_nets) in enumerate(rows):
+        part = draw_row(cell, plan, row, lengths, roles, gate_nets, bars)
         for key in ("bars", "bus", "plate", "middle"):
             drawn[key] += part[key]
         drawn["outline"].append(part["outline"])
@@ -226,14 +233,21 @@ def tap_offset():
     return side_margin() + um(SOURCE_STRAP) + 2 * um(tech.rule("M1.b"))
 
 
-def check_latchup(kind, plan, fingers):
-    """Every point of the diffusion must lie within LU.b (LU.a in NWell) of a tap."""
-    limit = tech.rule("LU.b") if kind == "nmos" else tech.rule("LU.a")
-    reach = (plan.width(fingers) / 2 + tap_offset()) * tech.DBU
-    if reach > limit:
-        raise ValueError(f"nf = {fingers} at l = {plan.l * tech.DBU:g} um puts diffusion {reach:.1f} um "
-                         f"from the body taps, over the {limit:g} um of the latch-up rule; "
-                         "use fewer fingers and more parallel cells (n)")
+def row_fingers(kind, plan, fingers, unit):
+    """Fold one cell of fingers into as few rows as keep every diffusion within the latch-up reach.
+
+    unit is the list of gate lengths that one finger adds to a row (one gate for the transistor,
+    two for the cascode). Every point of diffusion must lie within LU.b (LU.a in NWell) of a side
+    tap. Returns the finger count of each row.
+    """
+    limit = um(tech.rule("LU.b") if kind == "nmos" else tech.rule("LU.a"))
+    fit = 0
+    while fit < fingers and plan.width(unit * (fit + 1)) / 2 + tap_offset() <= limit:
+        fit += 1
+    if fit == 0:
+        raise ValueError("a single finger of this length is wider than the latch-up rule allows")
+    rows = -(-fingers // fit)
+    return [fingers // rows + (1 if index < fingers % rows else 0) for index in range(rows)]
 
 
 def draw_body(cell, kind, core):
@@ -263,13 +277,13 @@ def draw_body(cell, kind, core):
     return left
 
 
-def finish(cell, kind, plan, fingers, drawn, gate_sides):
+def finish(cell, kind, plan, drawn, gate_sides):
     """Gate straps, drain strap, source strap, body and the common pins around the rows.
 
     gate_sides maps each gate net to the sides ('left', 'right') whose Metal1 straps collect its
     bars. Returns the gate straps by net.
     """
-    width = plan.width(fingers)
+    width = max(box.right for box in drawn["outline"])
     margin = side_margin()
     strap = um(SIDE_STRAP)
     low = min(box.bottom for box in drawn["outline"])
@@ -327,20 +341,23 @@ def mos(layout, kind="nmos", wf=2.0, nf=1, n=1, l=0.13, ends=2, name=None):
     check(kind, wf, nf, n, l)
     check_count("ends", ends, 1, 2)
     plan = Fingers(wf, l)
-    check_latchup(kind, plan, nf)
     cell = layout.create_cell(name or default_name(kind, wf=float(wf), nf=nf, n=n, l=float(l)))
 
-    roles = ["S" if index % 2 == 0 else "D" for index in range(nf + 1)]
+    rows = []
+    for fingers in row_fingers(kind, plan, nf, [um(l)]) * n:
+        roles = ["S" if index % 2 == 0 else "D" for index in range(fingers + 1)]
+        rows.append(([um(l)] * fingers, roles, ["G"] * fingers))
     bars = {"bottom": "G", "top": "G" if ends == 2 else None}
-    drawn = draw_rows(cell, plan, n, roles, ["G"] * nf, bars)
-    gates = finish(cell, kind, plan, nf, drawn, {"G": ("left", "right")})
+    drawn = draw_rows(cell, plan, rows, bars)
+    gates = finish(cell, kind, plan, drawn, {"G": ("left", "right")})
     route.pin(cell, "Metal1", gates["G"], "G")
     return cell
 
 
-def spice(kind="nmos", wf=2.0, nf=1, n=1, l=0.13, name=None):
+def spice(kind="nmos", wf=2.0, nf=1, n=1, l=0.13, ends=2, name=None):
     """The subcircuit of mos() at the same parameters."""
     check(kind, wf, nf, n, l)
+    check_count("ends", ends, 1, 2)
     name = name or default_name(kind, wf=float(wf), nf=nf, n=n, l=float(l))
     width = round(wf * nf, 6)
     return (f".subckt {name} D G S B\n"

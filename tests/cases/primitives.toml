@@ -1,0 +1,33 @@
+# Parameter points of the primitives, each drawn by `make` into a cell of its own for DRC and LVS.
+# Lengths are in um.
+
+mos = [
+    { kind = "nmos", wf = 0.5, nf = 1, n = 1, l = 0.13 },
+    { kind = "nmos", wf = 2.0, nf = 16, n = 4, l = 0.13 },
+    { kind = "nmos", wf = 4.0, nf = 64, n = 2, l = 0.13 },
+    { kind = "nmos", wf = 0.3, nf = 2, n = 1, l = 0.13 },
+    { kind = "nmos", wf = 1.0, nf = 4, n = 3, l = 0.13, ends = 1 },
+    { kind = "nmos", wf = 2.0, nf = 64, n = 1, l = 0.5 },
+    { kind = "pmos", wf = 0.5, nf = 1, n = 1, l = 0.13 },
+    { kind = "pmos", wf = 2.0, nf = 8, n = 2, l = 0.13 },
+    { kind = "pmos", wf = 4.0, nf = 32, n = 3, l = 0.25 },
+]
+
+cascode = [
+    { kind = "nmos", wf = 2.0, nf = 1, n = 1, l1 = 0.13, l2 = 0.13 },
+    { kind = "nmos", wf = 2.0, nf = 2, n = 1, l1 = 0.13, l2 = 0.13 },
+    { kind = "nmos", wf = 2.0, nf = 16, n = 4, l1 = 0.13, l2 = 0.13 },
+    { kind = "nmos", wf = 2.0, nf = 64, n = 2, l1 = 0.13, l2 = 0.13 },
+    { kind = "nmos", wf = 0.5, nf = 3, n = 3, l1 = 0.13, l2 = 0.2 },
+    { kind = "pmos", wf = 1.0, nf = 4, n = 2, l1 = 0.13, l2 = 0.13 },
+]
+
+guard_ring = [
+    { box = [0.0, 0.0, 2.0, 2.0] },
+    { box = [0.0, 0.0, 40.0, 12.5], width = 0.5, pitch = 0.5 },
+]
+
+# a guard ring drawn around a transistor, at the given clearance
+guarded_mos = [
+    { kind = "nmos", wf = 2.0, nf = 8, n = 2, l = 0.13, clearance = 1.0 },
+]
