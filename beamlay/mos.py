@@ -14,6 +14,8 @@ BUS_HEIGHT = 0.8
 SIDE_STRAP = 0.3
 SOURCE_STRAP = 0.8
 DRAIN_STRAP = 0.8
+SIDE_MARGIN = 0.9
+DRAIN_OFFSET = 0.4
 
 
 def min_finger_width():
@@ -225,7 +227,7 @@ def draw_rows(cell, plan, rows, bars):
 
 def side_margin():
     """Space from the active area to the gate straps, in database units."""
-    return um(0.9)
+    return um(SIDE_MARGIN)
 
 
 def tap_offset():
@@ -306,7 +308,7 @@ def finish(cell, kind, plan, drawn, gate_sides):
         route.rect(cell, "Metal1", db.Box(left, box.bottom, right, box.top))
 
     # drain buses on Metal2 and Metal3, gathered by one strap on Metal3
-    drain_left = width + um(0.4)
+    drain_left = width + um(DRAIN_OFFSET)
     drain = db.Box(drain_left, min(b.bottom for b in drawn["bus"]), drain_left + um(DRAIN_STRAP),
                    max(b.top for b in drawn["bus"]))
     for box in drawn["bus"]:
@@ -323,8 +325,7 @@ def finish(cell, kind, plan, drawn, gate_sides):
     for box in drawn["plate"]:
         route.rect(cell, "Metal4", db.Box(source.left, box.bottom, box.right, box.top))
 
-    core = db.Box(-tap_offset() + 2 * um(tech.rule("M1.b")), low,
-                  max(width + margin + strap, drain.right), high)
+    core = db.Box(source.left, low, max(width + margin + strap, drain.right), high)
     body = draw_body(cell, kind, core)
     route.pin(cell, "Metal3", drain, "D")
     route.pin(cell, "Metal4", source, "S")

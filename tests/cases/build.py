@@ -13,32 +13,37 @@ from beamlay import cascode, guard, mos, route, tech
 CASES = Path(__file__).with_name("primitives.toml")
 
 
-def guarded_mos(layout, kind, wf, nf, n, l, clearance, name=None):
-    """A transistor inside a guard ring, with the transistor's ports in the top cell."""
-    device = mos.mos(layout, kind, wf, nf, n, l)
-    name = name or "guarded_" + device.name
-    top = layout.create_cell(name)
-    instance = top.insert(db.CellInstArray(device.cell_index(), db.Trans()))
-    outline = device.bbox().enlarged(route.um(clearance), route.um(clearance))
+DEVICES = {"mos": (mos.mos, mos.spice), "cascode": (cascode.cascode, cascode.spice)}
+
+
+def guarded(layout, device, clearance, width=None, pitch=None, **params):
+    """A device inside a guard ring at the given clearance, with the device's ports in the top cell."""
+    inner = DEVICES[device][0](layout, **params)
+    top = layout.create_cell("guarded_" + inner.name)
+    instance = top.insert(db.CellInstArray(inner.cell_index(), db.Trans()))
+    outline = inner.bbox().enlarged(route.um(clearance), route.um(clearance))
     box = [value * tech.DBU for value in (outline.left, outline.bottom, outline.right, outline.top)]
-    ring = guard.guard_ring(layout, box)
+    ring = guard.guard_ring(layout, box, width, pitch)
     top.insert(db.CellInstArray(ring.cell_index(), db.Trans()))
     route.expose(top, instance)
     return top
 
 
-def guarded_spice(kind, wf, nf, n, l, clearance, name=None):
-    inner = mos.spice(kind, wf, nf, n, l)
-    name = name or "guarded_" + inner.split()[1]
-    body = inner.splitlines()[1]
-    return f".subckt {name} D G S B\n{body}\n.ends {name}\n"
+def guarded_spice(device, clearance, width=None, pitch=None, **params):
+    """The device's own subcircuit under the top cell's name: the ring is a wire to the substrate."""
+    lines = DEVICES[device][1](**params).splitlines()
+    name = "guarded_" + lines[0].split()[1]
+    ports = " ".join(lines[0].split()[2:])
+    return "\n".join([f".subckt {name} {ports}"] + lines[1:-1] + [f".ends {name}"]) + "\n"
 
+
+# cases whose layout holds a guard ring, for the ring check
+RINGED = {"guarded"}
 
 BUILDERS = {
     "mos": (mos.mos, mos.spice),
     "cascode": (cascode.cascode, cascode.spice),
-    "guard_ring": (guard.guard_ring, guard.spice),
-    "guarded_mos": (guarded_mos, guarded_spice),
+    "guarded": (guarded, guarded_spice),
 }
 
 
@@ -59,8 +64,8 @@ def cell_name(kind, params):
     return netlist(kind, params).split()[1]
 
 
-def names(path=CASES):
-    return [cell_name(kind, params) for kind, params in load(path)]
+def names(path=CASES, ringed=False):
+    return [cell_name(kind, params) for kind, params in load(path) if not ringed or kind in RINGED]
 
 
 def build(out, path=CASES):
@@ -85,9 +90,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build")
     parser.add_argument("--names", action="store_true", help="print the case cell names and stop")
+    parser.add_argument("--ringed", action="store_true", help="with --names, only the cases that hold a guard ring")
     args = parser.parse_args(argv)
     if args.names:
-        print("\n".join(names()))
+        print("\n".join(names(ringed=args.ringed)))
         return 0
     build(args.out)
     return 0

@@ -22,12 +22,9 @@ cascode = [
     { kind = "pmos", wf = 1.0, nf = 4, n = 2, l1 = 0.13, l2 = 0.13 },
 ]
 
-guard_ring = [
-    { box = [0.0, 0.0, 2.0, 2.0] },
-    { box = [0.0, 0.0, 40.0, 12.5], width = 0.5, pitch = 0.5 },
-]
-
-# a guard ring drawn around a transistor, at the given clearance
-guarded_mos = [
-    { kind = "nmos", wf = 2.0, nf = 8, n = 2, l = 0.13, clearance = 1.0 },
+# guard rings around a device, at three sizes; width and pitch of the ring default to their minimum
+guarded = [
+    { device = "mos", kind = "nmos", wf = 0.5, nf = 1, n = 1, l = 0.13, clearance = 0.5 },
+    { device = "mos", kind = "pmos", wf = 2.0, nf = 4, n = 2, l = 0.13, clearance = 1.0, width = 0.5, pitch = 0.5 },
+    { device = "cascode", kind = "nmos", wf = 2.0, nf = 16, n = 2, l1 = 0.13, l2 = 0.13, clearance = 2.0, width = 1.0 },
 ]

@@ -1,0 +1,164 @@
+Design review of the first plan
+===============================
+
+The first plan of the library and the band 7 driver was reviewed before any layout existed, on
+schematic-level devices with the kit's models. Its twelve findings (DR1 to DR12) are kept here with
+what the project did about each and which test or run covers it. A second reading of the plan added
+four cases about the testbench fixture, listed after them.
+
+Most findings concern the driver, its sizing script and its benches, which are not built yet. For
+those the table states the fix that the part must carry and names the row of ``signoff/pending``
+that stays open until it is built. Nothing in this table was covered by a run unless the run is
+named.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 26 34
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - serious
+     - A cascode gate at 1.0 V leaves the middle node near 0.25 V, so M1 sits at the edge of
+       triode and P1dB drops to about 0 dBm at typical.
+     - The cascode gate is tied to VDD, and the sizing script checks that M1 and M1R keep 0.1 V
+       of Vds over saturation at every corner.
+     - Not built yet. The sizing test of that step, the middle-node voltage of the quiescent bench
+       and the p1db row will cover it (pending rows ``beamlay:block:driver_sizing``,
+       ``beamlay:bench:quiescent`` and ``driver:spec:p1db``).
+   * - DR2
+     - serious
+     - A width sized for the quiescent current caps the fundamental current near Iq, so 128 um
+       in class A gave at most 4.5 dBm at the drain.
+     - The width is sized for the peak current at the drain's trough from a DC sweep at
+       slow_hot, and the stage is biased near threshold.
+     - Not built yet. The sizing test of steps 3 to 6 and the p1db row will cover it
+       (``beamlay:block:driver_sizing``, ``driver:spec:p1db``).
+   * - DR3
+     - serious
+     - A choke with series resistance at Q = 5 drops 0.2 to 0.6 V of DC headroom.
+     - Every fixture inductor is an ideal L with 5 |X(2.5 GHz)| in parallel, and every capacitor
+       an ideal C with |X(2.5 GHz)| / 5 in series.
+     - Not built yet. A fixture test of Q = 5 within 1 % and of the choke's DC path under 1 ohm
+       will cover it (``beamlay:bench:sp``).
+   * - DR4
+     - serious
+     - RB = 10 kohm on about 4.2 pF gives a 42 ns bias pole, which fails the kick row of a stable
+       driver.
+     - Every pole of the bias path stays under 5 ns at slow_hot (RB of 1 to 2 kohm, CIN near
+       1 pF, no divider on the cascode gate).
+     - Not built yet. The sizing test of the time constant and the kick row at every corner will
+       cover it (``beamlay:block:driver_sizing``, ``driver:spec:kick``).
+   * - DR5
+     - serious
+     - Uncontacted middle islands of a stacked cascode each extract as a net of their own and fail
+       LVS against a schematic with one middle node.
+     - Built in ``beamlay/cascode.py``. Every middle strip carries contacts and a Metal1 strip,
+       and the strips of a row hang off one Metal1 strap. The rows are joined by Via1 onto one
+       Metal2 link, because the gate bars block a Metal1 path between rows.
+     - LVS of the cascode cases at (nf, n) = (1, 1), (2, 1), (16, 4) and (64, 2) with wf = 2 um in
+       ``signoff run signoff/driver.toml``. The unit tests
+       ``test_middle_strips_are_contacted_and_joined_on_metal1`` and
+       ``test_cascode_extracts_two_devices_on_one_middle_net`` (the kit's LVS deck finds one MID
+       net). LVS of the driver is not built yet (``beamlay:block:driver_layout``).
+   * - DR6
+     - serious
+     - Halving Nf of M1 alone cannot be drawn in a stack that shares its diffusion.
+     - The cascode takes one ``nf`` for both devices, so the stack has one ``nf`` in
+       ``sizing.json`` and the planted patch halves it.
+     - The shared ``nf`` is built into ``cascode()``. The patch and its confirming run at
+       typical and slow_hot are not built yet (``beamlay:fault:halve_cs_fingers``).
+   * - DR7
+     - serious
+     - A ring check that only looks for loops in the flattened layout passes a ring opened on one
+       side, because a U has no hole.
+     - Built in ``beamlay/rings.py``. Each instance of a ``guard_ring`` cell is flattened on its
+       own and must hold exactly one p+ loop and one Metal1 loop, and every NMOS gate must lie
+       inside a closed p+ loop.
+     - ``tests/test_rings.py`` (a closed ring passes, each of the four sides removed in turn
+       fails, a Metal1 gap alone fails, an NMOS outside every ring fails, a garbled GDS fails).
+       ``make rings`` on the guarded cases, and the ``open_guard_ring`` fault of
+       ``signoff/driver.toml``, which applies ``tests/faults/open_guard_ring.patch`` to a copy and
+       requires ``make rings`` to fail there.
+   * - DR8
+     - serious
+     - Thirty transients a corner on the finger-by-finger extracted netlist take about
+       48 minutes before DRC, LVS and extraction.
+     - One stepped transient a corner of about 55 ns at 5 ps or less, which relies on DR4.
+     - Not built yet. A timed ``signoff sim`` of the compression bench at slow_hot on two cores
+       will cover it (``beamlay:bench:compression``).
+   * - DR9
+     - minor
+     - A 1:5 common-centroid mirror has no centre, while the doubled 1:10 could be drawn.
+     - Ratios are given in units as m:k, 2:5 for the design and 2:10 for the fault, and a ratio
+       with no common-centroid pattern raises ``ValueError``.
+     - Not built yet (``beamlay:primitive:common_centroid_mirror``).
+   * - DR10
+     - minor
+     - 21 pF of MIM at 1.5 fF/um2 leaves no area margin in 20,000 um2.
+     - The cascode decoupling merges into CVDD, leaving about 13 pF, with every unit under the
+       5,625 um2 of rule Mim.g.
+     - Not built yet (``beamlay:primitive:mim_decap_array``, the area stretch row).
+   * - DR11
+     - minor
+     - The operating-point printout gave cgg = 67 fF where an .ac run gave 354 fF.
+     - The sizing script reads capacitances from .ac or .sp runs only.
+     - Not built yet (``beamlay:block:driver_sizing``).
+   * - DR12
+     - minor
+     - An idle branch with a grounded cascode gate sees about 1.85 V across M2.
+     - Branches are switched at the common-source gate only.
+     - Later release (``beamlay:release:branch_combined_driver``).
+
+Second reading of the plan
+--------------------------
+
+Four cases came from reading the plan and the specification, without a simulation. Each concerns
+the testbench fixture or the driver, neither of which is built yet, so none could be simulated.
+The numbers below were checked by hand from the case's own values. Each rule is written into the
+reason of the pending row of the part that must carry it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - What can go wrong
+     - Rule for the part
+     - Pending row
+   * - 1
+     - k and |delta| are taken at the 50 ohm ports, outside the lossy Q = 5 choke and matching,
+       so their loss raises k. A 5 nH choke at Q = 5 puts 393 ohm (2.55 mS) across OUT, which
+       lifts a cell of k = 0.4 and g22 = 0.5 mS to a reported k of 2.44. A Q = 20 choke adds
+       only 0.64 mS, where k is 0.91 and the cell can oscillate.
+     - The sp bench also computes k and |delta| at the cell's own IN and OUT pins, with bias fed
+       through ideal lossless elements, and reports the worse of the two planes.
+     - ``beamlay:bench:sp``
+   * - 2
+     - A driver that divides by two at the P1dB drive runs the same locked oscillation in the
+       undisturbed and the disturbed run, so the difference decays and the kick figure passes.
+       The compression bench averages over two 2.5 GHz periods, exactly one period at 1.25 GHz,
+       and does not see it either.
+     - Before the pulse, the settled undisturbed run must repeat every 2.5 GHz period at all
+       three injection nodes within a stated tolerance, or the kick figure fails.
+     - ``beamlay:bench:kick``
+   * - 3
+     - Every bench holds VDD with an ideal source, which shorts CVDD, so its value and damping
+       are never tested. 10 pF resonates with 0.4 nH at 2.52 GHz and with 1 nH at 1.59 GHz, and
+       at Q = 10 the cascode gate sees about 63 ohm at 2.5 GHz instead of a short.
+     - A supply inductance range is stated for the VDD pin. Gain, k, delta and kick run across it
+       as well as with the ideal source, and CVDD is damped with a series rppd where needed.
+     - ``beamlay:bench:sp``, ``beamlay:block:driver_schematic``
+   * - 4
+     - The sweep raises the drive every 3 ns, but a 5 ns bias pole covers only 45 % of a step in
+       that time. On 0.5 dB steps the bias lags by one time constant, about 0.8 dB of drive, so
+       P1dB reads high when rectification lowers the bias.
+     - The fast sweep only locates compression. P1dB and the Vds figures are then taken at held
+       drives around the 1 dB point after at least five bias time constants.
+     - ``beamlay:bench:compression``

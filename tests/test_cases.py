@@ -1,0 +1,50 @@
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from tests.cases import build
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_signoff_lists_every_case_cell_once():
+    with open(ROOT / "signoff" / "driver.toml", "rb") as handle:
+        config = tomllib.load(handle)
+    listed = config["library"]["cells"]
+    assert sorted(listed) == sorted(build.names())
+    assert len(set(listed)) == len(listed)
+
+
+def test_the_issue_points_are_cases():
+    points = {(kind, tuple(sorted(params.items()))) for kind, params in build.load() if kind != "guarded"}
+    for wf, nf, n in [(0.5, 1, 1), (2.0, 16, 4), (4.0, 64, 2)]:
+        assert ("mos", tuple(sorted({"kind": "nmos", "wf": wf, "nf": nf, "n": n, "l": 0.13}.items()))) in points
+    for nf, n in [(1, 1), (2, 1), (16, 4), (64, 2)]:
+        params = {"kind": "nmos", "wf": 2.0, "nf": nf, "n": n, "l1": 0.13, "l2": 0.13}
+        assert ("cascode", tuple(sorted(params.items()))) in points
+    assert sum(1 for kind, params in build.load() if kind == "mos" and params["kind"] == "pmos") >= 3
+    rings = [params for kind, params in build.load() if kind == "guarded"]
+    assert len({params["clearance"] for params in rings}) >= 3
+
+
+def test_every_case_draws_a_cell_named_as_its_subcircuit(tmp_path):
+    build.build(tmp_path)
+    for name in build.names():
+        assert (tmp_path / "gds" / f"{name}.gds").is_file()
+        text = (tmp_path / "netlists" / f"{name}.spice").read_text()
+        assert f".subckt {name} " in text
+
+
+def test_unknown_primitive_in_the_case_file_raises(tmp_path):
+    cases = tmp_path / "cases.toml"
+    cases.write_text('nokit_device = [ { w = 1.0 } ]\n')
+    with pytest.raises(ValueError, match="nokit_device"):
+        build.load(cases)
+
+
+def test_bad_point_in_the_case_file_raises(tmp_path):
+    cases = tmp_path / "cases.toml"
+    cases.write_text('mos = [ { kind = "nmos", wf = 2.0, nf = 65, n = 1, l = 0.13 } ]\n')
+    with pytest.raises(ValueError, match="nf"):
+        build.build(tmp_path / "out", cases)

@@ -1,0 +1,41 @@
+import pytest
+
+from beamlay import tech
+
+
+def test_rules_come_from_the_kit():
+    assert tech.rule("Cnt.a") == pytest.approx(0.16)
+    assert tech.rule("Mim.g") == pytest.approx(5625.0)
+    assert tech.grid() == pytest.approx(0.005)
+
+
+def test_device_limits_are_read_with_their_units():
+    assert tech.quantity("nmos_minL") == pytest.approx(0.13)
+    assert tech.quantity("rppd_maxL") == pytest.approx(1000.0)
+
+
+def test_layers_come_from_the_layer_map():
+    assert tech.layer("Metal1") == (8, 0)
+    assert tech.layer("Metal1.pin") == (8, 2)
+    assert tech.layer("TopMetal2") == (134, 0)
+
+
+def test_unknown_rule_and_layer_raise():
+    with pytest.raises(KeyError, match="Cnt.zz"):
+        tech.rule("Cnt.zz")
+    with pytest.raises(KeyError, match="Metal9"):
+        tech.layer("Metal9")
+
+
+def test_grid_check():
+    assert tech.on_grid(0.505)
+    assert not tech.on_grid(0.502)
+
+
+def test_missing_kit_raises(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(RuntimeError, match="ihp-sg13g2"):
+        tech.kit_root()
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(RuntimeError, match="PDK_ROOT"):
+        tech.kit_root()

@@ -1,0 +1,57 @@
+# beamlay
+
+beamlay is a Python library of layout primitives for the 1.2 V devices of IHP SG13G2 (sg13_lv_nmos,
+sg13_lv_pmos, rppd and cap_cmim), drawn with klayout.db, and the blocks we build from them. Each
+primitive is one function in a file named after it. It draws its own device view, labels a pin for
+every port, and has a `spice()` function that writes the matching subcircuit from the same
+parameters. The first block will be a class-AB cascode driver for LTE band 7 at 2.5 GHz.
+
+## Set-up and tests
+
+On a machine with the tools below, two commands do everything:
+
+```sh
+make        # draws every layout into build/gds and every netlist into build/netlists
+make test   # unit tests, the ring check, then signoff run signoff/driver.toml
+```
+
+`make test` fails when the unit tests, the ring check or the sign-off run fails. `.ci/run` installs
+the Python packages of `pyproject.toml`, runs `make test` with an empty HOME and prints
+`signoff/pending`, the list of what is not met yet.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Python 3.11 with klayout and pytest | drawing, the ring check, unit tests |
+| the ihp-sg13g2 kit under `$PDK_ROOT` | layers, rule values and device limits, read at run time |
+| KLayout, Magic, Netgen and ngspice | called by the kit's decks and by `signoff` |
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification |
+
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed is on `signoff/pending`, which is not a sign-off.
+
+## Primitives
+
+| primitive | module | parameters | ports |
+|---|---|---|---|
+| multi-finger transistor | `beamlay/mos.py` | kind (nmos, pmos), finger width `wf`, fingers `nf` (1 to 64), parallel cells `n`, length `l`, gate contacts at one or both ends | D G S B |
+| stacked cascode | `beamlay/cascode.py` | kind, `wf`, `nf`, `n`, `l1`, `l2` | D G1 G2 MID S B |
+| p+ guard ring | `beamlay/guard.py` | inner box, ring width, contact pitch | B |
+
+Lengths are in um on the 5 nm grid. A parameter out of range raises `ValueError` naming it, before
+anything is drawn. The transistor is drawn as rows of fingers with its gates on Metal1 bars, its
+drains gathered on Metal2 and Metal3 buses, its sources on a Metal4 plate, and p+ (NMOS) or n+
+(PMOS) taps on both sides. A row that would put diffusion further from a tap than the latch-up rule
+allows is folded into more rows. `spice()` states the device as `w = wf*nf`, `ng = nf`, `m = n`.
+
+`beamlay/tech.py` reads the kit's technology parameters and layer map, and `beamlay/route.py` holds
+the via arrays, via stacks, straps and pins that blocks are wired with.
+
+## Checks
+
+`python -m beamlay.rings LAYOUT.gds` checks every guard ring of a layout. Each instance of a cell
+whose name starts with `guard_ring` must hold exactly one closed p+ loop and one closed Metal1 loop,
+and every NMOS gate must lie inside a closed p+ loop. The parameter points in
+`tests/cases/primitives.toml` are drawn into cells of their own and signed off for DRC, LVS and
+extraction. `doc/design_review.rst` lists the findings of the design review and what covers each.
