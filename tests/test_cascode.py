@@ -3,15 +3,6 @@ import pytest
 
 from beamlay import cascode, route, tech
 
-KEEP = []
-
-
-def layout():
-    result = db.Layout()
-    result.dbu = tech.DBU
-    KEEP.append(result)
-    return result
-
 
 def region(cell, name):
     target = cell.layout()
@@ -32,22 +23,22 @@ def test_unequal_lengths_name_both_devices():
     assert "l=0.13u" in text.splitlines()[1] and "l=0.2u" in text.splitlines()[2]
 
 
-def test_ports_are_labelled_pins():
-    found = route.ports(cascode.cascode(layout(), "nmos", 2.0, 2, 1))
+def test_ports_are_labelled_pins(new_layout):
+    found = route.ports(cascode.cascode(new_layout(), "nmos", 2.0, 2, 1))
     assert {name: metal for name, (metal, _) in found.items()} == {
         "D": "Metal3", "G1": "Metal1", "G2": "Metal1", "MID": "Metal2", "S": "Metal4", "B": "Metal1"}
 
 
-def test_both_devices_share_one_diffusion():
-    cell = cascode.cascode(layout(), "nmos", 2.0, 4, 1)
+def test_both_devices_share_one_diffusion(new_layout):
+    cell = cascode.cascode(new_layout(), "nmos", 2.0, 4, 1)
     assert region(cell, "Activ").merged().count() == 1 + 2
     gates = (region(cell, "GatPoly") & region(cell, "Activ")).merged()
     assert gates.count() == 2 * 4
 
 
 @pytest.mark.parametrize("nf, n", [(1, 1), (2, 1), (16, 4), (64, 2)])
-def test_middle_strips_are_contacted_and_joined_on_metal1(nf, n):
-    cell = cascode.cascode(layout(), "nmos", 2.0, nf, n)
+def test_middle_strips_are_contacted_and_joined_on_metal1(new_layout, nf, n):
+    cell = cascode.cascode(new_layout(), "nmos", 2.0, nf, n)
     link = route.ports(cell)["MID"][1]
     metal1 = region(cell, "Metal1").merged()
     via1 = region(cell, "Via1") & db.Region(link)
@@ -63,23 +54,23 @@ def test_middle_strips_are_contacted_and_joined_on_metal1(nf, n):
 
 
 @pytest.mark.parametrize("nf", [0, 65])
-def test_finger_count_outside_range_raises(nf):
+def test_finger_count_outside_range_raises(new_layout, nf):
     with pytest.raises(ValueError, match="nf"):
-        cascode.cascode(layout(), "nmos", 2.0, nf, 1)
+        cascode.cascode(new_layout(), "nmos", 2.0, nf, 1)
 
 
 def test_finger_count_limit_passes():
     cascode.spice("nmos", 2.0, 64, 1)
 
 
-def test_short_second_gate_raises():
+def test_short_second_gate_raises(new_layout):
     with pytest.raises(ValueError, match="l2"):
-        cascode.cascode(layout(), "nmos", 2.0, 2, 1, 0.13, 0.125)
+        cascode.cascode(new_layout(), "nmos", 2.0, 2, 1, 0.13, 0.125)
 
 
-def test_off_grid_width_raises():
+def test_off_grid_width_raises(new_layout):
     with pytest.raises(ValueError, match="wf"):
-        cascode.cascode(layout(), "nmos", 2.001, 2, 1)
+        cascode.cascode(new_layout(), "nmos", 2.001, 2, 1)
 
 
 def test_unknown_kind_raises():

@@ -5,7 +5,6 @@ import re
 import subprocess
 import sys
 
-import klayout.db as db
 import pytest
 
 from beamlay import cascode, mos, tech
@@ -44,14 +43,8 @@ def stated(text):
     return result
 
 
-def new_layout():
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    return layout
-
-
 @pytest.mark.parametrize("kind, wf, nf, n, l", [("nmos", 2.0, 8, 1, 0.13), ("pmos", 1.0, 4, 2, 0.25)])
-def test_transistor_extracts_to_its_subcircuit(tmp_path, kind, wf, nf, n, l):
+def test_transistor_extracts_to_its_subcircuit(tmp_path, new_layout, kind, wf, nf, n, l):
     layout = new_layout()
     cell = mos.mos(layout, kind, wf, nf, n, l)
     (device,) = stated(mos.spice(kind, wf, nf, n, l))
@@ -66,7 +59,7 @@ def test_transistor_extracts_to_its_subcircuit(tmp_path, kind, wf, nf, n, l):
         assert sorted([finger["nets"][0], finger["nets"][2]]) == ["D", "S"]
 
 
-def test_cascode_extracts_two_devices_on_one_middle_net(tmp_path):
+def test_cascode_extracts_two_devices_on_one_middle_net(tmp_path, new_layout):
     layout = new_layout()
     cell = cascode.cascode(layout, "nmos", 2.0, 4, 2, 0.13, 0.2)
     lower, upper = stated(cascode.spice("nmos", 2.0, 4, 2, 0.13, 0.2))

@@ -4,17 +4,6 @@ import pytest
 from beamlay import mos, route, tech
 
 
-KEEP = []
-
-
-def layout():
-    """A fresh layout, kept alive so that the cells drawn in it stay valid."""
-    result = db.Layout()
-    result.dbu = tech.DBU
-    KEEP.append(result)
-    return result
-
-
 def test_spice_matches_hand_written_subcircuit():
     expected = (".subckt nmos_wf2_nf16_n4_l0p13 D G S B\n"
                 "XM1 D G S B sg13_lv_nmos w=32u l=0.13u ng=16 m=4\n"
@@ -27,33 +16,33 @@ def test_spice_of_pmos_names_the_kit_model():
     assert text.splitlines()[1] == "XM1 D G S B sg13_lv_pmos w=1.5u l=0.25u ng=3 m=2"
 
 
-def test_cell_and_subcircuit_share_a_name():
-    cell = mos.mos(layout(), "pmos", 1.0, 4, 2, 0.13)
+def test_cell_and_subcircuit_share_a_name(new_layout):
+    cell = mos.mos(new_layout(), "pmos", 1.0, 4, 2, 0.13)
     assert cell.name == mos.spice("pmos", 1.0, 4, 2, 0.13).split()[1]
 
 
-def test_ports_are_labelled_pins():
-    found = route.ports(mos.mos(layout(), "nmos", 2.0, 4, 2, 0.13))
+def test_ports_are_labelled_pins(new_layout):
+    found = route.ports(mos.mos(new_layout(), "nmos", 2.0, 4, 2, 0.13))
     assert {name: metal for name, (metal, _) in found.items()} == {
         "D": "Metal3", "G": "Metal1", "S": "Metal4", "B": "Metal1"}
 
 
 @pytest.mark.parametrize("nf", [1, 64])
-def test_finger_count_limits_pass(nf):
-    mos.mos(layout(), "nmos", 2.0, nf, 1, 0.13)
+def test_finger_count_limits_pass(new_layout, nf):
+    mos.mos(new_layout(), "nmos", 2.0, nf, 1, 0.13)
 
 
 @pytest.mark.parametrize("nf", [0, 65, 2.0])
-def test_finger_count_outside_range_raises(nf):
+def test_finger_count_outside_range_raises(new_layout, nf):
     with pytest.raises(ValueError, match="nf"):
-        mos.mos(layout(), "nmos", 2.0, nf, 1, 0.13)
+        mos.mos(new_layout(), "nmos", 2.0, nf, 1, 0.13)
 
 
-def test_minimum_finger_width_passes_and_5nm_under_raises():
+def test_minimum_finger_width_passes_and_5nm_under_raises(new_layout):
     low = mos.min_finger_width()
-    mos.mos(layout(), "nmos", low, 2, 1, 0.13)
+    mos.mos(new_layout(), "nmos", low, 2, 1, 0.13)
     with pytest.raises(ValueError, match="wf"):
-        mos.mos(layout(), "nmos", round(low - 0.005, 3), 2, 1, 0.13)
+        mos.mos(new_layout(), "nmos", round(low - 0.005, 3), 2, 1, 0.13)
 
 
 def test_minimum_finger_width_is_the_contacted_finger():
@@ -68,23 +57,23 @@ def test_maximum_finger_width_passes_and_5nm_over_raises():
         mos.spice("nmos", high + 0.005, 1, 1, 0.13)
 
 
-def test_minimum_length_passes_and_5nm_under_raises():
+def test_minimum_length_passes_and_5nm_under_raises(new_layout):
     low = tech.quantity("nmos_minL")
-    mos.mos(layout(), "nmos", 1.0, 1, 1, low)
+    mos.mos(new_layout(), "nmos", 1.0, 1, 1, low)
     with pytest.raises(ValueError, match="l = 0.125"):
-        mos.mos(layout(), "nmos", 1.0, 1, 1, round(low - 0.005, 3))
+        mos.mos(new_layout(), "nmos", 1.0, 1, 1, round(low - 0.005, 3))
 
 
 @pytest.mark.parametrize("name, value", [("wf", 2.002), ("l", 0.132)])
-def test_off_grid_value_raises(name, value):
+def test_off_grid_value_raises(new_layout, name, value):
     params = {"wf": 2.0, "l": 0.13, name: value}
     with pytest.raises(ValueError, match=f"{name} = .* off the 5 nm grid"):
-        mos.mos(layout(), "nmos", params["wf"], 2, 1, params["l"])
+        mos.mos(new_layout(), "nmos", params["wf"], 2, 1, params["l"])
 
 
-def test_unknown_kind_raises():
+def test_unknown_kind_raises(new_layout):
     with pytest.raises(ValueError, match="kind"):
-        mos.mos(layout(), "nokit_fet", 1.0, 1, 1, 0.13)
+        mos.mos(new_layout(), "nokit_fet", 1.0, 1, 1, 0.13)
 
 
 def test_zero_parallel_cells_raise():
@@ -92,8 +81,8 @@ def test_zero_parallel_cells_raise():
         mos.spice("nmos", 1.0, 1, 0, 0.13)
 
 
-def test_bad_input_draws_nothing():
-    target = layout()
+def test_bad_input_draws_nothing(new_layout):
+    target = new_layout()
     with pytest.raises(ValueError):
         mos.mos(target, "nmos", 1.0, 65, 1, 0.13)
     assert target.cells() == 0
@@ -107,16 +96,16 @@ def gates(cell):
 
 
 @pytest.mark.parametrize("wf, nf, n, l", [(2.0, 16, 4, 0.13), (0.5, 3, 1, 0.2)])
-def test_drawn_gates_give_the_stated_size(wf, nf, n, l):
-    found = list(gates(mos.mos(layout(), "nmos", wf, nf, n, l)).each())
+def test_drawn_gates_give_the_stated_size(new_layout, wf, nf, n, l):
+    found = list(gates(mos.mos(new_layout(), "nmos", wf, nf, n, l)).each())
     assert len(found) == nf * n
     for gate in found:
         box = gate.bbox()
         assert (box.width(), box.height()) == (route.um(l), route.um(wf))
 
 
-def test_long_row_folds_within_the_latch_up_reach():
-    cell = mos.mos(layout(), "nmos", 2.0, 64, 1, 0.5)
+def test_long_row_folds_within_the_latch_up_reach(new_layout):
+    cell = mos.mos(new_layout(), "nmos", 2.0, 64, 1, 0.5)
     found = list(gates(cell).each())
     assert len(found) == 64
     assert len({gate.bbox().bottom for gate in found}) == 2
@@ -130,12 +119,12 @@ def gate_contacts(cell):
     return (contacts & poly).count()
 
 
-def test_one_ended_gates_have_half_the_gate_contacts():
-    both = gate_contacts(mos.mos(layout(), "nmos", 1.0, 8, 1, 0.13, ends=2))
-    one = gate_contacts(mos.mos(layout(), "nmos", 1.0, 8, 1, 0.13, ends=1))
+def test_one_ended_gates_have_half_the_gate_contacts(new_layout):
+    both = gate_contacts(mos.mos(new_layout(), "nmos", 1.0, 8, 1, 0.13, ends=2))
+    one = gate_contacts(mos.mos(new_layout(), "nmos", 1.0, 8, 1, 0.13, ends=1))
     assert both == 2 * one > 0
 
 
-def test_three_gate_ends_raise():
+def test_three_gate_ends_raise(new_layout):
     with pytest.raises(ValueError, match="ends"):
-        mos.mos(layout(), "nmos", 1.0, 2, 1, 0.13, ends=3)
+        mos.mos(new_layout(), "nmos", 1.0, 2, 1, 0.13, ends=3)
