@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from beamlay import cascode, route, tech
+from beamlay import cascode, mos, route, tech
 
 
 def region(cell, name):
@@ -76,3 +76,10 @@ def test_off_grid_width_raises(new_layout):
 def test_unknown_kind_raises():
     with pytest.raises(ValueError, match="kind"):
         cascode.spice("nokit", 2.0, 2, 1)
+
+
+def test_minimum_finger_width_passes_and_5nm_under_raises(new_layout):
+    low = mos.min_finger_width()
+    cascode.cascode(new_layout(), "nmos", low, 2, 1)
+    with pytest.raises(ValueError, match="wf"):
+        cascode.cascode(new_layout(), "nmos", round(low - 0.005, 3), 2, 1)

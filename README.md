@@ -44,6 +44,8 @@ anything is drawn. The transistor is drawn as rows of fingers with its gates on 
 drains gathered on Metal2 and Metal3 buses, its sources on a Metal4 plate, and p+ (NMOS) or n+
 (PMOS) taps on both sides. A row that would put diffusion further from a tap than the latch-up rule
 allows is folded into more rows. `spice()` states the device as `w = wf*nf`, `ng = nf`, `m = n`.
+The narrowest finger is 0.30 um (Cnt.a + 2 Cnt.c), wider than the kit's 0.15 um, because we draw
+no dog-bone diffusion under the contacts.
 
 `beamlay/tech.py` reads the kit's technology parameters and layer map, and `beamlay/route.py` holds
 the via arrays, via stacks, straps and pins that blocks are wired with.
