@@ -121,8 +121,9 @@ Second reading of the plan
 
 Four cases came from reading the plan and the specification, without a simulation. Each concerns
 the testbench fixture or the driver, neither of which is built yet, so none could be simulated.
-The numbers below were checked by hand from the case's own values. Each rule is written into the
-reason of the pending row of the part that must carry it.
+The numbers below were recomputed from each case's own values with a few lines of arithmetic, not
+with a circuit simulation. Each rule is written into the reason of the pending row of the part that
+must carry it.
 
 .. list-table::
    :header-rows: 1
