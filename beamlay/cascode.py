@@ -43,12 +43,8 @@ def cascode(layout, kind="nmos", wf=2.0, nf=1, n=1, l1=0.13, l2=0.13, name=None)
     # middle straps reach left past the rows to one Metal2 link
     strap = um(mos.SIDE_STRAP)
     left = -mos.side_margin() + um(tech.rule("M1.b"))
-    low = min(box.bottom for box in drawn["middle"])
-    high = max(box.top for box in drawn["middle"])
-    short = mos.min_length(tech.rule("Mn.d"), strap) - (high - low)
-    if short > 0:
-        grow = route.snap_down(short // 2) + um(tech.grid())
-        low, high = low - grow, high + grow
+    low, high = route.stretch(min(box.bottom for box in drawn["middle"]),
+                              max(box.top for box in drawn["middle"]), mos.min_length(tech.rule("Mn.d"), strap))
     link = db.Box(left, low, left + strap, high)
     route.rect(cell, "Metal2", link)
     for box in drawn["middle"]:

@@ -199,10 +199,7 @@ def draw_row(cell, plan, row, lengths, roles, gate_nets, bars):
             continue
         left = plan.gate_x(lengths, reached[0])
         right = plan.gate_x(lengths, reached[-1]) + lengths[reached[-1]]
-        short = plan.contact + 2 * um(tech.rule("Cnt.d")) - (right - left)
-        if short > 0:
-            pad = route.snap_down(short // 2) + um(tech.grid())
-            left, right = left - pad, right + pad
+        left, right = route.stretch(left, right, plan.contact + 2 * um(tech.rule("Cnt.d")))
         route.cuts(cell, "Cont", put("GatPoly", db.Box(left, poly[0], right, poly[1])), enclosure=tech.rule("Cnt.d"))
         drawn["bars"].append((bars[side], placed(db.Box(left, metal[0], right, metal[1]))))
 

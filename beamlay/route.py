@@ -14,6 +14,15 @@ def snap_down(value):
     return (value // step) * step
 
 
+def stretch(low, high, length):
+    """Grow the span low..high evenly, on the grid, until it is at least length long."""
+    short = length - (high - low)
+    if short <= 0:
+        return low, high
+    grow = snap_down(short // 2) + um(tech.grid())
+    return low - grow, high + grow
+
+
 def rect(cell, name, box):
     """Draw a db.Box (in database units) on the layer called name."""
     layout = cell.layout()

@@ -64,3 +64,10 @@ def test_strap_must_be_straight(cell):
         route.strap(cell, "Metal2", (0, 0), (100, 100), 200)
     box = route.strap(cell, "Metal2", (0, 0), (1000, 0), 200)
     assert box == db.Box(0, -100, 1000, 100)
+
+
+def test_stretch_grows_a_short_span_evenly_and_keeps_a_long_one():
+    assert route.stretch(0, 1000, 800) == (0, 1000)
+    low, high = route.stretch(100, 200, 300)
+    assert high - low >= 300 and (100 - low) == (high - 200)
+    assert low % route.um(tech.grid()) == 0

@@ -40,11 +40,7 @@ def guarded_spice(device, clearance, width=None, pitch=None, **params):
 # cases whose layout holds a guard ring, for the ring check
 RINGED = {"guarded"}
 
-BUILDERS = {
-    "mos": (mos.mos, mos.spice),
-    "cascode": (cascode.cascode, cascode.spice),
-    "guarded": (guarded, guarded_spice),
-}
+BUILDERS = {**DEVICES, "guarded": (guarded, guarded_spice)}
 
 
 def load(path=CASES):
