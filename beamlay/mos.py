@@ -122,10 +122,12 @@ class Fingers:
         self.endcap = um(rule("Gat.c"))
 
         self.bus = (self.top_metal[1] + um(rule("Mn.b")), self.top_metal[1] + um(rule("Mn.b")) + um(BUS_HEIGHT))
-        bus_centre = (self.bus[0] + self.bus[1]) // 2
-        bar_centre = (self.bar_poly[0] + self.bar_poly[1]) // 2
-        self.mirror_axis = bus_centre
-        self.period = 2 * (bus_centre - bar_centre)
+
+        # Odd rows mirror about the middle of the drain bus, and the next pair starts one period up,
+        # so that its bottom bar lands exactly on the mirrored one. Both are kept as doubled
+        # coordinates to stay exact when a centre falls between two database units.
+        self.mirror = self.bus[0] + self.bus[1]
+        self.period = self.mirror - (self.bar_poly[0] + self.bar_poly[1])
 
     def width(self, lengths):
         return self.region_x(lengths, len(lengths)) + self.region
@@ -141,10 +143,10 @@ class Fingers:
         return (row // 2) * self.period, row % 2 == 1
 
 
-def place(box, offset, mirrored, axis):
-    """Move a row-local box into the cell, mirroring about y = axis for odd rows."""
+def place(box, offset, mirrored, mirror):
+    """Move a row-local box into the cell, mirroring odd rows about y = mirror / 2."""
     if mirrored:
-        return db.Box(box.left, offset + 2 * axis - box.top, box.right, offset + 2 * axis - box.bottom)
+        return db.Box(box.left, offset + mirror - box.top, box.right, offset + mirror - box.bottom)
     return db.Box(box.left, box.bottom + offset, box.right, box.top + offset)
 
 
@@ -154,12 +156,13 @@ def draw_row(cell, plan, row, lengths, roles, gate_nets, bars):
     lengths gives each finger's gate length in database units, roles each diffusion region's net
     (S, D or MID), gate_nets each finger's gate net and bars the gate net of the bottom and of the
     top bar (None for no bar). Returns the row's gate bars, drain bus, source plate and outline,
-    placed in the cell.
+    placed in the cell. The bars are returned as (net, poly, metal) boxes and drawn by draw_rows,
+    because mirrored rows share a bar.
     """
     offset, mirrored = plan.row_origin(row)
 
     def placed(box):
-        return place(box, offset, mirrored, plan.mirror_axis)
+        return place(box, offset, mirrored, plan.mirror)
 
     def put(name, box):
         return route.rect(cell, name, placed(box))
@@ -186,7 +189,7 @@ def draw_row(cell, plan, row, lengths, roles, gate_nets, bars):
         for cut in ("Via2", "Via3"):
             route.cuts(cell, cut, placed(upper), enclosure=(tech.rule("Mn.c"), tech.rule("Mn.c1")))
 
-    # gate fingers, then a contacted poly bar at each end that has a net
+    # gate fingers, reaching the bar at each end that has their net
     for index, net in enumerate(gate_nets):
         left = plan.gate_x(lengths, index)
         bottom = plan.bar_poly[0] if net == bars["bottom"] else -plan.endcap
@@ -199,15 +202,40 @@ def draw_row(cell, plan, row, lengths, roles, gate_nets, bars):
             continue
         left = plan.gate_x(lengths, reached[0])
         right = plan.gate_x(lengths, reached[-1]) + lengths[reached[-1]]
-        left, right = route.stretch(left, right, plan.contact + 2 * um(tech.rule("Cnt.d")))
-        route.cuts(cell, "Cont", put("GatPoly", db.Box(left, poly[0], right, poly[1])), enclosure=tech.rule("Cnt.d"))
-        drawn["bars"].append((bars[side], placed(db.Box(left, metal[0], right, metal[1]))))
+        drawn["bars"].append((bars[side], placed(db.Box(left, poly[0], right, poly[1])),
+                              placed(db.Box(left, metal[0], right, metal[1]))))
 
     drawn["bus"].append(placed(db.Box(plan.region_x(lengths, 1), plan.bus[0], width, plan.bus[1])))
     drawn["plate"].append(placed(db.Box(0, plan.strip_low, width, plan.strip_high)))
     if plan.middle:
         drawn["middle"].append(placed(db.Box(0, plan.middle[0], width, plan.middle[1])))
     drawn["outline"] = placed(db.Box(0, plan.bar_poly[0], width, plan.bus[1]))
+    return drawn
+
+
+def draw_bars(cell, plan, bars):
+    """Contacted poly bars, one for each place, over the spans of every row that reaches it.
+
+    bars holds (net, poly, metal) boxes as the rows gave them. Two rows that share a bar may differ
+    in length, and each centring its own contacts would leave overlapping squares, so the spans are
+    merged first and the bar gets one array. Returns (net, metal box) for each bar.
+    """
+    merged = {}
+    for net, poly, metal in bars:
+        key = (poly.bottom, poly.top)
+        if key in merged and merged[key][0] != net:
+            raise RuntimeError(f"gate bars of {merged[key][0]} and {net} overlap")
+        left, right = poly.left, poly.right
+        if key in merged:
+            left, right = min(left, merged[key][1]), max(right, merged[key][2])
+        merged[key] = (net, left, right, (metal.bottom, metal.top))
+
+    drawn = []
+    for (bottom, top), (net, left, right, (metal_bottom, metal_top)) in merged.items():
+        left, right = route.stretch(left, right, plan.contact + 2 * um(tech.rule("Cnt.d")))
+        poly = route.rect(cell, "GatPoly", db.Box(left, bottom, right, top))
+        route.cuts(cell, "Cont", poly, enclosure=tech.rule("Cnt.d"))
+        drawn.append((net, db.Box(left, metal_bottom, right, metal_top)))
     return drawn
 
 
@@ -219,6 +247,7 @@ def draw_rows(cell, plan, rows, bars):
         for key in ("bars", "bus", "plate", "middle"):
             drawn[key] += part[key]
         drawn["outline"].append(part["outline"])
+    drawn["bars"] = draw_bars(cell, plan, drawn["bars"])
     return drawn
 
 

@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from beamlay import mos, route, tech
+from beamlay import cascode, mos, route, tech
 
 
 def test_spice_matches_hand_written_subcircuit():
@@ -128,3 +128,35 @@ def test_one_ended_gates_have_half_the_gate_contacts(new_layout):
 def test_three_gate_ends_raise(new_layout):
     with pytest.raises(ValueError, match="ends"):
         mos.mos(new_layout(), "nmos", 1.0, 2, 1, 0.13, ends=3)
+
+
+def contact_shapes(cell):
+    target = cell.layout()
+    return list(db.Region(cell.begin_shapes_rec(target.layer(*tech.layer("Cont")))).merged().each())
+
+
+# Uneven folds put a longer row below a shorter one on a shared gate bar (21, 21, 20 with n = 1)
+# or the other way round (32 + 31 with n = 2, where rows 1 and 2 meet).
+UNEVEN = [
+    ("mos", dict(kind="nmos", wf=2.0, nf=62, n=1, l=0.915), [21, 21, 20]),
+    ("mos", dict(kind="nmos", wf=2.0, nf=63, n=2, l=0.35), [32, 31, 32, 31]),
+    ("mos", dict(kind="pmos", wf=2.0, nf=62, n=1, l=0.915, ends=1), [21, 21, 20]),
+    ("mos", dict(kind="pmos", wf=2.0, nf=63, n=2, l=0.35), [32, 31, 32, 31]),
+    ("cascode", dict(kind="nmos", wf=1.53, nf=59, n=1, l1=0.315, l2=0.365), [20, 20, 19]),
+    ("cascode", dict(kind="pmos", wf=0.835, nf=31, n=2, l1=0.37, l2=0.28), [16, 15, 16, 15]),
+]
+
+
+@pytest.mark.parametrize("device, params, folds", UNEVEN)
+def test_shared_gate_bars_carry_single_contacts(new_layout, device, params, folds):
+    draw = mos.mos if device == "mos" else cascode.cascode
+    cell = draw(new_layout(), **params)
+    per_row = {}
+    for gate in gates(cell).each():
+        per_row[gate.bbox().bottom] = per_row.get(gate.bbox().bottom, 0) + 1
+    gates_per_finger = 2 if device == "cascode" else 1
+    assert [per_row[y] for y in sorted(per_row)] == [gates_per_finger * count for count in folds]
+    size = route.um(tech.rule("Cnt.a"))
+    odd = [shape.bbox() for shape in contact_shapes(cell)
+           if not shape.is_box() or (shape.bbox().width(), shape.bbox().height()) != (size, size)]
+    assert odd == []

@@ -11,6 +11,10 @@ mos = [
     { kind = "pmos", wf = 0.5, nf = 1, n = 1, l = 0.13 },
     { kind = "pmos", wf = 2.0, nf = 8, n = 2, l = 0.13 },
     { kind = "pmos", wf = 4.0, nf = 32, n = 3, l = 0.25 },
+    # uneven folds on a shared gate bar (finding DR17)
+    { kind = "nmos", wf = 6.42, nf = 62, n = 1, l = 0.915 },
+    { kind = "nmos", wf = 3.41, nf = 63, n = 7, l = 0.35 },
+    { kind = "pmos", wf = 3.01, nf = 63, n = 4, l = 0.545, ends = 1 },
 ]
 
 cascode = [
@@ -20,6 +24,9 @@ cascode = [
     { kind = "nmos", wf = 2.0, nf = 64, n = 2, l1 = 0.13, l2 = 0.13 },
     { kind = "nmos", wf = 0.5, nf = 3, n = 3, l1 = 0.13, l2 = 0.2 },
     { kind = "pmos", wf = 1.0, nf = 4, n = 2, l1 = 0.13, l2 = 0.13 },
+    # uneven folds on a shared gate bar (finding DR17)
+    { kind = "nmos", wf = 1.53, nf = 59, n = 1, l1 = 0.315, l2 = 0.365 },
+    { kind = "pmos", wf = 0.835, nf = 31, n = 2, l1 = 0.37, l2 = 0.28 },
 ]
 
 # guard rings around a device, at three sizes; width and pitch of the ring default to their minimum
@@ -27,4 +34,6 @@ guarded = [
     { device = "mos", kind = "nmos", wf = 0.5, nf = 1, n = 1, l = 0.13, clearance = 0.5 },
     { device = "mos", kind = "pmos", wf = 2.0, nf = 4, n = 2, l = 0.13, clearance = 1.0, width = 0.5, pitch = 0.5 },
     { device = "cascode", kind = "nmos", wf = 2.0, nf = 16, n = 2, l1 = 0.13, l2 = 0.13, clearance = 2.0, width = 1.0 },
+    # uneven fold on a shared gate bar inside a ring (finding DR17)
+    { device = "cascode", kind = "nmos", wf = 1.565, nf = 43, n = 2, l1 = 0.775, l2 = 0.225, clearance = 0.865, width = 0.56, pitch = 0.96 },
 ]
