@@ -32,6 +32,20 @@ def psd_grow():
     return max(tech.rule("pSD.c1"), tech.rule("Cnt.g2") - tech.rule("Cnt.c"))
 
 
+def min_clearance():
+    """Smallest space from what a ring encloses to the ring's inner edge, in um.
+
+    The enclosed cell may carry Activ, pSD, Metal1, GatPoly or NWell out to its own edge, and the
+    ring's pSD reaches psd_grow() inside its Activ. With the kit's values pSD.b binds.
+    """
+    rule = tech.rule
+    grow = psd_grow()
+    space = max(rule("pSD.b") + grow, rule("pSD.d") + grow, rule("pSD.j") + grow,
+                rule("Act.b"), rule("M1.b"), rule("M1.e"), rule("NW.f"), rule("Gat.d"), rule("Cnt.e"))
+    step = tech.grid()
+    return round(math.ceil(space / step - 1e-6) * step, 6)
+
+
 def min_side():
     """Smallest side of the box, in um.
 
@@ -125,7 +139,8 @@ def guard_ring(layout, box, width=None, pitch=None, name=None):
     """A closed p+ ring of the given Activ width around box, with its contacts and Metal1.
 
     box is the ring's inner edge (left, bottom, right, top) in um and pitch the centre to centre
-    space of the contacts. Port B lies on the bottom side.
+    space of the contacts. Port B lies on the bottom side. Nothing inside may come closer to box
+    than min_clearance(), which around() checks.
     """
     width, pitch, name = settle(box, width, pitch, name)
     cell = layout.create_cell(name)
@@ -144,6 +159,31 @@ def guard_ring(layout, box, width=None, pitch=None, name=None):
 
     route.pin(cell, "Metal1", db.Box(outer.left, outer.bottom, outer.right, inner.bottom), "B")
     return cell
+
+
+def check_clearance(clearance):
+    check_length("clearance", clearance, min_clearance(), MAX_SIDE)
+
+
+def inner_box(content, clearance):
+    """The ring's inner edge, in um, around a content box (left, bottom, right, top) in um."""
+    check_clearance(clearance)
+    try:
+        edges = [um(value) for value in content]
+        left, bottom, right, top = edges
+    except (TypeError, ValueError):
+        raise ValueError(f"content must be (left, bottom, right, top) in um, not {content!r}") from None
+    space = um(clearance)
+    return tuple(value * tech.DBU for value in (left - space, bottom - space, right + space, top + space))
+
+
+def around(layout, content, clearance=None, width=None, pitch=None, name=None):
+    """A guard ring around a content box (left, bottom, right, top) in um, clearance away from it.
+
+    clearance defaults to min_clearance(), and a smaller one raises ValueError.
+    """
+    clearance = min_clearance() if clearance is None else clearance
+    return guard_ring(layout, inner_box(content, clearance), width, pitch, name)
 
 
 def spice(box, width=None, pitch=None, name=None):

@@ -121,6 +121,11 @@ class Fingers:
         self.top_metal = (top_contact_bottom - um(rule("M1.c1")), top_contact_bottom + self.contact + um(rule("M1.c1")))
         self.endcap = um(rule("Gat.c"))
 
+        # a dummy gate at a row end is tied to the source through a poly jog below the active area
+        # and a contacted poly pad beside the row, whose Metal1 runs into the end region's strip
+        self.jog = (-um(rule("Gat.d")) - um(rule("Gat.a")), -um(rule("Gat.d")))
+        self.tie_contact = (self.strip_low + um(rule("M1.c1")), self.strip_low + um(rule("M1.c1")) + self.contact)
+
         self.bus = (self.top_metal[1] + um(rule("Mn.b")), self.top_metal[1] + um(rule("Mn.b")) + um(BUS_HEIGHT))
 
         # Odd rows mirror about the middle of the drain bus, and the next pair starts one period up,
@@ -150,12 +155,41 @@ def place(box, offset, mirrored, mirror):
     return db.Box(box.left, box.bottom + offset, box.right, box.top + offset)
 
 
+def draw_tie(cell, plan, placed, lengths, index):
+    """Tie the dummy gate at one end of a row (index 0 or the last) to the source beside the row."""
+    rule = tech.rule
+    left = plan.gate_x(lengths, index)
+    right = left + lengths[index]
+    width = plan.width(lengths)
+    pad = plan.contact + 2 * um(rule("Cnt.d"))
+    space = um(rule("Gat.d"))
+    if index == 0:
+        pad_x = (-space - pad, -space)
+        jog_x = (pad_x[0], right)
+        strip = plan.region // 2
+    else:
+        pad_x = (width + space, width + space + pad)
+        jog_x = (left, pad_x[1])
+        strip = width - plan.region // 2
+    contact_y = plan.tie_contact
+    pad_top = contact_y[1] + um(rule("Cnt.d"))
+    route.rect(cell, "GatPoly", placed(db.Box(jog_x[0], plan.jog[0], jog_x[1], plan.jog[1])))
+    route.rect(cell, "GatPoly", placed(db.Box(pad_x[0], plan.jog[0], pad_x[1], pad_top)))
+    route.cuts(cell, "Cont", placed(db.Box(pad_x[0], contact_y[0] - um(rule("Cnt.d")), pad_x[1], pad_top)),
+               enclosure=rule("Cnt.d"))
+    inset = um(rule("Cnt.d")) - um(rule("M1.c1"))
+    metal = (min(pad_x[0] + inset, strip), max(pad_x[1] - inset, strip))
+    route.rect(cell, "Metal1", placed(db.Box(metal[0], contact_y[0] - um(rule("M1.c1")),
+                                             metal[1], contact_y[1] + um(rule("M1.c1")))))
+
+
 def draw_row(cell, plan, row, lengths, roles, gate_nets, bars):
     """One row of fingers.
 
     lengths gives each finger's gate length in database units, roles each diffusion region's net
     (S, D or MID), gate_nets each finger's gate net and bars the gate net of the bottom and of the
-    top bar (None for no bar). Returns the row's gate bars, drain bus, source plate and outline,
+    top bar (None for no bar). A gate on the net S at either end of the row is a dummy, tied to the
+    source beside the row. Returns the row's gate bars, drain bus, source plate and outline,
     placed in the cell. The bars are returned as (net, poly, metal) boxes and drawn by draw_rows,
     because mirrored rows share a bar.
     """
@@ -195,6 +229,9 @@ def draw_row(cell, plan, row, lengths, roles, gate_nets, bars):
         bottom = plan.bar_poly[0] if net == bars["bottom"] else -plan.endcap
         top = plan.top_poly[1] if net == bars["top"] else plan.wf + plan.endcap
         put("GatPoly", db.Box(left, bottom, left + lengths[index], top))
+    for index in sorted({0, len(gate_nets) - 1}):
+        if gate_nets[index] == "S":
+            draw_tie(cell, plan, placed, lengths, index)
     drawn = {"bars": [], "bus": [], "plate": [], "middle": []}
     for side, poly, metal in (("bottom", plan.bar_poly, plan.bar_metal), ("top", plan.top_poly, plan.top_metal)):
         reached = [index for index, net in enumerate(gate_nets) if net == bars[side]]
@@ -261,21 +298,43 @@ def tap_offset():
     return side_margin() + um(SOURCE_STRAP) + 2 * um(tech.rule("M1.b"))
 
 
-def row_fingers(kind, plan, fingers, unit):
+def row_fingers(kind, plan, fingers, unit, ends=()):
     """Fold one cell of fingers into as few rows as keep every diffusion within the latch-up reach.
 
     unit is the list of gate lengths that one finger adds to a row (one gate for the transistor,
-    two for the cascode). Every point of diffusion must lie within LU.b (LU.a in NWell) of a side
-    tap. Returns the finger count of each row.
+    two for the cascode), and ends the gates that every row carries besides (its dummies). Every
+    point of diffusion must lie within LU.b (LU.a in NWell) of a side tap. Returns the finger count
+    of each row.
     """
     limit = um(tech.rule("LU.b") if kind == "nmos" else tech.rule("LU.a"))
     fit = 0
-    while fit < fingers and plan.width(unit * (fit + 1)) / 2 + tap_offset() <= limit:
+    while fit < fingers and plan.width(unit * (fit + 1) + list(ends)) / 2 + tap_offset() <= limit:
         fit += 1
     if fit == 0:
         raise ValueError("a single finger of this length is wider than the latch-up rule allows")
     rows = -(-fingers // fit)
     return [fingers // rows + (1 if index < fingers % rows else 0) for index in range(rows)]
+
+
+def pair_rows(counts):
+    """Order row lengths so that every two rows sharing a gate bar (rows 1 and 2, 3 and 4, ...) are
+    equal. A row's dummy would otherwise fall under the bar of a longer neighbour.
+
+    counts holds at most two lengths. Row 0 and, with an even count, the last row share no bar and
+    take the odd ones out.
+    """
+    lengths = sorted(set(counts), reverse=True)
+    if len(lengths) > 2:
+        raise ValueError(f"rows of more than two lengths cannot be paired: {counts}")
+    left = {length: counts.count(length) for length in lengths}
+    ends = []
+    for slot in range(1 if len(counts) % 2 else 2):
+        odd = [length for length in lengths if left[length] % 2]
+        pick = odd[0] if odd else max(lengths, key=lambda length: left[length])
+        left[pick] -= 1
+        ends.append(pick)
+    middle = [length for length in lengths for _ in range(left[length])]
+    return ends[:1] + middle + ends[1:]
 
 
 def draw_body(cell, kind, core):
@@ -359,21 +418,45 @@ def finish(cell, kind, plan, drawn, gate_sides):
     return gates
 
 
-def mos(layout, kind="nmos", wf=2.0, nf=1, n=1, l=0.13, ends=2, name=None):
+def check_options(nf, ends, dummies):
+    check_count("ends", ends, 1, 2)
+    if not isinstance(dummies, bool):
+        raise ValueError(f"dummies must be True or False, not {dummies!r}")
+    if dummies and nf % 2:
+        raise ValueError(f"dummies need an even nf, so that both ends of every row are sources; nf = {nf}")
+
+
+def mos_name(kind, wf, nf, n, l, ends, dummies):
+    name = default_name(kind, wf=float(wf), nf=nf, n=n, l=float(l))
+    return name + ("_ends1" if ends == 1 else "") + ("_dummies" if dummies else "")
+
+
+def mos(layout, kind="nmos", wf=2.0, nf=1, n=1, l=0.13, ends=2, dummies=False, name=None):
     """A multi-finger transistor of n parallel rows of nf fingers, each wf wide and l long.
 
-    Gates are contacted at both ends (ends = 2) or at the bottom only (ends = 1). Ports: D on
-    Metal3, G on Metal1, S on Metal4, B on Metal1.
+    Gates are contacted at both ends (ends = 2) or at the bottom only (ends = 1). With dummies,
+    every row carries one more gate at each end with all its terminals on S, so that a small
+    device sees the row ends of a wide one. Ports: D on Metal3, G on Metal1, S on Metal4, B on
+    Metal1.
     """
     check(kind, wf, nf, n, l)
-    check_count("ends", ends, 1, 2)
+    check_options(nf, ends, dummies)
     plan = Fingers(wf, l)
-    cell = layout.create_cell(name or default_name(kind, wf=float(wf), nf=nf, n=n, l=float(l)))
+    cell = layout.create_cell(name or mos_name(kind, wf, nf, n, l, ends, dummies))
 
+    # with dummies the rows fold in pairs of fingers, so that every row ends in sources
+    if dummies:
+        folds = pair_rows([2 * count for count in row_fingers(kind, plan, nf // 2, [um(l)] * 2, [um(l)] * 2)] * n)
+    else:
+        folds = row_fingers(kind, plan, nf, [um(l)]) * n
     rows = []
-    for fingers in row_fingers(kind, plan, nf, [um(l)]) * n:
+    for fingers in folds:
+        lengths = [um(l)] * fingers
         roles = ["S" if index % 2 == 0 else "D" for index in range(fingers + 1)]
-        rows.append(([um(l)] * fingers, roles, ["G"] * fingers))
+        nets = ["G"] * fingers
+        if dummies:
+            lengths, roles, nets = [um(l)] + lengths + [um(l)], ["S"] + roles + ["S"], ["S"] + nets + ["S"]
+        rows.append((lengths, roles, nets))
     bars = {"bottom": "G", "top": "G" if ends == 2 else None}
     drawn = draw_rows(cell, plan, rows, bars)
     gates = finish(cell, kind, plan, drawn, {"G": ("left", "right")})
@@ -381,11 +464,11 @@ def mos(layout, kind="nmos", wf=2.0, nf=1, n=1, l=0.13, ends=2, name=None):
     return cell
 
 
-def spice(kind="nmos", wf=2.0, nf=1, n=1, l=0.13, ends=2, name=None):
-    """The subcircuit of mos() at the same parameters."""
+def spice(kind="nmos", wf=2.0, nf=1, n=1, l=0.13, ends=2, dummies=False, name=None):
+    """The subcircuit of mos() at the same parameters. Dummies are shorted, and LVS drops them."""
     check(kind, wf, nf, n, l)
-    check_count("ends", ends, 1, 2)
-    name = name or default_name(kind, wf=float(wf), nf=nf, n=n, l=float(l))
+    check_options(nf, ends, dummies)
+    name = name or mos_name(kind, wf, nf, n, l, ends, dummies)
     width = round(wf * nf, 6)
     return (f".subckt {name} D G S B\n"
             f"XM1 D G S B {KINDS[kind]} w={width:g}u l={l:g}u ng={nf} m={n}\n"

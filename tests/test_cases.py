@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from beamlay import guard
 from tests.cases import build
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -47,4 +48,19 @@ def test_bad_point_in_the_case_file_raises(tmp_path):
     cases = tmp_path / "cases.toml"
     cases.write_text('mos = [ { kind = "nmos", wf = 2.0, nf = 65, n = 1, l = 0.13 } ]\n')
     with pytest.raises(ValueError, match="nf"):
+        build.build(tmp_path / "out", cases)
+
+
+def test_rings_at_the_minimum_clearance_are_cases():
+    kinds = {params["kind"] for kind, params in build.load()
+             if kind == "guarded" and params["clearance"] == pytest.approx(guard.min_clearance())}
+    assert kinds == {"nmos", "pmos"}
+
+
+def test_case_under_the_minimum_clearance_raises(tmp_path):
+    cases = tmp_path / "cases.toml"
+    cases.write_text('guarded = [ { device = "mos", kind = "nmos", wf = 1.0, nf = 2, n = 1, l = 0.13, clearance = 0.2 } ]\n')
+    with pytest.raises(ValueError, match="clearance"):
+        build.names(cases)
+    with pytest.raises(ValueError, match="clearance"):
         build.build(tmp_path / "out", cases)

@@ -72,3 +72,20 @@ def test_cascode_extracts_two_devices_on_one_middle_net(tmp_path, new_layout):
         assert {finger["l"] for finger in own} == {device["l"]}
     nets = {net for finger in fingers for net in finger["nets"]}
     assert nets == {"D", "G1", "G2", "MID", "S", "B"}
+
+
+@pytest.mark.parametrize("kind, wf, nf, n, l, rows", [("nmos", 2.0, 62, 2, 0.5, 4), ("pmos", 0.3, 2, 3, 0.13, 3)])
+def test_dummies_extract_with_every_terminal_on_the_source(tmp_path, new_layout, kind, wf, nf, n, l, rows):
+    layout = new_layout()
+    cell = mos.mos(layout, kind, wf, nf, n, l, dummies=True)
+    (device,) = stated(mos.spice(kind, wf, nf, n, l, dummies=True))
+    fingers = extract(cell, tmp_path)
+
+    real = [finger for finger in fingers if finger["nets"][1] == "G"]
+    dummies = [finger for finger in fingers if finger["nets"][1] != "G"]
+    assert len(real) == device["ng"] * device["m"]
+    for finger in real:
+        assert sorted([finger["nets"][0], finger["nets"][2]]) == ["D", "S"]
+    assert len(dummies) == 2 * rows
+    for finger in dummies:
+        assert finger["nets"] == ["S", "S", "S", "B"]

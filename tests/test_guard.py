@@ -166,3 +166,44 @@ def test_spice():
 def test_spice_name_matches_cell(layout):
     cell = guard.guard_ring(layout, BOX, pitch=0.5)
     assert guard.spice(BOX, pitch=0.5).startswith(f".subckt {cell.name} B\n")
+
+
+# clearance to what the ring encloses
+
+def test_minimum_clearance_keeps_the_space_rules():
+    grow = guard.psd_grow()
+    clearance = guard.min_clearance()
+    for space in (tech.rule("pSD.b") + grow, tech.rule("Act.b"), tech.rule("M1.b")):
+        assert clearance >= space - 1e-9
+    assert tech.on_grid(clearance)
+
+
+def test_ring_around_a_box_at_the_minimum_clearance(layout):
+    clearance = guard.min_clearance()
+    cell = guard.around(layout, BOX, clearance)
+    polygon = shapes(cell, "Activ")[0].polygon
+    hole = db.Polygon(list(polygon.each_point_hole(0))).bbox()
+    assert hole == db.Box(um(BOX[0]), um(BOX[1]), um(BOX[2]), um(BOX[3])).enlarged(um(clearance), um(clearance))
+
+
+def test_default_clearance_is_the_minimum(layout):
+    assert guard.around(layout, BOX).bbox() == guard.around(layout, BOX, guard.min_clearance()).bbox()
+
+
+@pytest.mark.parametrize("clearance", [0.0, 0.1, 0.2])
+def test_small_clearance_raises_before_drawing(layout, clearance):
+    with pytest.raises(ValueError, match="clearance"):
+        guard.around(layout, BOX, clearance)
+    assert layout.cells() == 0
+
+
+def test_clearance_5nm_under_the_minimum_raises(layout):
+    with pytest.raises(ValueError, match="clearance"):
+        guard.around(layout, BOX, round(guard.min_clearance() - 0.005, 3))
+    assert layout.cells() == 0
+
+
+@pytest.mark.parametrize("content", [(0, 0, 1), "box", None])
+def test_garbled_content_box_raises(layout, content):
+    with pytest.raises(ValueError, match="content"):
+        guard.around(layout, content)

@@ -160,3 +160,57 @@ def test_shared_gate_bars_carry_single_contacts(new_layout, device, params, fold
     odd = [shape.bbox() for shape in contact_shapes(cell)
            if not shape.is_box() or (shape.bbox().width(), shape.bbox().height()) != (size, size)]
     assert odd == []
+
+
+# dummy gates
+
+def test_dummies_add_one_gate_at_each_row_end(new_layout):
+    cell = mos.mos(new_layout(), "nmos", 2.0, 62, 2, 0.5, dummies=True)
+    per_row = {}
+    for gate in gates(cell).each():
+        per_row[gate.bbox().bottom] = per_row.get(gate.bbox().bottom, 0) + 1
+    assert sum(per_row.values()) == 62 * 2 + 2 * len(per_row)
+    assert all(count % 2 == 0 for count in per_row.values())
+
+
+@pytest.mark.parametrize("counts", [[32, 30, 32, 30], [30, 32, 30, 32], [21, 21, 20], [20, 21, 21], [4, 6]])
+def test_rows_sharing_a_bar_are_paired_equal(counts):
+    ordered = mos.pair_rows(counts)
+    assert sorted(ordered) == sorted(counts)
+    assert all(ordered[row] == ordered[row + 1] for row in range(1, len(ordered) - 1, 2))
+
+
+def test_rows_of_three_lengths_raise():
+    with pytest.raises(ValueError, match="two lengths"):
+        mos.pair_rows([4, 6, 8])
+
+
+def test_dummies_need_an_even_finger_count(new_layout):
+    target = new_layout()
+    with pytest.raises(ValueError, match="dummies need an even nf"):
+        mos.mos(target, "nmos", 2.0, 3, 1, 0.13, dummies=True)
+    assert target.cells() == 0
+
+
+def test_dummies_must_be_true_or_false():
+    with pytest.raises(ValueError, match="dummies"):
+        mos.spice("nmos", 2.0, 2, 1, 0.13, dummies="yes")
+
+
+def test_options_name_the_cell_and_leave_the_device_line():
+    plain = mos.spice("nmos", 4.0, 2, 1, 0.13)
+    dummied = mos.spice("nmos", 4.0, 2, 1, 0.13, ends=1, dummies=True)
+    assert dummied.split()[1] == "nmos_wf4_nf2_n1_l0p13_ends1_dummies"
+    assert dummied.splitlines()[1] == plain.splitlines()[1]
+
+
+UNEVEN_DUMMIES = [
+    # gates per row, dummies included
+    ("mos", dict(kind="nmos", wf=2.0, nf=62, n=2, l=0.5, dummies=True), [34, 32, 32, 34]),
+    ("mos", dict(kind="pmos", wf=0.3, nf=2, n=3, l=0.13, ends=1, dummies=True), [4, 4, 4]),
+]
+
+
+@pytest.mark.parametrize("device, params, folds", UNEVEN_DUMMIES)
+def test_shared_gate_bars_with_dummies_carry_single_contacts(new_layout, device, params, folds):
+    test_shared_gate_bars_carry_single_contacts(new_layout, device, params, folds)

@@ -21,9 +21,8 @@ def guarded(layout, device, clearance, width=None, pitch=None, **params):
     inner = DEVICES[device][0](layout, **params)
     top = layout.create_cell("guarded_" + inner.name)
     instance = top.insert(db.CellInstArray(inner.cell_index(), db.Trans()))
-    outline = inner.bbox().enlarged(route.um(clearance), route.um(clearance))
-    box = [value * tech.DBU for value in (outline.left, outline.bottom, outline.right, outline.top)]
-    ring = guard.guard_ring(layout, box, width, pitch)
+    outline = inner.dbbox()
+    ring = guard.around(layout, (outline.left, outline.bottom, outline.right, outline.top), clearance, width, pitch)
     top.insert(db.CellInstArray(ring.cell_index(), db.Trans()))
     route.expose(top, instance)
     return top
@@ -31,6 +30,7 @@ def guarded(layout, device, clearance, width=None, pitch=None, **params):
 
 def guarded_spice(device, clearance, width=None, pitch=None, **params):
     """The device's own subcircuit under the top cell's name: the ring is a wire to the substrate."""
+    guard.check_clearance(clearance)
     lines = DEVICES[device][1](**params).splitlines()
     name = "guarded_" + lines[0].split()[1]
     ports = " ".join(lines[0].split()[2:])

@@ -15,6 +15,12 @@ mos = [
     { kind = "nmos", wf = 6.42, nf = 62, n = 1, l = 0.915 },
     { kind = "nmos", wf = 3.41, nf = 63, n = 7, l = 0.35 },
     { kind = "pmos", wf = 3.01, nf = 63, n = 4, l = 0.545, ends = 1 },
+    # dummy gates at the row ends (finding DR26)
+    { kind = "nmos", wf = 4.0, nf = 2, n = 1, l = 0.13, dummies = true },
+    { kind = "nmos", wf = 0.3, nf = 2, n = 3, l = 0.13, dummies = true },
+    { kind = "nmos", wf = 2.0, nf = 62, n = 2, l = 0.5, dummies = true },
+    { kind = "pmos", wf = 2.0, nf = 2, n = 1, l = 0.13, ends = 1, dummies = true },
+    { kind = "pmos", wf = 1.0, nf = 4, n = 3, l = 0.25, dummies = true },
 ]
 
 cascode = [
@@ -34,6 +40,9 @@ guarded = [
     { device = "mos", kind = "nmos", wf = 0.5, nf = 1, n = 1, l = 0.13, clearance = 0.5 },
     { device = "mos", kind = "pmos", wf = 2.0, nf = 4, n = 2, l = 0.13, clearance = 1.0, width = 0.5, pitch = 0.5 },
     { device = "cascode", kind = "nmos", wf = 2.0, nf = 16, n = 2, l1 = 0.13, l2 = 0.13, clearance = 2.0, width = 1.0 },
+    # rings at exactly the minimum clearance, 0.34 um (finding DR25)
+    { device = "mos", kind = "nmos", wf = 1.0, nf = 2, n = 1, l = 0.13, clearance = 0.34 },
+    { device = "mos", kind = "pmos", wf = 1.0, nf = 2, n = 1, l = 0.13, clearance = 0.34 },
     # uneven fold on a shared gate bar inside a ring (finding DR17)
     { device = "cascode", kind = "nmos", wf = 1.565, nf = 43, n = 2, l1 = 0.775, l2 = 0.225, clearance = 0.865, width = 0.56, pitch = 0.96 },
 ]
