@@ -3,8 +3,10 @@ Design review of the first plan
 
 The first plan of the library and the band 7 driver was reviewed before any layout existed, on
 schematic-level devices with the kit's models. Its twelve findings (DR1 to DR12) are kept here with
-what the project did about each and which test or run covers it. A second reading of the plan added
-four cases about the testbench fixture, listed after them.
+what the project did about each and which test or run covers it. A second round of review added
+DR13 to DR27; the three of them that concern the primitives already built (DR17, DR25 and DR26)
+follow DR12 in the table, and the others will join it with the driver's parts. A second reading of
+the plan added four cases about the testbench fixture, listed after them.
 
 Most findings concern the driver, its sizing script and its benches, which are not built yet. For
 those the table states the fix that the part must carry and names the row of ``signoff/pending``
@@ -115,6 +117,53 @@ Findings
      - An idle branch with a grounded cascode gate sees about 1.85 V across M2.
      - Branches are switched at the common-source gate only.
      - Later release (``beamlay:release:branch_combined_driver``).
+   * - DR17
+     - serious
+     - 125 of 500 random points failed DRC (CntB.a1, CntB.b, CntB.b2). Mirrored rows share a gate
+       bar, a fold gives the first rows one finger more, and each of two rows of unequal length
+       centred its own contact array on the shared bar, so the squares overlapped into bar
+       contacts.
+     - Built in ``beamlay/mos.py``, used by the transistor and the cascode alike. The rows hand
+       their bars to ``draw_bars()``, which merges the spans of every bar at the same place and
+       draws one poly bar with one contact array. The mirror and the period of the rows are kept
+       as doubled coordinates, so a shared bar lands on the same database units from both rows.
+     - DRC and LVS in ``signoff run signoff/driver.toml`` of the six failing points as cases:
+       nmos wf 6.42 nf 62 n 1 l 0.915, nmos wf 3.41 nf 63 n 7 l 0.35, pmos wf 3.01 nf 63 n 4
+       l 0.545 with one gate end, the cascodes nmos wf 1.53 nf 59 n 1 and pmos wf 0.835 nf 31 n 2,
+       and the guarded cascode wf 1.565 nf 43 n 2. Drawn with the code before the fix, all six
+       failed CntB.a1, CntB.b and CntB.b2 in ``signoff run --only drc``. The unit test
+       ``test_shared_gate_bars_carry_single_contacts`` draws a longer row below and above a shorter
+       one for both kinds and the cascode, and requires every contact to be one square of Cnt.a;
+       it failed on the code before the fix.
+   * - DR25
+     - minor
+     - The guard ring took any clearance to what it encloses, and 0.0, 0.1 and 0.2 um built
+       without complaint and failed Act.b, Cnt.b, M1.b or pSD.b.
+     - Built in ``beamlay/guard.py``. ``min_clearance()`` takes the largest space that the kit's
+       rules ask between the ring and an enclosed cell (pSD.b, pSD.d and pSD.j with the ring's
+       pSD overhang, Act.b, M1.b, M1.e, NW.f, Gat.d and Cnt.e), 0.34 um with pSD.b binding.
+       ``around()`` draws a ring a given clearance from a box and raises ``ValueError`` naming
+       ``clearance`` under that minimum, before anything is drawn.
+     - DRC and LVS of the cases ``guarded_nmos_wf1_nf2_n1_l0p13`` and
+       ``guarded_pmos_wf1_nf2_n1_l0p13`` at exactly 0.34 um. Unit tests of 0.0, 0.1, 0.2 um and
+       of 5 nm under the minimum, which raise, and of a case file with a ring at 0.2 um.
+   * - DR26
+     - minor
+     - The replica and the mirror units have only row-end fingers, while the fingers of the wide
+       stack they copy all have neighbours.
+     - Built in ``beamlay/mos.py``. ``mos(..., dummies=True)`` adds one gate at each end of every
+       row, with its outer diffusion, its gate and its inner diffusion on S. The gate is tied
+       through a poly jog below the active area to a contacted pad beside the row, whose Metal1
+       runs into the end strip. Both ends of a row must be sources, so the option needs an even
+       ``nf`` and folds in pairs of fingers, and rows that share a gate bar are ordered to be of
+       equal length, because a dummy under the bar of a longer neighbour would short G to S. LVS
+       drops the shorted dummies, and ``spice()`` states the device alone.
+     - DRC and LVS of five cases with dummies: nmos wf 4 nf 2 n 1, nmos wf 0.3 nf 2 n 3, nmos
+       wf 2 nf 62 n 2 l 0.5, pmos wf 2 nf 2 n 1 with one gate end and pmos wf 1 nf 4 n 3 l 0.25.
+       ``test_dummies_extract_with_every_terminal_on_the_source`` runs the kit's LVS extraction on
+       two of them and finds every dummy on S, S, S and B. The mirror and the replica that will use
+       the option are not built yet (``beamlay:primitive:common_centroid_mirror``,
+       ``beamlay:block:driver_layout``).
 
 Second reading of the plan
 --------------------------

@@ -35,15 +35,26 @@ everything that failed is on `signoff/pending`, which is not a sign-off.
 
 | primitive | module | parameters | ports |
 |---|---|---|---|
-| multi-finger transistor | `beamlay/mos.py` | kind (nmos, pmos), finger width `wf`, fingers `nf` (1 to 64), parallel cells `n`, length `l`, gate contacts at one or both ends | D G S B |
+| multi-finger transistor | `beamlay/mos.py` | kind (nmos, pmos), finger width `wf`, fingers `nf` (1 to 64), parallel cells `n`, length `l`, gate contacts at one or both `ends`, `dummies` at the row ends | D G S B |
 | stacked cascode | `beamlay/cascode.py` | kind, `wf`, `nf`, `n`, `l1`, `l2` | D G1 G2 MID S B |
-| p+ guard ring | `beamlay/guard.py` | inner box, ring width, contact pitch | B |
+| p+ guard ring | `beamlay/guard.py` | inner box, ring width, contact pitch; `around()` takes the box it encloses and a `clearance` | B |
 
 Lengths are in um on the 5 nm grid. A parameter out of range raises `ValueError` naming it, before
 anything is drawn. The transistor is drawn as rows of fingers with its gates on Metal1 bars, its
 drains gathered on Metal2 and Metal3 buses, its sources on a Metal4 plate, and p+ (NMOS) or n+
 (PMOS) taps on both sides. A row that would put diffusion further from a tap than the latch-up rule
-allows is folded into more rows. `spice()` states the device as `w = wf*nf`, `ng = nf`, `m = n`.
+allows is folded into more rows. Mirrored rows share a gate bar, which carries one contact array
+whatever the lengths of the two rows. `spice()` states the device as `w = wf*nf`, `ng = nf`, `m = n`.
+
+With `dummies=True` every row carries one more gate at each end, with its gate and both its
+diffusions on S, so that a small device (a replica or a mirror unit) sees the row ends of the wide
+one it copies. The dummy gate is tied through a contacted poly pad beside the row. Both ends of a
+row must then be sources, so `nf` must be even. LVS drops the shorted dummies and `spice()` leaves
+them out. Cell names carry `_ends1` and `_dummies` where those options differ from the default.
+
+A guard ring must keep `guard.min_clearance()` (0.34 um, set by pSD.b) from what it encloses.
+`guard.around(layout, box, clearance)` draws the ring that far from a box and raises `ValueError`
+naming `clearance` below the minimum.
 The narrowest finger is 0.30 um (Cnt.a + 2 Cnt.c), wider than the kit's 0.15 um, because we draw
 no dog-bone diffusion under the contacts.
 
