@@ -328,7 +328,7 @@ def pair_rows(counts):
         raise ValueError(f"rows of more than two lengths cannot be paired: {counts}")
     left = {length: counts.count(length) for length in lengths}
     ends = []
-    for slot in range(1 if len(counts) % 2 else 2):
+    for _ in range(1 if len(counts) % 2 else 2):
         odd = [length for length in lengths if left[length] % 2]
         pick = odd[0] if odd else max(lengths, key=lambda length: left[length])
         left[pick] -= 1
