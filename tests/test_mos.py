@@ -135,27 +135,34 @@ def contact_shapes(cell):
     return list(db.Region(cell.begin_shapes_rec(target.layer(*tech.layer("Cont")))).merged().each())
 
 
+def gates_per_row(cell):
+    """Gate count of each row, from the bottom row up."""
+    counts = {}
+    for gate in gates(cell).each():
+        counts[gate.bbox().bottom] = counts.get(gate.bbox().bottom, 0) + 1
+    return [counts[y] for y in sorted(counts)]
+
+
 # Uneven folds put a longer row below a shorter one on a shared gate bar (21, 21, 20 with n = 1)
-# or the other way round (32 + 31 with n = 2, where rows 1 and 2 meet).
+# or the other way round (32 + 31 with n = 2, where rows 1 and 2 meet). Each point gives the gates
+# of every row: two a finger in the cascode, and the dummies included.
 UNEVEN = [
     ("mos", dict(kind="nmos", wf=2.0, nf=62, n=1, l=0.915), [21, 21, 20]),
     ("mos", dict(kind="nmos", wf=2.0, nf=63, n=2, l=0.35), [32, 31, 32, 31]),
     ("mos", dict(kind="pmos", wf=2.0, nf=62, n=1, l=0.915, ends=1), [21, 21, 20]),
     ("mos", dict(kind="pmos", wf=2.0, nf=63, n=2, l=0.35), [32, 31, 32, 31]),
-    ("cascode", dict(kind="nmos", wf=1.53, nf=59, n=1, l1=0.315, l2=0.365), [20, 20, 19]),
-    ("cascode", dict(kind="pmos", wf=0.835, nf=31, n=2, l1=0.37, l2=0.28), [16, 15, 16, 15]),
+    ("cascode", dict(kind="nmos", wf=1.53, nf=59, n=1, l1=0.315, l2=0.365), [40, 40, 38]),
+    ("cascode", dict(kind="pmos", wf=0.835, nf=31, n=2, l1=0.37, l2=0.28), [32, 30, 32, 30]),
+    ("mos", dict(kind="nmos", wf=2.0, nf=62, n=2, l=0.5, dummies=True), [34, 32, 32, 34]),
+    ("mos", dict(kind="pmos", wf=0.3, nf=2, n=3, l=0.13, ends=1, dummies=True), [4, 4, 4]),
 ]
 
 
-@pytest.mark.parametrize("device, params, folds", UNEVEN)
-def test_shared_gate_bars_carry_single_contacts(new_layout, device, params, folds):
+@pytest.mark.parametrize("device, params, rows", UNEVEN)
+def test_shared_gate_bars_carry_single_contacts(new_layout, device, params, rows):
     draw = mos.mos if device == "mos" else cascode.cascode
     cell = draw(new_layout(), **params)
-    per_row = {}
-    for gate in gates(cell).each():
-        per_row[gate.bbox().bottom] = per_row.get(gate.bbox().bottom, 0) + 1
-    gates_per_finger = 2 if device == "cascode" else 1
-    assert [per_row[y] for y in sorted(per_row)] == [gates_per_finger * count for count in folds]
+    assert gates_per_row(cell) == rows
     size = route.um(tech.rule("Cnt.a"))
     odd = [shape.bbox() for shape in contact_shapes(cell)
            if not shape.is_box() or (shape.bbox().width(), shape.bbox().height()) != (size, size)]
@@ -165,12 +172,9 @@ def test_shared_gate_bars_carry_single_contacts(new_layout, device, params, fold
 # dummy gates
 
 def test_dummies_add_one_gate_at_each_row_end(new_layout):
-    cell = mos.mos(new_layout(), "nmos", 2.0, 62, 2, 0.5, dummies=True)
-    per_row = {}
-    for gate in gates(cell).each():
-        per_row[gate.bbox().bottom] = per_row.get(gate.bbox().bottom, 0) + 1
-    assert sum(per_row.values()) == 62 * 2 + 2 * len(per_row)
-    assert all(count % 2 == 0 for count in per_row.values())
+    rows = gates_per_row(mos.mos(new_layout(), "nmos", 2.0, 62, 2, 0.5, dummies=True))
+    assert sum(rows) == 62 * 2 + 2 * len(rows)
+    assert all(count % 2 == 0 for count in rows)
 
 
 @pytest.mark.parametrize("counts", [[32, 30, 32, 30], [30, 32, 30, 32], [21, 21, 20], [20, 21, 21], [4, 6]])
@@ -203,14 +207,3 @@ def test_options_name_the_cell_and_leave_the_device_line():
     assert dummied.split()[1] == "nmos_wf4_nf2_n1_l0p13_ends1_dummies"
     assert dummied.splitlines()[1] == plain.splitlines()[1]
 
-
-UNEVEN_DUMMIES = [
-    # gates per row, dummies included
-    ("mos", dict(kind="nmos", wf=2.0, nf=62, n=2, l=0.5, dummies=True), [34, 32, 32, 34]),
-    ("mos", dict(kind="pmos", wf=0.3, nf=2, n=3, l=0.13, ends=1, dummies=True), [4, 4, 4]),
-]
-
-
-@pytest.mark.parametrize("device, params, folds", UNEVEN_DUMMIES)
-def test_shared_gate_bars_with_dummies_carry_single_contacts(new_layout, device, params, folds):
-    test_shared_gate_bars_carry_single_contacts(new_layout, device, params, folds)
