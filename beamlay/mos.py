@@ -17,6 +17,9 @@ DRAIN_STRAP = 0.8
 SIDE_MARGIN = 0.9
 DRAIN_OFFSET = 0.4
 
+# metal that carries each drain net from its fingers up to the drain bus
+DRAINS = {"D": "Metal2"}
+
 
 def min_finger_width():
     """Narrowest finger that still takes a contact column: the kit's minimum or Cnt.a + 2 Cnt.c."""
@@ -183,15 +186,16 @@ def draw_tie(cell, plan, placed, lengths, index):
                                              metal[1], contact_y[1] + um(rule("M1.c1")))))
 
 
-def draw_row(cell, plan, row, lengths, roles, gate_nets, bars):
+def draw_row(cell, plan, row, lengths, roles, gate_nets, bars, drains=DRAINS):
     """One row of fingers.
 
     lengths gives each finger's gate length in database units, roles each diffusion region's net
-    (S, D or MID), gate_nets each finger's gate net and bars the gate net of the bottom and of the
-    top bar (None for no bar). A gate on the net S at either end of the row is a dummy, tied to the
-    source beside the row. Returns the row's gate bars, drain bus, source plate and outline,
-    placed in the cell. The bars are returned as (net, poly, metal) boxes and drawn by draw_rows,
-    because mirrored rows share a bar.
+    (S, MID or a drain net), gate_nets each finger's gate net and bars the gate net of the bottom
+    and of the top bar (None for no bar). drains maps each drain net to the metal (Metal2 or
+    Metal3) that carries it up to its bus. A gate on the net S at either end of the row is a
+    dummy, tied to the source beside the row. Returns the row's gate bars, drain buses by net,
+    source plate and outline, placed in the cell. The bars are returned as (net, poly, metal)
+    boxes and drawn by draw_rows, because mirrored rows share a bar.
     """
     offset, mirrored = plan.row_origin(row)
 
@@ -215,8 +219,13 @@ def draw_row(cell, plan, row, lengths, roles, gate_nets, bars):
             continue
         upper = db.Box(centre - plan.strip2 // 2, plan.strip_low, centre + plan.strip2 // 2, plan.strip_high)
         route.cuts(cell, "Via1", placed(upper), enclosure=(tech.rule("V1.c"), tech.rule("V1.c1")))
-        if role == "D":
-            put("Metal2", db.Box(upper.left, upper.bottom, upper.right, plan.bus[1]))
+        if role in drains:
+            if drains[role] == "Metal2":
+                put("Metal2", db.Box(upper.left, upper.bottom, upper.right, plan.bus[1]))
+                continue
+            put("Metal2", db.Box(upper.left, plan.source_low, upper.right, upper.top))
+            route.cuts(cell, "Via2", placed(upper), enclosure=(tech.rule("Mn.c"), tech.rule("Mn.c1")))
+            put("Metal3", db.Box(upper.left, plan.source_low, upper.right, plan.bus[1]))
             continue
         put("Metal2", db.Box(upper.left, plan.source_low, upper.right, upper.top))
         put("Metal3", db.Box(upper.left, plan.source_low, upper.right, upper.top))
@@ -232,7 +241,7 @@ def draw_row(cell, plan, row, lengths, roles, gate_nets, bars):
     for index in sorted({0, len(gate_nets) - 1}):
         if gate_nets[index] == "S":
             draw_tie(cell, plan, placed, lengths, index)
-    drawn = {"bars": [], "bus": [], "plate": [], "middle": []}
+    drawn = {"bars": [], "bus": {}, "plate": [], "middle": []}
     for side, poly, metal in (("bottom", plan.bar_poly, plan.bar_metal), ("top", plan.top_poly, plan.top_metal)):
         reached = [index for index, net in enumerate(gate_nets) if net == bars[side]]
         if not reached:
@@ -242,7 +251,8 @@ def draw_row(cell, plan, row, lengths, roles, gate_nets, bars):
         drawn["bars"].append((bars[side], placed(db.Box(left, poly[0], right, poly[1])),
                               placed(db.Box(left, metal[0], right, metal[1]))))
 
-    drawn["bus"].append(placed(db.Box(plan.region_x(lengths, 1), plan.bus[0], width, plan.bus[1])))
+    for net in sorted(set(roles) & set(drains)):
+        drawn["bus"][net] = [placed(db.Box(plan.region_x(lengths, 1), plan.bus[0], width, plan.bus[1]))]
     drawn["plate"].append(placed(db.Box(0, plan.strip_low, width, plan.strip_high)))
     if plan.middle:
         drawn["middle"].append(placed(db.Box(0, plan.middle[0], width, plan.middle[1])))
@@ -276,13 +286,15 @@ def draw_bars(cell, plan, bars):
     return drawn
 
 
-def draw_rows(cell, plan, rows, bars):
+def draw_rows(cell, plan, rows, bars, drains=DRAINS):
     """Every row of a device, each given as (lengths, roles, gate nets), gathered by kind."""
-    drawn = {"bars": [], "bus": [], "plate": [], "middle": [], "outline": []}
+    drawn = {"bars": [], "bus": {}, "plate": [], "middle": [], "outline": []}
     for row, (lengths, roles, gate_nets) in enumerate(rows):
-        part = draw_row(cell, plan, row, lengths, roles, gate_nets, bars)
-        for key in ("bars", "bus", "plate", "middle"):
+        part = draw_row(cell, plan, row, lengths, roles, gate_nets, bars, drains)
+        for key in ("bars", "plate", "middle"):
             drawn[key] += part[key]
+        for net, boxes in part["bus"].items():
+            drawn["bus"].setdefault(net, []).extend(boxes)
         drawn["outline"].append(part["outline"])
     drawn["bars"] = draw_bars(cell, plan, drawn["bars"])
     return drawn
@@ -364,22 +376,28 @@ def draw_body(cell, kind, core):
     return left
 
 
-def finish(cell, kind, plan, drawn, gate_sides):
-    """Gate straps, drain strap, source strap, body and the common pins around the rows.
+def row_span(drawn):
+    """(right edge, bottom, top) of the rows, in database units; the rows start at x = 0."""
+    outline = drawn["outline"]
+    return max(box.right for box in outline), min(box.bottom for box in outline), max(box.top for box in outline)
 
-    gate_sides maps each gate net to the sides ('left', 'right') whose Metal1 straps collect its
-    bars. Returns the gate straps by net.
+
+def gate_columns(drawn):
+    """x spans of the Metal1 gate straps on the left and the right of the rows."""
+    width = row_span(drawn)[0]
+    margin, strap = side_margin(), um(SIDE_STRAP)
+    return {"left": (-margin - strap, -margin), "right": (width + margin, width + margin + strap)}
+
+
+def draw_gate_straps(cell, drawn, gate_sides):
+    """Metal1 gate straps, and each bar stretched to the straps of its net.
+
+    gate_sides maps each gate net to the sides ('left', 'right') whose straps collect its bars.
+    Returns the first strap of each net.
     """
-    width = max(box.right for box in drawn["outline"])
-    margin = side_margin()
-    strap = um(SIDE_STRAP)
-    low = min(box.bottom for box in drawn["outline"])
-    high = max(box.top for box in drawn["outline"])
-
-    # gate straps, and each bar stretched to the straps of its net
     bar_low = min(box.bottom for _, box in drawn["bars"])
     bar_high = max(box.top for _, box in drawn["bars"])
-    columns = {"left": (-margin - strap, -margin), "right": (width + margin, width + margin + strap)}
+    columns = gate_columns(drawn)
     gates = {}
     for net, sides in gate_sides.items():
         for side in sides:
@@ -391,30 +409,55 @@ def finish(cell, kind, plan, drawn, gate_sides):
         left = min([box.left] + [column[0] for column in reach])
         right = max([box.right] + [column[1] for column in reach])
         route.rect(cell, "Metal1", db.Box(left, box.bottom, right, box.top))
+    return gates
+
+
+def draw_source(cell, drawn):
+    """Source plates on Metal4, gathered by one strap on the left. Returns the strap."""
+    plates = drawn["plate"]
+    source = db.Box(-side_margin() - um(SOURCE_STRAP), min(box.bottom for box in plates),
+                    -side_margin(), max(box.top for box in plates))
+    route.rect(cell, "Metal4", source)
+    for box in plates:
+        route.rect(cell, "Metal4", db.Box(source.left, box.bottom, box.right, box.top))
+    return source
+
+
+def draw_frame(cell, kind, drawn, source, right):
+    """Body taps around the rows, from the source strap on the left to x = right.
+
+    Pins S on the source strap and B on the left tap.
+    """
+    width, low, high = row_span(drawn)
+    core = db.Box(source.left, low, max(gate_columns(drawn)["right"][1], right), high)
+    body = draw_body(cell, kind, core)
+    route.pin(cell, "Metal4", source, "S")
+    route.pin(cell, "Metal1", body, "B")
+
+
+def finish(cell, kind, plan, drawn, gate_sides):
+    """Gate straps, drain strap, source strap, body and the common pins around the rows.
+
+    gate_sides maps each gate net to the sides ('left', 'right') whose Metal1 straps collect its
+    bars. Returns the gate straps by net.
+    """
+    gates = draw_gate_straps(cell, drawn, gate_sides)
 
     # drain buses on Metal2 and Metal3, gathered by one strap on Metal3
-    drain_left = width + um(DRAIN_OFFSET)
-    drain = db.Box(drain_left, min(b.bottom for b in drawn["bus"]), drain_left + um(DRAIN_STRAP),
-                   max(b.top for b in drawn["bus"]))
-    for box in drawn["bus"]:
+    buses = drawn["bus"]["D"]
+    drain_left = row_span(drawn)[0] + um(DRAIN_OFFSET)
+    drain = db.Box(drain_left, min(box.bottom for box in buses), drain_left + um(DRAIN_STRAP),
+                   max(box.top for box in buses))
+    for box in buses:
         bus = db.Box(box.left, box.bottom, drain.right, box.top)
         route.rect(cell, "Metal2", bus)
         route.rect(cell, "Metal3", bus)
         route.cuts(cell, "Via2", bus)
     route.rect(cell, "Metal3", drain)
 
-    # source plates on Metal4, gathered by one strap on the left
-    source = db.Box(-margin - um(SOURCE_STRAP), min(b.bottom for b in drawn["plate"]),
-                    -margin, max(b.top for b in drawn["plate"]))
-    route.rect(cell, "Metal4", source)
-    for box in drawn["plate"]:
-        route.rect(cell, "Metal4", db.Box(source.left, box.bottom, box.right, box.top))
-
-    core = db.Box(source.left, low, max(width + margin + strap, drain.right), high)
-    body = draw_body(cell, kind, core)
+    source = draw_source(cell, drawn)
+    draw_frame(cell, kind, drawn, source, drain.right)
     route.pin(cell, "Metal3", drain, "D")
-    route.pin(cell, "Metal4", source, "S")
-    route.pin(cell, "Metal1", body, "B")
     return gates
 
 

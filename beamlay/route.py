@@ -144,6 +144,11 @@ def ports(cell):
     return found
 
 
+def place(top, cell, x=0.0, y=0.0):
+    """An instance of cell in top, its origin moved to (x, y) in um."""
+    return top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(y))))
+
+
 def expose(top, instance, names=None, rename=None):
     """Copy the ports of an instance's cell into the top cell, moved with the instance.
 

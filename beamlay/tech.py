@@ -6,6 +6,8 @@ import re
 from functools import lru_cache
 from pathlib import Path
 
+import klayout.db as db
+
 KIT = "ihp-sg13g2"
 
 # database unit of every layout we write
@@ -13,6 +15,13 @@ DBU = 0.001
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+
+
+def new_layout():
+    """An empty layout in our database unit."""
+    layout = db.Layout()
+    layout.dbu = DBU
+    return layout
 
 
 def kit_root():
