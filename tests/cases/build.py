@@ -8,12 +8,13 @@ from pathlib import Path
 
 import klayout.db as db
 
-from beamlay import cascode, guard, mos, route, tech
+from beamlay import cascode, guard, mirror, mos, route, tech
 
 CASES = Path(__file__).with_name("primitives.toml")
 
 
-DEVICES = {"mos": (mos.mos, mos.spice), "cascode": (cascode.cascode, cascode.spice)}
+DEVICES = {"mos": (mos.mos, mos.spice), "cascode": (cascode.cascode, cascode.spice),
+           "mirror": (mirror.mirror, mirror.spice)}
 
 
 def guarded(layout, device, clearance, width=None, pitch=None, **params):

@@ -35,6 +35,18 @@ cascode = [
     { kind = "pmos", wf = 0.835, nf = 31, n = 2, l1 = 0.37, l2 = 0.28 },
 ]
 
+
+# common-centroid mirrors, m units on IN and k on OUT (finding DR9)
+mirror = [
+    { kind = "pmos", wf = 1.0, nf = 2, l = 0.13, m = 2, k = 5 },
+    { kind = "pmos", wf = 2.0, nf = 2, l = 0.5, m = 2, k = 10 },
+    { kind = "nmos", wf = 1.0, nf = 2, l = 0.13, m = 1, k = 2 },
+    { kind = "nmos", wf = 2.0, nf = 2, l = 0.5, m = 2, k = 6 },
+    { kind = "nmos", wf = 0.5, nf = 4, l = 0.25, m = 5, k = 2 },
+    { kind = "nmos", wf = 0.3, nf = 2, l = 0.13, m = 2, k = 2 },
+    { kind = "pmos", wf = 4.0, nf = 6, l = 0.35, m = 3, k = 4 },
+]
+
 # guard rings around a device, at three sizes; width and pitch of the ring default to their minimum
 guarded = [
     { device = "mos", kind = "nmos", wf = 0.5, nf = 1, n = 1, l = 0.13, clearance = 0.5 },
