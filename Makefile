@@ -2,25 +2,33 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all cases test unit rings signoff clean
+BLOCKS := bias_mirror
 
-all: cases
+.PHONY: all cases blocks $(BLOCKS) test unit rings signoff clean
+
+all: cases blocks
 
 cases:
 	$(PYTHON) tests/cases/build.py --out build
+
+blocks: $(BLOCKS)
+
+bias_mirror:
+	$(PYTHON) blocks/bias_mirror/layout.py --out build
+	blocks/bias_mirror/netlist.sh build/netlists/bias_mirror.spice
 
 test: all unit rings signoff
 
 unit:
 	$(PYTHON) -m pytest -q
 
-rings: cases
-	@cells=$$($(PYTHON) tests/cases/build.py --names --ringed) || exit 1; \
+rings: cases blocks
+	@cells="$$($(PYTHON) tests/cases/build.py --names --ringed) $(BLOCKS)" || exit 1; \
 	for cell in $$cells; do \
 		$(PYTHON) -m beamlay.rings build/gds/$$cell.gds || exit 1; \
 	done
 
-signoff: cases
+signoff: cases blocks
 	signoff run signoff/driver.toml
 
 clean:

@@ -9,12 +9,23 @@ from tests.cases import build
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def test_signoff_lists_every_case_cell_once():
+def blocks():
+    return [path.parent.name for path in (ROOT / "blocks").glob("*/layout.py")]
+
+
+def test_signoff_lists_every_block_and_case_cell_once():
     with open(ROOT / "signoff" / "driver.toml", "rb") as handle:
         config = tomllib.load(handle)
     listed = config["library"]["cells"]
-    assert sorted(listed) == sorted(build.names())
+    assert "bias_mirror" in blocks()
+    assert sorted(listed) == sorted(build.names() + blocks())
     assert len(set(listed)) == len(listed)
+
+
+def test_make_builds_and_checks_every_block():
+    makefile = (ROOT / "Makefile").read_text()
+    line = next(line for line in makefile.splitlines() if line.startswith("BLOCKS :="))
+    assert sorted(line.split(":=")[1].split()) == sorted(blocks())
 
 
 def test_the_issue_points_are_cases():
@@ -27,6 +38,9 @@ def test_the_issue_points_are_cases():
     assert sum(1 for kind, params in build.load() if kind == "mos" and params["kind"] == "pmos") >= 3
     rings = [params for kind, params in build.load() if kind == "guarded"]
     assert len({params["clearance"] for params in rings}) >= 3
+    mirrors = {(params["kind"], params["m"], params["k"]) for kind, params in build.load() if kind == "mirror"}
+    assert {("pmos", 2, 5), ("pmos", 2, 10), ("nmos", 1, 2), ("nmos", 2, 6)} <= mirrors
+    assert any(params["nf"] > 2 for kind, params in build.load() if kind == "mirror")
 
 
 def test_every_case_draws_a_cell_named_as_its_subcircuit(tmp_path):
