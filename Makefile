@@ -4,7 +4,7 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 BLOCKS := bias_mirror
 
-.PHONY: all cases blocks $(BLOCKS) test unit rings signoff clean
+.PHONY: all cases blocks $(BLOCKS) datasheets test unit rings signoff clean
 
 all: cases blocks
 
@@ -16,6 +16,10 @@ blocks: $(BLOCKS)
 bias_mirror:
 	$(PYTHON) blocks/bias_mirror/layout.py --out build
 	blocks/bias_mirror/netlist.sh build/netlists/bias_mirror.spice
+
+# rewrites the generated tables in doc/, which are committed
+datasheets: blocks
+	$(PYTHON) benches/bias_mirror/run.py
 
 test: all unit rings signoff
 

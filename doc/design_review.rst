@@ -100,7 +100,15 @@ Findings
      - A 1:5 common-centroid mirror has no centre, while the doubled 1:10 could be drawn.
      - Ratios are given in units as m:k, 2:5 for the design and 2:10 for the fault, and a ratio
        with no common-centroid pattern raises ``ValueError``.
-     - Not built yet (``beamlay:primitive:common_centroid_mirror``).
+     - Built in ``beamlay/mirror.py``. ``pattern(m, k)`` lays the units out symmetrically about
+       the centre of one row, the odd count taking the centre unit, so a ratio whose counts are
+       both odd raises ``ValueError`` before anything is drawn. 2:5 gives B A B B B A B and 2:10
+       gives B B A B B B B B B A B B. ``tests/test_mirror.py`` checks the centroids at 2:5, 2:10
+       and five other ratios, both from the pattern and from the drawn drain columns, and that
+       1:5, 5:1, 1:1 and 3:7 raise. DRC, LVS and extraction pass in ``signoff run`` on the seven
+       mirror cases of ``tests/cases/primitives.toml`` (2:5 and 2:10 in PMOS, 1:2, 2:6, 5:2 and
+       2:2 in NMOS, 3:4 in PMOS with six fingers) and on the ``bias_mirror`` block (2:5). The
+       2:10 fault is not built yet (``beamlay:fault:double_mirror_ratio``).
    * - DR10
      - minor
      - 21 pF of MIM at 1.5 fF/um2 leaves no area margin in 20,000 um2.
@@ -161,9 +169,9 @@ Findings
      - DRC and LVS of five cases with dummies: nmos wf 4 nf 2 n 1, nmos wf 0.3 nf 2 n 3, nmos
        wf 2 nf 62 n 2 l 0.5, pmos wf 2 nf 2 n 1 with one gate end and pmos wf 1 nf 4 n 3 l 0.25.
        ``test_dummies_extract_with_every_terminal_on_the_source`` runs the kit's LVS extraction on
-       two of them and finds every dummy on S, S, S and B. The mirror and the replica that will use
-       the option are not built yet (``beamlay:primitive:common_centroid_mirror``,
-       ``beamlay:block:driver_layout``).
+       two of them and finds every dummy on S, S, S and B. The mirror (``beamlay/mirror.py``) ends
+       its row in the same dummies, and its seven cases pass DRC and LVS. The replica that will
+       use the option is not built yet (``beamlay:block:driver_layout``).
 
 Second reading of the plan
 --------------------------

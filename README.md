@@ -26,6 +26,8 @@ the Python packages of `pyproject.toml`, runs `make test` with an empty HOME and
 | Python 3.11 with klayout and pytest | drawing, the ring check, unit tests |
 | the ihp-sg13g2 kit under `$PDK_ROOT` | layers, rule values and device limits, read at run time |
 | KLayout, Magic, Netgen and ngspice | called by the kit's decks and by `signoff` |
+| xschem, with the kit's xschemrc | netlists of the block schematics |
+| ngspice with the kit's models | block testbenches |
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification |
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
@@ -38,6 +40,7 @@ everything that failed is on `signoff/pending`, which is not a sign-off.
 | multi-finger transistor | `beamlay/mos.py` | kind (nmos, pmos), finger width `wf`, fingers `nf` (1 to 64), parallel cells `n`, length `l`, gate contacts at one or both `ends`, `dummies` at the row ends | D G S B |
 | stacked cascode | `beamlay/cascode.py` | kind, `wf`, `nf`, `n`, `l1`, `l2` | D G1 G2 MID S B |
 | p+ guard ring | `beamlay/guard.py` | inner box, ring width, contact pitch; `around()` takes the box it encloses and a `clearance` | B |
+| common-centroid mirror | `beamlay/mirror.py` | kind, unit `wf`, `nf` (even) and `l`, `m` units on IN and `k` units on OUT | IN OUT S B |
 
 Lengths are in um on the 5 nm grid. A parameter out of range raises `ValueError` naming it, before
 anything is drawn. The transistor is drawn as rows of fingers with its gates on Metal1 bars, its
@@ -52,6 +55,14 @@ one it copies. The dummy gate is tied through a contacted poly pad beside the ro
 row must then be sources, so `nf` must be even. LVS drops the shorted dummies and `spice()` leaves
 them out. Cell names carry `_ends1` and `_dummies` where those options differ from the default.
 
+The mirror places its m + k units in one row, in an order that is symmetric about the row's
+centre, so IN and OUT share a centroid. For 2:5 the row reads B A B B B A B, with A on IN. The odd
+count takes the centre unit, so a ratio whose two counts are both odd (1:5, say) has no such order
+and raises `ValueError`. The units abut at their sources, which needs an even `nf`, and the row
+ends in one dummy gate on each side. IN is diode connected inside the cell. A row that would put
+diffusion further from the taps than the latch-up rule allows raises `ValueError`, because the
+mirror is never folded into more rows.
+
 A guard ring must keep `guard.min_clearance()` (0.34 um, set by pSD.b) from what it encloses.
 `guard.around(layout, box, clearance)` draws the ring that far from a box and raises `ValueError`
 naming `clearance` below the minimum.
@@ -60,6 +71,19 @@ no dog-bone diffusion under the contacts.
 
 `beamlay/tech.py` reads the kit's technology parameters and layer map, and `beamlay/route.py` holds
 the via arrays, via stacks, straps and pins that blocks are wired with.
+
+## Blocks
+
+| block | folder | what it is | ports |
+|---|---|---|---|
+| bias mirror | `blocks/bias_mirror/` | PMOS mirror of 2:5 units in a p+ guard ring, turning 50 uA drawn out of IN into 125 uA out of OUT | VDD IN OUT VSS |
+
+A block keeps its sizes in `sizing.json`, draws its layout in `layout.py` from library calls only,
+and has an xschem schematic whose netlist, written in batch mode by the block's `netlist.sh`, is
+the reference for LVS. `make` builds both into `build/`. The testbench of the bias mirror,
+`benches/bias_mirror/run.py`, runs ngspice at the three corners of the specification and rewrites
+the generated table of its datasheet, `doc/bias_mirror.rst` (`make datasheets`). A unit test fails
+when the committed table differs from a fresh run.
 
 ## Checks
 
