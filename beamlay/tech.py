@@ -95,5 +95,7 @@ def to_dbu(value):
 
 
 def on_grid(value):
+    """True where value, in um, lies on the grid. Only float rounding is forgiven, because a length
+    a fraction of a database unit off would be drawn rounded but netlisted as given."""
     step = to_dbu(grid())
-    return to_dbu(value) % step == 0 and abs(to_dbu(value) * DBU - value) < DBU / 10
+    return to_dbu(value) % step == 0 and abs(to_dbu(value) * DBU - value) < 1e-9

@@ -32,6 +32,16 @@ def test_grid_check():
     assert not tech.on_grid(0.502)
 
 
+@pytest.mark.parametrize("value", [0.1301, 0.13005, 0.13 + 2e-9])
+def test_a_fraction_of_a_database_unit_off_the_grid_fails(value):
+    assert not tech.on_grid(value)
+
+
+@pytest.mark.parametrize("value", [0.1 + 0.2 + 0.03, 0.13 * 3, 4.0 * 2 / 3 * 0.75 + 0.005])
+def test_float_rounding_stays_on_the_grid(value):
+    assert tech.on_grid(value)
+
+
 def test_missing_kit_raises(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(RuntimeError, match="ihp-sg13g2"):
