@@ -64,9 +64,7 @@ def spice(kind="nmos", wf=2.0, nf=1, n=1, l1=0.13, l2=0.13, name=None):
     """The subcircuit of cascode() at the same parameters."""
     check(kind, wf, nf, n, l1, l2)
     name = name or default_name(kind, wf, nf, n, l1, l2)
-    width = round(wf * nf, 6)
-    model = mos.KINDS[kind]
     return (f".subckt {name} D G1 G2 MID S B\n"
-            f"XM1 MID G1 S B {model} w={width:g}u l={l1:g}u ng={nf} m={n}\n"
-            f"XM2 D G2 MID B {model} w={width:g}u l={l2:g}u ng={nf} m={n}\n"
-            f".ends {name}\n")
+            + mos.device("XM1", ["MID", "G1", "S", "B"], kind, wf, nf, l1, n)
+            + mos.device("XM2", ["D", "G2", "MID", "B"], kind, wf, nf, l2, n)
+            + f".ends {name}\n")

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from beamlay import mos, route, tech
+from beamlay import mos, route
 from beamlay.route import um
 
 MAX_UNITS = 64
@@ -27,6 +27,9 @@ def check(kind, wf, nf, l, m, k):
         raise ValueError(f"nf = {nf} must be even, so that every unit starts and ends in a source "
                          "and neighbouring units share it")
     check_ratio(m, k)
+    if not mos.within_reach(kind, mos.Fingers(wf, l), [um(l)] * ((m + k) * nf + 2)):
+        raise ValueError(f"a row of m + k = {m + k} units of nf = {nf} fingers at l = {l:g} um puts diffusion "
+                         "further from the body taps than the latch-up rule allows")
 
 
 def pattern(m, k):
@@ -67,17 +70,12 @@ def mirror(layout, kind="nmos", wf=2.0, nf=2, l=0.5, m=2, k=5, name=None):
     check(kind, wf, nf, l, m, k)
     plan = mos.Fingers(wf, l)
     units = pattern(m, k)
-    gates = len(units) * nf + 2
-    limit = um(tech.rule("LU.b") if kind == "nmos" else tech.rule("LU.a"))
-    if plan.width([um(l)] * gates) / 2 + mos.tap_offset() > limit:
-        raise ValueError(f"a row of m + k = {len(units)} units of nf = {nf} fingers at l = {l:g} um puts diffusion "
-                         "further from the body taps than the latch-up rule allows")
     cell = layout.create_cell(name or default_name(kind, wf, nf, l, m, k))
 
     # regions run S, drain, S, drain, ... S within each unit, with the dummies' S outside
     roles = ["S", "S"] + [region for net in units for region in [net, "S"] * (nf // 2)] + ["S"]
     nets = ["S"] + ["G"] * (len(units) * nf) + ["S"]
-    row = ([um(l)] * gates, roles, nets)
+    row = ([um(l)] * len(nets), roles, nets)
     drawn = mos.draw_rows(cell, plan, [row], {"bottom": "G", "top": "G"}, DRAINS)
     strap = mos.draw_gate_straps(cell, drawn, {"G": ("left", "right")})["G"]
 
@@ -108,9 +106,7 @@ def spice(kind="nmos", wf=2.0, nf=2, l=0.5, m=2, k=5, name=None):
     """The subcircuit of mirror() at the same parameters. The dummies are shorted, and LVS drops them."""
     check(kind, wf, nf, l, m, k)
     name = name or default_name(kind, wf, nf, l, m, k)
-    width = round(wf * nf, 6)
-    model = mos.KINDS[kind]
     return (f".subckt {name} IN OUT S B\n"
-            f"XM1 IN IN S B {model} w={width:g}u l={l:g}u ng={nf} m={m}\n"
-            f"XM2 OUT IN S B {model} w={width:g}u l={l:g}u ng={nf} m={k}\n"
-            f".ends {name}\n")
+            + mos.device("XM1", ["IN", "IN", "S", "B"], kind, wf, nf, l, m)
+            + mos.device("XM2", ["OUT", "IN", "S", "B"], kind, wf, nf, l, k)
+            + f".ends {name}\n")

@@ -310,6 +310,13 @@ def tap_offset():
     return side_margin() + um(SOURCE_STRAP) + 2 * um(tech.rule("M1.b"))
 
 
+def within_reach(kind, plan, lengths):
+    """True where a row of gates of these lengths keeps its diffusion within LU.b (LU.a in NWell)
+    of the side taps."""
+    limit = um(tech.rule("LU.b") if kind == "nmos" else tech.rule("LU.a"))
+    return plan.width(lengths) / 2 + tap_offset() <= limit
+
+
 def row_fingers(kind, plan, fingers, unit, ends=()):
     """Fold one cell of fingers into as few rows as keep every diffusion within the latch-up reach.
 
@@ -318,9 +325,8 @@ def row_fingers(kind, plan, fingers, unit, ends=()):
     point of diffusion must lie within LU.b (LU.a in NWell) of a side tap. Returns the finger count
     of each row.
     """
-    limit = um(tech.rule("LU.b") if kind == "nmos" else tech.rule("LU.a"))
     fit = 0
-    while fit < fingers and plan.width(unit * (fit + 1) + list(ends)) / 2 + tap_offset() <= limit:
+    while fit < fingers and within_reach(kind, plan, unit * (fit + 1) + list(ends)):
         fit += 1
     if fit == 0:
         raise ValueError("a single finger of this length is wider than the latch-up rule allows")
@@ -507,12 +513,14 @@ def mos(layout, kind="nmos", wf=2.0, nf=1, n=1, l=0.13, ends=2, dummies=False, n
     return cell
 
 
+def device(name, nets, kind, wf, nf, l, m):
+    """One instance line of the kit's MOS, whose w is the width of all nf fingers together."""
+    return f"{name} {' '.join(nets)} {KINDS[kind]} w={round(wf * nf, 6):g}u l={l:g}u ng={nf} m={m}\n"
+
+
 def spice(kind="nmos", wf=2.0, nf=1, n=1, l=0.13, ends=2, dummies=False, name=None):
     """The subcircuit of mos() at the same parameters. Dummies are shorted, and LVS drops them."""
     check(kind, wf, nf, n, l)
     check_options(nf, ends, dummies)
     name = name or mos_name(kind, wf, nf, n, l, ends, dummies)
-    width = round(wf * nf, 6)
-    return (f".subckt {name} D G S B\n"
-            f"XM1 D G S B {KINDS[kind]} w={width:g}u l={l:g}u ng={nf} m={n}\n"
-            f".ends {name}\n")
+    return f".subckt {name} D G S B\n" + device("XM1", ["D", "G", "S", "B"], kind, wf, nf, l, n) + f".ends {name}\n"

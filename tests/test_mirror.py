@@ -75,8 +75,12 @@ def test_unit_outside_limits_raises_naming_it(change, name):
 
 def test_row_past_the_latch_up_reach_raises(new_layout):
     mirror.mirror(new_layout(), "pmos", 1.0, 2, 0.5, 2, 10)
+    layout = new_layout()
     with pytest.raises(ValueError, match="m \\+ k = 13 units"):
-        mirror.mirror(new_layout(), "pmos", 1.0, 2, 1.0, 3, 10)
+        mirror.mirror(layout, "pmos", 1.0, 2, 1.0, 3, 10)
+    assert layout.cells() == 0
+    with pytest.raises(ValueError, match="m \\+ k = 13 units"):
+        mirror.spice("pmos", 1.0, 2, 1.0, 3, 10)
 
 
 def test_spice_writes_in_as_m_units_and_out_as_k():
