@@ -1,4 +1,3 @@
-import klayout.db as db
 import pytest
 
 from beamlay import tech
@@ -10,8 +9,7 @@ def new_layout():
     made = []
 
     def make():
-        layout = db.Layout()
-        layout.dbu = tech.DBU
+        layout = tech.new_layout()
         made.append(layout)
         return layout
 

@@ -9,8 +9,7 @@ BOX = (0, 0, 12.5, 8)
 
 @pytest.fixture
 def layout():
-    layout = db.Layout()
-    layout.dbu = tech.DBU
+    layout = tech.new_layout()
     return layout
 
 

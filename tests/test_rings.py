@@ -13,8 +13,7 @@ SIDES = ["bottom", "right", "top", "left"]
 
 @pytest.fixture
 def layout():
-    layout = db.Layout()
-    layout.dbu = tech.DBU
+    layout = tech.new_layout()
     return layout
 
 

@@ -6,8 +6,7 @@ from beamlay import route, tech
 
 @pytest.fixture
 def cell():
-    layout = db.Layout()
-    layout.dbu = tech.DBU
+    layout = tech.new_layout()
     top = layout.create_cell("top")
     yield top
     del layout

@@ -72,8 +72,7 @@ def build(out, path=CASES):
     start = time.monotonic()
     cases = load(path)
     for kind, params in cases:
-        layout = db.Layout()
-        layout.dbu = tech.DBU
+        layout = tech.new_layout()
         cell = BUILDERS[kind][0](layout, **params)
         text = netlist(kind, params)
         if cell.name != text.split()[1]:
