@@ -31,6 +31,10 @@ rings: cases blocks
 	for cell in $$cells; do \
 		$(PYTHON) -m beamlay.rings build/gds/$$cell.gds || exit 1; \
 	done
+	@cells="$$($(PYTHON) tests/cases/build.py --names --resistors)" || exit 1; \
+	for cell in $$cells; do \
+		$(PYTHON) -m beamlay.rings --only rppd build/gds/$$cell.gds || exit 1; \
+	done
 
 signoff: cases blocks
 	signoff run signoff/driver.toml

@@ -1,4 +1,5 @@
-"""Substrate tie checks on a GDS: every guard ring closed, every NMOS gate inside a p+ loop."""
+"""Geometric checks on a GDS: every guard ring closed, every NMOS gate inside a p+ loop, every rppd
+contacted at both heads."""
 
 import argparse
 import os
@@ -12,7 +13,9 @@ from beamlay.guard import PREFIX
 GDS_HEADER = b"\x00\x06\x00\x02"
 OASIS_HEADER = b"%SEMI-OASIS\r\n"
 
-LAYERS = ("Activ", "pSD", "NWell", "GatPoly", "Metal1", "Cont")
+LAYERS = ("Activ", "pSD", "NWell", "GatPoly", "PolyRes", "SalBlock", "Metal1", "Cont")
+
+PARTS = ("rings", "rppd")
 
 
 class CheckError(Exception):
@@ -183,36 +186,78 @@ def gate_findings(layout, top, layers):
     return findings, gates.count()
 
 
-def inspect(path, top=None):
-    """(findings, summary line) of every check on the layout at path."""
+# rppd resistors
+
+def resistor_findings(layout, top, layers):
+    """Every rppd body must have two heads, each with a contact under Metal1."""
+    poly = (flat(layout, top, layers["GatPoly"]) + flat(layout, top, layers["PolyRes"])).merged()
+    blocked = flat(layout, top, layers["SalBlock"])
+    implant = flat(layout, top, layers["pSD"])
+    activ = flat(layout, top, layers["Activ"])
+    bodies = (poly & blocked & implant).merged().outside(activ)
+    heads = (poly - blocked).merged()
+    tied = (flat(layout, top, layers["Cont"]) & flat(layout, top, layers["Metal1"])).merged()
+
+    findings = []
+    for body in sorted(bodies.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom)):
+        where = f"rppd at {um_point(layout, body.bbox().center())}"
+        ends = list(heads.interacting(db.Region(body)).each())
+        if len(ends) != 2:
+            findings.append(f"{where} has {plural(len(ends), 'head')} where two are expected")
+            continue
+        for end in sorted(ends, key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom)):
+            if (tied & db.Region(end)).is_empty():
+                findings.append(f"{where}: the head at {um_point(layout, end.bbox().center())} "
+                                "carries no contact under Metal1")
+    return findings, bodies.count()
+
+
+def inspect(path, top=None, parts=PARTS):
+    """(findings, summary line) of the checks named in parts on the layout at path.
+
+    A layout checked for rppd alone must hold at least one, so that a resistor whose layers went
+    missing is never passed as a layout without resistors.
+    """
     layout = load(path)
     cell = pick_top(layout, path, top)
     layers = layer_indexes(layout)
-    ring_list, ring_count = ring_findings(layout, cell, layers)
-    gate_list, gate_count = gate_findings(layout, cell, layers)
-    summary = (f"rings: {path} ({cell.name}) passes: {plural(ring_count, 'guard ring')} closed, "
-               f"{plural(gate_count, 'NMOS gate')} inside closed p+ loops")
-    return ring_list + gate_list, summary
+    findings, passed = [], []
+    if "rings" in parts:
+        ring_list, ring_count = ring_findings(layout, cell, layers)
+        gate_list, gate_count = gate_findings(layout, cell, layers)
+        findings += ring_list + gate_list
+        passed += [f"{plural(ring_count, 'guard ring')} closed",
+                   f"{plural(gate_count, 'NMOS gate')} inside closed p+ loops"]
+    if "rppd" in parts:
+        resistor_list, resistor_count = resistor_findings(layout, cell, layers)
+        if resistor_count == 0 and "rings" not in parts:
+            raise CheckError(f"no rppd found in {cell.name} where one is expected")
+        findings += resistor_list
+        passed.append(f"{plural(resistor_count, 'rppd')} contacted at both heads")
+    summary = f"rings: {path} ({cell.name}) passes: {', '.join(passed)}"
+    return findings, summary
 
 
-def check(path, top=None):
+def check(path, top=None, parts=PARTS):
     """Findings on the layout at path, as strings. Raises CheckError when it can't be checked."""
-    return inspect(path, top)[0]
+    return inspect(path, top, parts)[0]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m beamlay.rings",
-                                     description="Check guard rings and NMOS substrate ties in a GDS.",
+                                     description="Check guard rings, NMOS substrate ties and rppd contacts in a GDS.",
                                      epilog="Exit status: 0 pass, 1 findings, 2 the layout can't be checked.")
     parser.add_argument("layout", help="GDS file")
     parser.add_argument("--top", help="top cell (needed when the file has several)")
+    parser.add_argument("--only", choices=PARTS,
+                        help="run one part: rings (guard rings and NMOS gates) or rppd (resistor contacts)")
     try:
         args = parser.parse_args(argv)
     except SystemExit as stop:
         return stop.code
 
     try:
-        findings, summary = inspect(args.layout, args.top)
+        findings, summary = inspect(args.layout, args.top, (args.only,) if args.only else PARTS)
     except CheckError as error:
         print(f"rings: error: {error}", file=sys.stderr)
         return 2

@@ -43,6 +43,9 @@ def cut_rules(cut):
         return rule("TV1.a"), rule("TV1.b"), None, 0, (rule("TV1.c"), rule("TV1.d"))
     if cut == "TopVia2":
         return rule("TV2.a"), rule("TV2.b"), None, 0, (rule("TV2.c"), rule("TV2.d"))
+    if cut == "Vmim":
+        # the kit gives Vmim no rules of its own; its PCell draws it to the TopVia1 rules
+        return rule("TV1.a"), rule("TV1.b"), None, 0, (rule("Mim.d"), rule("TV1.d"))
     raise ValueError(f"unknown cut layer {cut}")
 
 

@@ -74,16 +74,26 @@ def rule(name):
     return float(value)
 
 
-def quantity(name):
-    """A device limit such as 'nmos_minW' ('0.15u'), in um."""
+PREFIXES = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def value(name):
+    """A device parameter of the kit such as 'cmim_maxC' ('8p'), as a plain SI number."""
     try:
         text = str(params()[name]).strip()
     except KeyError:
         raise KeyError(f"the kit's technology parameters have no entry {name}") from None
-    scale = {"m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}
-    if text and text[-1] in scale:
-        return float(text[:-1]) * scale[text[-1]]
-    return float(text) * 1e6
+    try:
+        if text and text[-1] in PREFIXES:
+            return float(text[:-1]) * PREFIXES[text[-1]]
+        return float(text)
+    except ValueError:
+        raise ValueError(f"the kit's technology parameter {name} = {text!r} is not a number") from None
+
+
+def quantity(name):
+    """A device limit such as 'nmos_minW' ('0.15u'), in um."""
+    return value(name) * 1e6
 
 
 def grid():

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from beamlay import guard
+from beamlay import decap, guard, rcnet
 from tests.cases import build
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,6 +41,17 @@ def test_the_issue_points_are_cases():
     mirrors = {(params["kind"], params["m"], params["k"]) for kind, params in build.load() if kind == "mirror"}
     assert {("pmos", 2, 5), ("pmos", 2, 10), ("nmos", 1, 2), ("nmos", 2, 6)} <= mirrors
     assert any(params["nf"] > 2 for kind, params in build.load() if kind == "mirror")
+
+    # RC networks near (200 ohm, 2 pF), (1 kohm, 1 pF) and (4 kohm, 0.5 pF), within 5 %
+    networks = [params for kind, params in build.load() if kind == "rcnet" and "cap_w" in params]
+    for ohm, farad in [(200, 2e-12), (1000, 1e-12), (4000, 0.5e-12)]:
+        assert any(rcnet.resistance(params["w"], params["l"]) == pytest.approx(ohm, rel=0.05)
+                   and decap.capacitance(params["cap_w"], params["cap_l"]) * 1e-15 == pytest.approx(farad, rel=0.05)
+                   for params in networks)
+    arrays = [params for kind, params in build.load() if kind == "decap"]
+    for rows, columns in [(1, 1), (2, 3), (4, 4)]:
+        sizes = {(params["w"], params["l"]) for params in arrays if (params["rows"], params["columns"]) == (rows, columns)}
+        assert len(sizes) >= 2
 
 
 def test_every_case_draws_a_cell_named_as_its_subcircuit(tmp_path):

@@ -3,7 +3,7 @@ import random
 import klayout.db as db
 import pytest
 
-from beamlay import guard, mos, rings, tech
+from beamlay import guard, mos, rcnet, rings, tech
 from beamlay.route import um
 
 # keeps the ring's pSD more than pSD.b from the transistor's own tap implant
@@ -358,3 +358,78 @@ def test_ring_without_any_contact_names_every_side(layout, tmp_path):
     ring.shapes(layout.layer(*tech.layer("Cont"))).clear()
     (finding,) = rings.check(write(layout, tmp_path))
     assert "the bottom, top, left, right sides carry no contact" in finding
+
+
+# rppd resistors
+
+def resistor(layout, top, x=0.0, strip=(), layers=("Cont",), w=1.0, l=4.0, name=None):
+    """An rcnet resistor placed at x, with the named layers taken off the heads listed in strip."""
+    cell = rcnet.rcnet(layout, w, l, name=name)
+    for head in strip:
+        # the A head lies left of the body (x < 0), the Z head right of it (x > l)
+        window = db.Box(-um(5), -um(5), 0, um(w + 5)) if head == "A" else db.Box(um(l), -um(5), um(l + 5), um(w + 5))
+        for layer in layers:
+            shapes = cell.shapes(layout.layer(*tech.layer(layer)))
+            kept = db.Region(shapes) - db.Region(window)
+            shapes.clear()
+            shapes.insert(kept)
+    place(top, cell, x)
+    return cell
+
+
+def test_contacted_resistor_passes(layout, tmp_path, capsys):
+    resistor(layout, layout.create_cell("top"))
+    assert rings.main([write(layout, tmp_path), "--only", "rppd"]) == 0
+    assert "1 rppd contacted at both heads" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("head, where", [("A", "(-0.215, 0.500)"), ("Z", "(4.215, 0.500)")])
+def test_head_without_contacts_fails_at_its_place(layout, tmp_path, head, where):
+    resistor(layout, layout.create_cell("top"), strip=[head])
+    assert rings.check(write(layout, tmp_path), parts=("rppd",)) == [
+        f"rppd at (2.000, 0.500) um: the head at {where} um carries no contact under Metal1"]
+
+
+def test_both_heads_without_contacts_are_both_reported(layout, tmp_path):
+    resistor(layout, layout.create_cell("top"), strip=["A", "Z"])
+    assert len(rings.check(write(layout, tmp_path), parts=("rppd",))) == 2
+
+
+def test_contacts_without_metal1_fail(layout, tmp_path):
+    resistor(layout, layout.create_cell("top"), strip=["Z"], layers=("Metal1",))
+    (finding,) = rings.check(write(layout, tmp_path), parts=("rppd",))
+    assert "(4.215, 0.500)" in finding
+
+
+def test_resistor_with_one_head_fails(layout, tmp_path):
+    resistor(layout, layout.create_cell("top"), strip=["Z"], layers=("GatPoly", "Cont"))
+    assert rings.check(write(layout, tmp_path), parts=("rppd",)) == [
+        "rppd at (2.000, 0.500) um has 1 head where two are expected"]
+
+
+@pytest.mark.parametrize("bad_x", [0.0, 20.0])
+def test_only_the_uncontacted_resistor_is_reported(layout, tmp_path, bad_x):
+    top = layout.create_cell("top")
+    resistor(layout, top, x=20.0 - bad_x, name="good")
+    resistor(layout, top, x=bad_x, strip=["A"], name="bad")
+    (finding,) = rings.check(write(layout, tmp_path), parts=("rppd",))
+    assert finding.startswith(f"rppd at ({bad_x + 2:.3f}, 0.500) um")
+
+
+def test_uncontacted_resistor_fails_the_whole_check(layout, tmp_path):
+    top = layout.create_cell("top")
+    nmos_in_ring(layout, top)
+    resistor(layout, top, x=40.0, strip=["A"])
+    assert rings.main([write(layout, tmp_path)]) == 1
+
+
+def test_no_resistor_where_one_is_expected_exit_2(layout, tmp_path, capsys):
+    place(layout.create_cell("top"), mos.mos(layout))
+    assert rings.main([write(layout, tmp_path), "--only", "rppd"]) == 2
+    assert "no rppd found" in capsys.readouterr().err
+
+
+def test_garbled_gds_exit_2_for_rppd(tmp_path):
+    path = tmp_path / "noise.gds"
+    path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + random.Random(11).randbytes(4000))
+    assert rings.main([str(path), "--only", "rppd"]) == 2

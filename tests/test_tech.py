@@ -14,6 +14,17 @@ def test_device_limits_are_read_with_their_units():
     assert tech.quantity("rppd_maxL") == pytest.approx(1000.0)
 
 
+def test_device_values_are_read_as_si_numbers(monkeypatch):
+    assert tech.value("cmim_maxC") == pytest.approx(8e-12)
+    assert tech.value("cmim_minC") == pytest.approx(1e-15)
+    assert tech.value("rppdG2_rspec") == pytest.approx(260.0)
+    monkeypatch.setitem(tech.params(), "cmim_maxC", "8q")
+    with pytest.raises(ValueError, match="cmim_maxC"):
+        tech.value("cmim_maxC")
+    with pytest.raises(KeyError, match="nokit_value"):
+        tech.value("nokit_value")
+
+
 def test_layers_come_from_the_layer_map():
     assert tech.layer("Metal1") == (8, 0)
     assert tech.layer("Metal1.pin") == (8, 2)

@@ -8,13 +8,14 @@ from pathlib import Path
 
 import klayout.db as db
 
-from beamlay import cascode, guard, mirror, mos, route, tech
+from beamlay import cascode, decap, guard, mirror, mos, rcnet, route, tech
 
 CASES = Path(__file__).with_name("primitives.toml")
 
 
 DEVICES = {"mos": (mos.mos, mos.spice), "cascode": (cascode.cascode, cascode.spice),
-           "mirror": (mirror.mirror, mirror.spice)}
+           "mirror": (mirror.mirror, mirror.spice), "rcnet": (rcnet.rcnet, rcnet.spice),
+           "decap": (decap.decap, decap.spice)}
 
 
 def guarded(layout, device, clearance, width=None, pitch=None, **params):
@@ -38,8 +39,9 @@ def guarded_spice(device, clearance, width=None, pitch=None, **params):
     return "\n".join([f".subckt {name} {ports}"] + lines[1:-1] + [f".ends {name}"]) + "\n"
 
 
-# cases whose layout holds a guard ring, for the ring check
+# cases whose layout holds a guard ring, or an rppd, for the ring check
 RINGED = {"guarded"}
+RESISTORS = {"rcnet"}
 
 BUILDERS = {**DEVICES, "guarded": (guarded, guarded_spice)}
 
@@ -61,8 +63,10 @@ def cell_name(kind, params):
     return netlist(kind, params).split()[1]
 
 
-def names(path=CASES, ringed=False):
-    return [cell_name(kind, params) for kind, params in load(path) if not ringed or kind in RINGED]
+def names(path=CASES, ringed=False, resistors=False):
+    picked = [(kind, params) for kind, params in load(path)
+              if (not ringed or kind in RINGED) and (not resistors or kind in RESISTORS)]
+    return [cell_name(kind, params) for kind, params in picked]
 
 
 def build(out, path=CASES):
@@ -87,9 +91,10 @@ def main(argv=None):
     parser.add_argument("--out", default="build")
     parser.add_argument("--names", action="store_true", help="print the case cell names and stop")
     parser.add_argument("--ringed", action="store_true", help="with --names, only the cases that hold a guard ring")
+    parser.add_argument("--resistors", action="store_true", help="with --names, only the cases that hold an rppd")
     args = parser.parse_args(argv)
     if args.names:
-        print("\n".join(names(ringed=args.ringed)))
+        print("\n".join(names(ringed=args.ringed, resistors=args.resistors)))
         return 0
     build(args.out)
     return 0

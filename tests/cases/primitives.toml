@@ -47,6 +47,30 @@ mirror = [
     { kind = "pmos", wf = 4.0, nf = 6, l = 0.35, m = 3, k = 4 },
 ]
 
+# rppd resistors, plain and with a cap_cmim across them (the RC gate network)
+rcnet = [
+    { w = 0.5, l = 0.5 },
+    { w = 1.0, l = 5.5 },
+    { w = 4.0, l = 3.6 },
+    { w = 0.5, l = 0.5, cap_w = 1.64, cap_l = 1.64 },
+    # near 200 ohm and 2 pF, 1 kohm and 1 pF, 4 kohm and 0.5 pF
+    { w = 2.0, l = 1.27, cap_w = 36.5, cap_l = 36.5 },
+    { w = 1.0, l = 3.55, cap_w = 25.8, cap_l = 25.8 },
+    { w = 1.0, l = 15.2, cap_w = 18.25, cap_l = 18.25 },
+]
+
+# MIM decoupling arrays of two unit sizes, and the smallest and largest units (finding DR10)
+decap = [
+    { w = 20.0, l = 20.0, rows = 1, columns = 1 },
+    { w = 20.0, l = 20.0, rows = 2, columns = 3 },
+    { w = 20.0, l = 20.0, rows = 4, columns = 4 },
+    { w = 50.0, l = 50.0, rows = 1, columns = 1 },
+    { w = 50.0, l = 50.0, rows = 2, columns = 3 },
+    { w = 50.0, l = 50.0, rows = 4, columns = 4 },
+    { w = 1.64, l = 1.64, rows = 2, columns = 3 },
+    { w = 72.9, l = 72.9, rows = 1, columns = 1 },
+]
+
 # guard rings around a device, at three sizes; width and pitch of the ring default to their minimum
 guarded = [
     { device = "mos", kind = "nmos", wf = 0.5, nf = 1, n = 1, l = 0.13, clearance = 0.5 },
