@@ -114,7 +114,11 @@ Findings
      - 21 pF of MIM at 1.5 fF/um2 leaves no area margin in 20,000 um2.
      - The cascode decoupling merges into CVDD, leaving about 13 pF, with every unit under the
        5,625 um2 of rule Mim.g.
-     - Not built yet (``beamlay:primitive:mim_decap_array``, the area stretch row).
+     - In part. ``decap.check_unit()`` refuses a unit over Mim.g, and also one over the kit's
+       8 pF for a single cap_cmim, which binds first for a square unit (72.9 um is the largest).
+       ``tests/test_decap.py`` holds units just past each limit, and the case
+       ``decap_w72p9_l72p9_r1_c1`` passes DRC in sign-off. The driver's 13 pF and its area wait
+       for its layout (``beamlay:block:driver_layout``, the area stretch row).
    * - DR11
      - minor
      - The operating-point printout gave cgg = 67 fF where an .ac run gave 354 fF.

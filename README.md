@@ -41,6 +41,8 @@ everything that failed is on `signoff/pending`, which is not a sign-off.
 | stacked cascode | `beamlay/cascode.py` | kind, `wf`, `nf`, `n`, `l1`, `l2` | D G1 G2 MID S B |
 | p+ guard ring | `beamlay/guard.py` | inner box, ring width, contact pitch; `around()` takes the box it encloses and a `clearance` | B |
 | common-centroid mirror | `beamlay/mirror.py` | kind, unit `wf`, `nf` (even) and `l`, `m` units on IN and `k` units on OUT | IN OUT S B |
+| RC gate network | `beamlay/rcnet.py` | rppd `w` and `l`; a cap_cmim of `cap_w` by `cap_l` across it, or none for a plain resistor | A Z |
+| MIM decoupling array | `beamlay/decap.py` | unit `w` and `l`, `rows`, `columns` | PLUS MINUS |
 
 Lengths are in um on the 5 nm grid. A parameter out of range raises `ValueError` naming it, before
 anything is drawn. The transistor is drawn as rows of fingers with its gates on Metal1 bars, its
@@ -69,6 +71,22 @@ naming `clearance` below the minimum.
 The narrowest finger is 0.30 um (Cnt.a + 2 Cnt.c), wider than the kit's 0.15 um, because we draw
 no dog-bone diffusion under the contacts.
 
+The RC network's resistor is a straight rppd with no bends (`b = 0`). Its body is the length `l`
+under SalBlock, and each head carries one column of single contacts, never a contact bar, under
+Metal1 and Metal2, where A and Z are pinned. We draw PolyRes, SalBlock, pSD and EXTBlock ourselves,
+so the resistor is recognised in the GDS that klayout.db writes. With a capacitor, its top plate
+(TopMetal1) is on A and its bottom plate (Metal5) on Z, and the plate lies beside the resistor.
+`rcnet.resistance()` and `decap.capacitance()` give the kit model's typical values (260 ohm per
+square with 35 ohm um at each head, and 1.5 fF/um2 with 0.04 fF/um of edge). A 1 kohm, 1 pF network
+(w 1, l 3.55, a 25.8 um square plate) simulates at 980 ohm and 1.003 pF at the typical corner
+(`tests/test_rcnet.py`).
+
+The decoupling array places its units in rows and columns, 0.6 um apart (Mim.b), under one
+TopMetal1 sheet (PLUS) and over one Metal5 sheet, which ends in a 2 um Metal5 band below the array
+(MINUS). A unit must be at least 1.64 um on a side, the width of TopMetal1, and keep under the
+5,625 um2 plate of rule Mim.g and the kit's 8 pF for one cap_cmim, so the largest square unit is
+72.9 um.
+
 `beamlay/tech.py` reads the kit's technology parameters and layer map, and `beamlay/route.py` holds
 the via arrays, via stacks, straps and pins that blocks are wired with.
 
@@ -89,6 +107,8 @@ when the committed table differs from a fresh run.
 
 `python -m beamlay.rings LAYOUT.gds` checks every guard ring of a layout. Each instance of a cell
 whose name starts with `guard_ring` must hold exactly one closed p+ loop and one closed Metal1 loop,
-and every NMOS gate must lie inside a closed p+ loop. The parameter points in
+and every NMOS gate must lie inside a closed p+ loop. The same command checks that every rppd is
+contacted: each body (poly under SalBlock and pSD) must have two heads, and each head a contact
+under Metal1. `--only rppd` runs that part alone, and then fails when the layout holds no rppd. The parameter points in
 `tests/cases/primitives.toml` are drawn into cells of their own and signed off for DRC, LVS and
 extraction. `doc/design_review.rst` lists the findings of the design review and what covers each.
