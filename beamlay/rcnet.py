@@ -67,8 +67,8 @@ def draw_resistor(cell, w, l):
         column = db.Box(left, 0, left + contact, width)
         if route.cuts(cell, "Cont", column, enclosure=(0, rule("Cnt.d"))) == 0:
             raise RuntimeError("no contact fits in the resistor's head")
-        centre = left + contact // 2
-        pad = db.Box(centre - metal_width // 2, 0, centre - metal_width // 2 + metal_width, width)
+        pad_left = left + contact // 2 - route.snap_down(metal_width // 2)
+        pad = db.Box(pad_left, 0, pad_left + metal_width, width)
         route.rect(cell, "Metal1", pad)
         route.rect(cell, "Metal2", pad)
         if route.cuts(cell, "Via1", pad) == 0:

@@ -57,6 +57,8 @@ rcnet = [
     { w = 2.0, l = 1.27, cap_w = 36.5, cap_l = 36.5 },
     { w = 1.0, l = 3.55, cap_w = 25.8, cap_l = 25.8 },
     { w = 1.0, l = 15.2, cap_w = 18.25, cap_l = 18.25 },
+    # a resistor longer than its plate, whose Z reaches the plate along a Metal5 bar
+    { w = 4.0, l = 40.0, cap_w = 5.0, cap_l = 5.0 },
 ]
 
 # MIM decoupling arrays of two unit sizes, and the smallest and largest units (finding DR10)
