@@ -4,7 +4,7 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 BLOCKS := bias_mirror
 
-.PHONY: all cases blocks $(BLOCKS) datasheets test unit rings signoff clean
+.PHONY: all cases blocks $(BLOCKS) datasheets study test unit rings signoff clean
 
 all: cases blocks
 
@@ -20,6 +20,10 @@ bias_mirror:
 # rewrites the generated tables in doc/, which are committed
 datasheets: blocks
 	$(PYTHON) benches/bias_mirror/run.py
+
+# rewrites doc/pcell_comparison.md, which is committed; the kit's PCells are drawn into build/study only
+study:
+	$(PYTHON) doc/pcell_comparison.py
 
 test: all unit rings signoff
 

@@ -65,7 +65,8 @@ def default_name(prefix, **sizes):
 
 
 def min_length(area, width):
-    """Shortest length on the grid, in database units, that gives a strip of this width the area in um2."""
+    """Shortest length on the grid that gives a strip of this width the area in um2. The width and
+    the length are in database units."""
     step = um(tech.grid())
     return -(-round(area / (width * tech.DBU) / tech.DBU) // step) * step
 
