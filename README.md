@@ -112,3 +112,8 @@ contacted: each body (poly under SalBlock and pSD) must have two heads, and each
 under Metal1. `--only rppd` runs that part alone, and then fails when the layout holds no rppd. The parameter points in
 `tests/cases/primitives.toml` are drawn into cells of their own and signed off for DRC, LVS and
 extraction. `doc/design_review.rst` lists the findings of the design review and what covers each.
+
+`make study` rewrites `doc/pcell_comparison.md`, which holds our transistor, resistor and MIM unit
+against the kit's SG13_dev PCells at three points each. Both views are extracted by `signoff
+extract`, and their sizes must agree within 1 %. The PCells are drawn into `build/study` only, and
+never into a product cell. The study is not part of `make test`.
