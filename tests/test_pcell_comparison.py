@@ -147,7 +147,7 @@ def test_hand_figures_match_the_library():
 
 
 def test_a_failed_match_is_read_from_the_extract_output():
-    output = (CASES / "extract_failed.log").read_text()
+    output = (CASES / "extract_failed.txt").read_text()
     failed = study.failed_matches(output, ["ours_rppd_w1_l2p4", "pcell_rppd_w1_l2p4", "ours_rppd_w2_l1p5"])
     assert failed == {"ours_rppd_w1_l2p4": "the layout does not match the schematic: XR1 is rppd W=1 L=2.4 "
                                            "in the schematic and W=1 L=2.45 in the layout"}
