@@ -60,8 +60,7 @@ def default_name(w, l, rows, columns):
 def draw_unit(cell, mim):
     """One plate: the MIM and its Vmim array. The caller draws Metal5 and TopMetal1 over it."""
     route.rect(cell, "MIM", mim)
-    enclosure = max(tech.rule("Mim.d"), tech.rule("TV1.d"))
-    if route.cuts(cell, "Vmim", mim, enclosure) == 0:
+    if route.cuts(cell, "Vmim", mim) == 0:
         raise RuntimeError("no Vmim fits in the plate")
 
 

@@ -1,4 +1,4 @@
-"""The PCell comparison study's own measurements, on netlists and reports written by hand."""
+"""The PCell comparison study's own measurements, on the netlists and reports in tests/cases/pcell_comparison."""
 
 import json
 from pathlib import Path
