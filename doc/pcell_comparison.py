@@ -246,22 +246,28 @@ class Point:
     def label(self):
         return ", ".join(f"{key} = {value:g}" for key, value in self.params.items())
 
+    def netlist(self, name):
+        """Our subcircuit of the device under the given name. The PCell cell is held to the same one."""
+        params = self.params
+        if self.device == "nmos":
+            return mos.spice("nmos", params["wf"], params["nf"], 1, params["l"], name=name)
+        if self.device == "rppd":
+            return rcnet.spice(params["w"], params["l"], name=name)
+        return decap.spice(params["w"], params["l"], 1, 1, name)
+
     def draw_ours(self, out):
         layout = tech.new_layout()
         params = self.params
         if self.device == "nmos":
             cell = mos.mos(layout, "nmos", params["wf"], params["nf"], 1, params["l"], name=self.ours)
-            text = mos.spice("nmos", params["wf"], params["nf"], 1, params["l"], name=self.ours)
         elif self.device == "rppd":
             cell = rcnet.rcnet(layout, w=params["w"], l=params["l"], name=self.ours)
-            text = rcnet.spice(params["w"], params["l"], name=self.ours)
         else:
             cell = decap.decap(layout, w=params["w"], l=params["l"], rows=1, columns=1, name=self.ours)
-            text = decap.spice(params["w"], params["l"], 1, 1, self.ours)
         if cell.name != self.ours:
             raise StudyError(f"asked for cell {self.ours}, the primitive drew {cell.name}")
         layout.write(str(out / "gds" / f"{self.ours}.gds"))
-        write_netlist(out / "netlists" / f"{self.ours}.spice", text)
+        write_netlist(out / "netlists" / f"{self.ours}.spice", self.netlist(self.ours))
 
     def kit_params(self):
         params = self.params
@@ -270,18 +276,7 @@ class Point:
         return {"w": length(params["w"]), "l": length(params["l"])}
 
     def kit_netlist(self):
-        params = self.params
-        if self.device == "nmos":
-            line = (f"XM1 D G S B sg13_lv_nmos w={length(params['wf'] * params['nf'])} l={length(params['l'])} "
-                    f"ng={params['nf']} m=1")
-            ports = "D G S B"
-        elif self.device == "rppd":
-            line = f"XR1 A Z sub! rppd w={length(params['w'])} l={length(params['l'])} b=0 m=1"
-            ports = "A Z"
-        else:
-            line = f"XC1 PLUS MINUS cap_cmim w={length(params['w'])} l={length(params['l'])} m=1"
-            ports = "PLUS MINUS"
-        return f".subckt {self.kit} {ports}\n{line}\n.ends {self.kit}\n"
+        return self.netlist(self.kit)
 
     def sizes(self, cell):
         devices = parse_extracted(EXTRACTED / f"{cell}.spice")
