@@ -64,7 +64,7 @@ Our view takes 1.04 to 1.09 times the area of the PCell view and carries 1.04 to
 
 ## How the figures were made
 
-The figures come from a run on 2026-12-20 09:46 UTC of `make study` at commit `018dbec8ee371735a47854a3769bbc3d6627f3da`. The run took 9 s, with signoff 1.6c and KLayout 0.30.8.
+The figures come from a run on 2026-12-20 09:52 UTC of `make study` at commit `89e598bb2fd81236bfdb06c87d3ba82856a45a03`. The run took 10 s, with signoff 1.6c and KLayout 0.30.8.
 
 The script draws our views with the library and the PCells with KLayout in batch mode, each into a GDS file of its own under `build/study/`, and writes a schematic netlist for every cell, for the PCells in the same form as ours. It then writes the sign-off configuration `build/study/pcell_comparison.toml` for these cells and runs
 
