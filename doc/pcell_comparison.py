@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from beamlay import decap, mos, rcnet, route, tech  # noqa: E402
+from beamlay import decap, extracted, mos, rcnet, route, tech  # noqa: E402
 from beamlay.route import um  # noqa: E402
 
 SCRIPT = Path(__file__).resolve()
@@ -82,77 +82,18 @@ def agrees(ours, kit, limit=LIMIT):
 
 # extracted netlists
 
-UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
-
-
-def spice_number(text):
-    """A SPICE number such as '2u', '0.38p' or '20e-6', in SI units."""
-    match = NUMBER.match(text.strip())
-    if not match:
-        raise ValueError(f"{text!r} is not a number")
-    scale = UNITS[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
-
-
-def logical_lines(text):
-    """(number of the first physical line, line) with every '+' continuation joined on."""
-    joined = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if line.startswith("+") and joined:
-            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:])
-        else:
-            joined.append((number, line))
-    return joined
-
-
 def parse_extracted(path):
-    """The devices of a flat extracted netlist: a list of {name, nets, model, params in SI units}.
-
-    Every line must be a comment, a .subckt or .ends line, a device (X), or a wiring C or R.
-    Anything else is refused, so that a figure is never read from a netlist we misunderstood.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"no extracted netlist at {path}")
-    devices, subcircuits = [], 0
-    for number, line in logical_lines(path.read_text()):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        where = f"{path}, line {number}: {line.strip()!r}"
-        if head == ".subckt" and len(words) >= 2:
-            subcircuits += 1
-        elif head == ".ends":
-            continue
-        elif head[0] in "cr" and len(words) == 4:
-            try:
-                spice_number(words[3])
-            except ValueError:
-                raise StudyError(f"cannot read the value of {where}") from None
-        elif head[0] == "x":
-            split = next((index for index, word in enumerate(words) if "=" in word), len(words))
-            if split < 3 or any("=" not in word for word in words[split:]):
-                raise StudyError(f"cannot read the device on {where}")
-            params = {}
-            for word in words[split:]:
-                key, text = word.split("=", 1)
-                try:
-                    params[key.lower()] = spice_number(text)
-                except ValueError:
-                    raise StudyError(f"cannot read {key} on {where}") from None
-            if "w" not in params or "l" not in params:
-                raise StudyError(f"no w or l on {where}")
-            devices.append({"name": words[0], "nets": words[1:split - 1], "model": words[split - 1],
-                            "params": params})
-        else:
-            raise StudyError(f"cannot parse {where}")
-    if subcircuits != 1:
-        raise StudyError(f"{path} holds {subcircuits} .subckt lines, not one")
-    if not devices:
-        raise StudyError(f"{path} holds no device")
-    return devices
+    """The devices of a flat extracted netlist, each with its w and l."""
+    try:
+        netlist = extracted.read(path)
+    except extracted.ExtractedError as error:
+        raise StudyError(str(error)) from None
+    for device in netlist.devices:
+        if "w" not in device["params"] or "l" not in device["params"]:
+            raise StudyError(f"{netlist.path}, line {device['line']}: no w or l on {device['name']}")
+    if not netlist.devices:
+        raise StudyError(f"{netlist.path} holds no device")
+    return netlist.devices
 
 
 def transistor_sizes(devices, model):

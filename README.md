@@ -113,6 +113,16 @@ under Metal1. `--only rppd` runs that part alone, and then fails when the layout
 `tests/cases/primitives.toml` are drawn into cells of their own and signed off for DRC, LVS and
 extraction. `doc/design_review.rst` lists the findings of the design review and what covers each.
 
+`python -m beamlay.extracted NETLIST A B [A B ...]` prints the wiring capacitance between each pair of
+nets of a netlist that `signoff extract` wrote, one line such as `D-G1 = 1.368 fF` for each. With
+`parasitics = "rc"` a net is split into pieces such as `D__label4xt27`, and the capacitors of all its
+pieces count. A missing or empty netlist, a line it cannot parse, a net that appears nowhere in it and
+a net paired with itself are errors that exit with 1, so a misspelt net never reads as 0 fF. The
+extractor puts capacitance to the substrate on the net that ties it, which is B in an NMOS cell.
+`tests/test_extracted.py` extracts a Metal3 plate under a Metal4 plate, 40 um square, and holds their
+coupling against the area capacitance of the process specification. The study below reads its netlists
+with the same module.
+
 `make study` rewrites `doc/pcell_comparison.md`, which holds our transistor, resistor and MIM unit
 against the kit's SG13_dev PCells at three points each. Both views are extracted by `signoff
 extract`, and their sizes must agree within 1 %. The PCells are drawn into `build/study` only, and
