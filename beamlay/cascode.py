@@ -11,25 +11,35 @@ def check(kind, wf, nf, n, l1, l2):
     mos.check_length("l2", l2, tech.quantity("nmos_minL"), tech.quantity("nmos_maxL"))
 
 
-def default_name(kind, wf, nf, n, l1, l2):
+def default_name(kind, wf, nf, n, l1, l2, current=mos.SMALL_CURRENT):
     name = mos.default_name(f"cascode_{kind}", wf=float(wf), nf=nf, n=n, l=float(l1))
-    return name if l2 == l1 else name + f"_{float(l2):g}".replace(".", "p")
+    if l2 != l1:
+        name += f"_{float(l2):g}".replace(".", "p")
+    return name + mos.current_name(current)
 
 
-def cascode(layout, kind="nmos", wf=2.0, nf=1, n=1, l1=0.13, l2=0.13, name=None):
+def cascode(layout, kind="nmos", wf=2.0, nf=1, n=1, l1=0.13, l2=0.13, current=mos.SMALL_CURRENT, name=None):
     """n parallel cells of nf stacked fingers, each wf wide, with gate lengths l1 and l2.
 
     Along a row the regions run S, MID, D, MID, S and so on, so every finger of the lower device
-    (gate G1) shares its middle strip with one finger of the upper device (gate G2). G1 is
-    contacted at the bottom bar, G2 at the top bar next to the drain bus. Ports: D on Metal3, G1
-    and G2 on Metal1, MID on Metal2, S on Metal4, B on Metal1.
+    (gate G1) shares its middle strip with one finger of the upper device (gate G2). Every G1 gate
+    is contacted on a pad of its own below the row, on the side away from the drain bus, and every
+    G2 gate on a pad above it. The middle strips rise on Metal2 to a Metal3 band between the G2
+    pads and the drain bus, so neither gate's poly runs past them. current is the average drain
+    and source current in mA that the wiring is sized for. Ports: D on Metal3, G1 and G2 on
+    Metal1, MID on Metal3, S on Metal4, B on Metal1; D and S move up to the top metal of their
+    straps where the current makes them climb.
     """
     check(kind, wf, nf, n, l1, l2)
-    plan = mos.Fingers(wf, min(l1, l2), middle=True)
-    cell = layout.create_cell(name or default_name(kind, wf, nf, n, l1, l2))
+    unit = [um(l1), um(l2)]
+    folds = mos.row_fingers(kind, mos.Fingers(wf, min(l1, l2), middle=True), nf, unit) * n
+    wiring = mos.Wiring(current, folds)
+    plan = mos.Fingers(wf, min(l1, l2), middle=True, bus=wiring.bus_height * tech.DBU)
+    wiring.fit(plan)
+    cell = layout.create_cell(name or default_name(kind, wf, nf, n, l1, l2, current))
 
     rows = []
-    for fingers in mos.row_fingers(kind, plan, nf, [um(l1), um(l2)]) * n:
+    for fingers in folds:
         lengths, gates = [], []
         for index in range(fingers):
             pair = ["G1", "G2"] if index % 2 == 0 else ["G2", "G1"]
@@ -38,32 +48,53 @@ def cascode(layout, kind="nmos", wf=2.0, nf=1, n=1, l1=0.13, l2=0.13, name=None)
         roles = [("S", "MID", "D", "MID")[index % 4] for index in range(2 * fingers + 1)]
         rows.append((lengths, roles, gates))
     drawn = mos.draw_rows(cell, plan, rows, {"bottom": "G1", "top": "G2"})
-    gates = mos.finish(cell, kind, plan, drawn, {"G1": ("left",), "G2": ("right",)})
+    gates = mos.finish(cell, kind, plan, drawn, {"G1": ("left",), "G2": ("right",)}, wiring)
 
-    # middle straps reach left past the rows to one Metal2 link
+    # middle bands reach left past the rows to one Metal3 link
     strap = um(mos.SIDE_STRAP)
     left = -mos.side_margin() + um(tech.rule("M1.b"))
     low, high = route.stretch(min(box.bottom for box in drawn["middle"]),
                               max(box.top for box in drawn["middle"]), mos.min_length(tech.rule("Mn.d"), strap))
-    link = db.Box(left, low, left + strap, high)
-    route.rect(cell, "Metal2", link)
+    link = route.rect(cell, "Metal3", db.Box(left, low, left + strap, high))
     for box in drawn["middle"]:
-        stub = db.Box(link.left, box.bottom, box.right, box.top)
-        route.rect(cell, "Metal1", stub)
-        pad = db.Box(link.left, box.bottom, link.right, box.top)
-        if route.cuts(cell, "Via1", pad) == 0:
-            raise ValueError("the middle strap is too narrow for a Via1")
+        route.rect(cell, "Metal3", db.Box(link.left, box.bottom, box.right, box.top))
 
     route.pin(cell, "Metal1", gates["G1"], "G1")
     route.pin(cell, "Metal1", gates["G2"], "G2")
-    route.pin(cell, "Metal2", link, "MID")
+    route.pin(cell, "Metal3", link, "MID")
     return cell
 
 
-def spice(kind="nmos", wf=2.0, nf=1, n=1, l1=0.13, l2=0.13, name=None):
+def gate_resistance(kind="nmos", wf=2.0, nf=1, n=1, l1=0.13, l2=0.13, current=mos.SMALL_CURRENT):
+    """Effective gate resistance of G1 and G2 of cascode() at the same parameters, from the geometry it
+    draws, as {"G1": GateResistance, "G2": GateResistance} in ohm.
+
+    Every gate is contacted at one end, G1 from the bottom on pads that hang off a bar fed from the
+    left strap, and G2 from the top on a bar fed from the right strap.
+    """
+    check(kind, wf, nf, n, l1, l2)
+    unit = [um(l1), um(l2)]
+    folds = mos.row_fingers(kind, mos.Fingers(wf, min(l1, l2), middle=True), nf, unit) * n
+    plan = mos.Fingers(wf, min(l1, l2), middle=True, bus=mos.Wiring(current, folds).bus_height * tech.DBU)
+    widths = [plan.width(unit * count) for count in folds]
+    found = {}
+    for gate, length, side, access, stub in (
+            ("G1", l1, "bottom", -plan.bar_contact[1], plan.pad_metal[1] - plan.bar_metal[1]),
+            ("G2", l2, "top", plan.top_contact[0] - plan.wf, 0)):
+        over = max(plan.pad, um(length))
+        per_pad = len(route.cut_array("Cont", db.Box(0, 0, over, plan.pad), tech.rule("Cnt.d")))
+        stub_width = over - 2 * (um(tech.rule("Cnt.d")) - um(tech.rule("M1.c1")))
+        found[gate] = mos.gate_resistance_of(nf * n, wf, length, access * tech.DBU, 1, per_pad * nf * n,
+                                             mos.bars_of(plan, widths, side == "bottom", 1, side),
+                                             stub / stub_width)
+    return found
+
+
+def spice(kind="nmos", wf=2.0, nf=1, n=1, l1=0.13, l2=0.13, current=mos.SMALL_CURRENT, name=None):
     """The subcircuit of cascode() at the same parameters."""
     check(kind, wf, nf, n, l1, l2)
-    name = name or default_name(kind, wf, nf, n, l1, l2)
+    mos.check_current(current)
+    name = name or default_name(kind, wf, nf, n, l1, l2, current)
     return (f".subckt {name} D G1 G2 MID S B\n"
             + mos.device("XM1", ["MID", "G1", "S", "B"], kind, wf, nf, l1, n)
             + mos.device("XM2", ["D", "G2", "MID", "B"], kind, wf, nf, l2, n)

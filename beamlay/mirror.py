@@ -96,7 +96,8 @@ def mirror(layout, kind="nmos", wf=2.0, nf=2, l=0.5, m=2, k=5, name=None):
     route.rect(cell, "Metal3", db.Box(bus_out.left, bus_out.bottom, out.right, bus_out.top))
 
     source = mos.draw_source(cell, drawn)
-    mos.draw_frame(cell, kind, drawn, source, out.right)
+    mos.draw_frame(cell, kind, drawn, out.right)
+    route.pin(cell, "Metal4", source, "S")
     route.pin(cell, "Metal2", bus_in, "IN")
     route.pin(cell, "Metal3", out, "OUT")
     return cell

@@ -55,10 +55,10 @@ def _fit(length, size, space):
     return (length + space) // (size + space)
 
 
-def cuts(cell, cut, box, enclosure=None):
-    """Fill box, shrunk by the enclosure (one value or x and y), with a centred array of cuts.
+def cut_array(cut, box, enclosure=None):
+    """Boxes of a centred array of cuts that fills box, shrunk by the enclosure (one value or x and y).
 
-    Returns the count. Without an enclosure the larger of the cut's two rules is kept on every side.
+    Without an enclosure the larger of the cut's two rules is kept on every side.
     """
     size, space, array_space, threshold, enclosures = cut_rules(cut)
     if enclosure is None:
@@ -68,7 +68,7 @@ def cuts(cell, cut, box, enclosure=None):
     left, bottom = box.left + um(inset_x), box.bottom + um(inset_y)
     right, top = box.right - um(inset_x), box.top - um(inset_y)
     if right - left < size or top - bottom < size:
-        return 0
+        return []
     inner = db.Box(left, bottom, right, top)
     columns = _fit(inner.width(), size, space)
     rows = _fit(inner.height(), size, space)
@@ -80,18 +80,23 @@ def cuts(cell, cut, box, enclosure=None):
     used_y = rows * size + (rows - 1) * space
     left = inner.left + snap_down((inner.width() - used_x) // 2)
     bottom = inner.bottom + snap_down((inner.height() - used_y) // 2)
+    return [db.Box(left + column * (size + space), bottom + row * (size + space),
+                   left + column * (size + space) + size, bottom + row * (size + space) + size)
+            for column in range(columns) for row in range(rows)]
+
+
+def cuts(cell, cut, box, enclosure=None):
+    """Fill box with a centred array of cuts (see cut_array) and return the count."""
+    found = cut_array(cut, box, enclosure)
     layout = cell.layout()
     shapes = cell.shapes(layout.layer(*tech.layer(cut)))
-    for column in range(columns):
-        for row in range(rows):
-            x = left + column * (size + space)
-            y = bottom + row * (size + space)
-            shapes.insert(db.Box(x, y, x + size, y + size))
-    return columns * rows
+    for each in found:
+        shapes.insert(each)
+    return len(found)
 
 
-def via_stack(cell, box, bottom="Metal1", top="TopMetal2"):
-    """Every metal from bottom to top over box, joined by via arrays."""
+def via_stack(cell, box, bottom="Metal1", top="TopMetal2", cut_box=None):
+    """Every metal from bottom to top over box, joined by via arrays over cut_box (default box)."""
     low = tech.METALS.index(bottom)
     high = tech.METALS.index(top)
     if high < low:
@@ -100,9 +105,10 @@ def via_stack(cell, box, bottom="Metal1", top="TopMetal2"):
         rect(cell, tech.METALS[index], box)
     for index in range(low, high):
         cut = tech.VIAS[index]
-        if cuts(cell, cut, box) == 0:
+        if cuts(cell, cut, cut_box or box) == 0:
+            area = cut_box or box
             raise ValueError(f"via_stack: no {cut} fits in a box of "
-                             f"{box.width() * tech.DBU:.3f} x {box.height() * tech.DBU:.3f} um")
+                             f"{area.width() * tech.DBU:.3f} x {area.height() * tech.DBU:.3f} um")
     return box
 
 

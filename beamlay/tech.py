@@ -16,6 +16,26 @@ DBU = 0.001
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 
+# Largest average current for 11 years at 105 C, from the SG13G2 Process Specification, section 2.15
+# (Maximum Current Densities). A metal takes its density in mA per um of width down to the width given
+# with it, and under that width the fixed current of that width. A cut takes mA a cut.
+MAX_CURRENT = {
+    "Metal1": (1.0, 0.36),
+    "Metal2": (2.0, 0.3),
+    "Metal3": (2.0, 0.3),
+    "Metal4": (2.0, 0.3),
+    "Metal5": (2.0, 0.3),
+    "TopMetal1": (15.0, 0.0),
+    "TopMetal2": (16.0, 0.0),
+    "Cont": 0.3,
+    "Via1": 0.4,
+    "Via2": 0.4,
+    "Via3": 0.4,
+    "Via4": 0.4,
+    "TopVia1": 1.4,
+    "TopVia2": 10.0,
+}
+
 
 def new_layout():
     """An empty layout in our database unit."""
@@ -109,3 +129,32 @@ def on_grid(value):
     a fraction of a database unit off would be drawn rounded but netlisted as given."""
     step = to_dbu(grid())
     return to_dbu(value) % step == 0 and abs(to_dbu(value) * DBU - value) < 1e-9
+
+
+# Typical resistances, from the SG13G2 Process Specification: the salicided gate poly (section 2.7,
+# Rsil) and Metal1 (section 2.13) in ohm per square, and a contact on gate poly (section 2.14) in ohm.
+GATE_SHEET = 7.0
+METAL1_SHEET = 0.110
+GATE_CONTACT = 15.0
+
+
+def require_current(names):
+    """Fail unless the current table holds every layer named, so that a path never reads a missing
+    layer as carrying nothing."""
+    missing = [name for name in names if name not in MAX_CURRENT]
+    if missing:
+        raise KeyError(f"the current table has no limit for {', '.join(missing)}")
+
+
+def max_current(name, width=None):
+    """Largest average current in mA of one cut, or of a metal line width um wide."""
+    require_current([name])
+    limit = MAX_CURRENT[name]
+    if name in METALS:
+        if width is None or width <= 0:
+            raise ValueError(f"a {name} line needs a width, not {width!r}")
+        density, knee = limit
+        return density * max(width, knee)
+    if width is not None:
+        raise ValueError(f"{name} is a cut, whose limit is per cut and takes no width")
+    return limit

@@ -207,3 +207,40 @@ def test_options_name_the_cell_and_leave_the_device_line():
     assert dummied.split()[1] == "nmos_wf4_nf2_n1_l0p13_ends1_dummies"
     assert dummied.splitlines()[1] == plain.splitlines()[1]
 
+
+
+# gate resistance
+
+def drawn_gate_contacts(cell):
+    """Contacts on poly under the Metal1 that carries the G pin; the dummies' ties are on S."""
+    target = cell.layout()
+    shapes = {name: db.Region(cell.begin_shapes_rec(target.layer(*tech.layer(name))))
+              for name in ("Cont", "GatPoly", "Activ", "Metal1")}
+    pin = route.ports(cell)["G"][1]
+    gate = shapes["Metal1"].merged().interacting(db.Region(pin))
+    return ((shapes["Cont"] & shapes["GatPoly"]) - shapes["Activ"]).interacting(gate).count()
+
+
+def test_gate_resistance_against_a_hand_calculation():
+    # nmos wf 2, nf 4, n 1: one row of 5 diffusions of 0.38 um and 4 gates of 0.13 um, 2.42 um long.
+    # Metal1 strips start 0.02 um into the active area, so the gate contacts sit M1.b and M1.c1
+    # further out, 0.21 um from it. Each bar runs 0.26 um wide from strap middle to strap middle,
+    # 2.42 + 2 * (0.9 + 0.15) = 4.52 um, and carries 5 contacts.
+    sheet, contact, metal1 = 7.0, 15.0, 0.110
+    finger = sheet * 2.0 / 0.13
+    reach = sheet * 0.21 / 0.13
+    bar = metal1 * 4.52 / 0.26
+
+    both = (finger / 12 + reach / 2) / 4 + contact / 10 + bar / 12 / 2
+    one = (finger / 3 + reach) / 4 + contact / 5 + bar / 12
+    assert mos.gate_resistance("nmos", 2.0, 4, 1, 0.13, ends=2).total == pytest.approx(both, rel=0.01)
+    assert mos.gate_resistance("nmos", 2.0, 4, 1, 0.13, ends=1).total == pytest.approx(one, rel=0.01)
+    assert one > 2.5 * both
+
+
+@pytest.mark.parametrize("params", [dict(wf=2.0, nf=4, n=1, l=0.13), dict(wf=4.0, nf=32, n=3, l=0.13, current=20.0),
+                                    dict(wf=2.0, nf=62, n=2, l=0.5, dummies=True), dict(wf=1.0, nf=4, n=3, l=0.13, ends=1)])
+def test_gate_resistance_counts_the_drawn_contacts(new_layout, params):
+    cell = mos.mos(new_layout(), "nmos", **params)
+    found = mos.gate_resistance("nmos", **params)
+    assert tech.GATE_CONTACT / found.contacts == pytest.approx(drawn_gate_contacts(cell))

@@ -21,6 +21,8 @@ mos = [
     { kind = "nmos", wf = 2.0, nf = 62, n = 2, l = 0.5, dummies = true },
     { kind = "pmos", wf = 2.0, nf = 2, n = 1, l = 0.13, ends = 1, dummies = true },
     { kind = "pmos", wf = 1.0, nf = 4, n = 3, l = 0.25, dummies = true },
+    # drain and source sized for a design current in mA (finding DR18)
+    { kind = "nmos", wf = 4.0, nf = 32, n = 3, l = 0.13, current = 20.0 },
 ]
 
 cascode = [
@@ -33,6 +35,9 @@ cascode = [
     # uneven folds on a shared gate bar (finding DR17)
     { kind = "nmos", wf = 1.53, nf = 59, n = 1, l1 = 0.315, l2 = 0.365 },
     { kind = "pmos", wf = 0.835, nf = 31, n = 2, l1 = 0.37, l2 = 0.28 },
+    # the driver's stack at its planned size and current, and the same width in 2 um fingers (DR18, DR19)
+    { kind = "nmos", wf = 4.0, nf = 32, n = 3, l1 = 0.13, l2 = 0.13, current = 25.0 },
+    { kind = "nmos", wf = 2.0, nf = 32, n = 6, l1 = 0.13, l2 = 0.13, current = 25.0 },
 ]
 
 
