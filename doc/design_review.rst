@@ -4,9 +4,15 @@ Design review of the first plan
 The first plan of the library and the band 7 driver was reviewed before any layout existed, on
 schematic-level devices with the kit's models. Its twelve findings (DR1 to DR12) are kept here with
 what the project did about each and which test or run covers it. A second round of review added
-DR13 to DR27; the three of them that concern the primitives already built (DR17, DR25 and DR26)
-follow DR12 in the table, and the others will join it with the driver's parts. A second reading of
-the plan added four cases about the testbench fixture, listed after them.
+DR13 to DR27; the six of them that concern the primitives already built (DR17, DR18, DR19, DR23,
+DR25 and DR26) follow DR12 in the table, and the others will join it with the driver's parts. The
+repair of the transistor and cascode for current and gate access found five faults, which fall under
+DR18, DR19 (three rows) and DR23. A second reading of the plan added four cases about the testbench
+fixture, listed after them.
+
+The coupling figures below come from ``signoff extract`` with ``parasitics = "rc"`` on the stack
+cascode wf 4, nf 32, n 3, read with ``python -m beamlay.extracted``. Before the repair it was drawn
+at b47a2c5 for the 0.8 um wiring of that time; after it, at d97161b for 25 mA.
 
 Most findings concern the driver, its sizing script and its benches, which are not built yet. For
 those the table states the fix that the part must carry and names the row of ``signoff/pending``
@@ -45,8 +51,8 @@ Findings
    * - DR3
      - serious
      - A choke with series resistance at Q = 5 drops 0.2 to 0.6 V of DC headroom.
-     - Every fixture inductor is an ideal L with 5 |X(2.5 GHz)| in parallel, and every capacitor
-       an ideal C with |X(2.5 GHz)| / 5 in series.
+     - Every fixture inductor is an ideal L with 5 \|X(2.5 GHz)\| in parallel, and every capacitor
+       an ideal C with \|X(2.5 GHz)\| / 5 in series.
      - Not built yet. A fixture test of Q = 5 within 1 % and of the choke's DC path under 1 ohm
        will cover it (``beamlay:bench:sp``).
    * - DR4
@@ -62,11 +68,12 @@ Findings
      - Uncontacted middle islands of a stacked cascode each extract as a net of their own and fail
        LVS against a schematic with one middle node.
      - Built in ``beamlay/cascode.py``. Every middle strip carries contacts and a Metal1 strip,
-       and the strips of a row hang off one Metal1 strap. The rows are joined by Via1 onto one
-       Metal2 link, because the gate bars block a Metal1 path between rows.
+       which rises through Via1 and a Metal2 riser to a Metal3 band over its row, and the bands join
+       on one Metal3 link. Until the repair of DR19 the strips hung off a Metal1 strap below the row,
+       across the G1 gates.
      - LVS of the cascode cases at (nf, n) = (1, 1), (2, 1), (16, 4) and (64, 2) with wf = 2 um in
        ``signoff run signoff/driver.toml``. The unit tests
-       ``test_middle_strips_are_contacted_and_joined_on_metal1`` and
+       ``test_middle_strips_are_contacted_and_joined_on_one_band`` and
        ``test_cascode_extracts_two_devices_on_one_middle_net`` (the kit's LVS deck finds one MID
        net). LVS of the driver is not built yet (``beamlay:block:driver_layout``).
    * - DR6
@@ -147,6 +154,84 @@ Findings
        ``test_shared_gate_bars_carry_single_contacts`` draws a longer row below and above a shorter
        one for both kinds and the cascode, and requires every contact to be one square of Cnt.a;
        it failed on the code before the fix.
+   * - DR18
+     - serious
+     - The drain and source straps and buses were 0.8 um wide whatever the device. At the limits of
+       the SG13G2 Process Specification (section 2.15) a Metal3 drain strap or Metal4 source strap
+       carried 1.6 mA and a drain bus shared by two rows 3.2 mA, while the driver's stack draws 18 to
+       22 mA on average at P1dB.
+     - Built in ``beamlay/mos.py`` for the transistor and the cascode. Both take the design
+       ``current`` in mA, and ``Wiring`` sizes every bus, strap and plate for its share against the
+       table of limits in ``beamlay/tech.py``. A strap or bus widens past 0.8 um and climbs a metal
+       where it would pass 2 um, up to TopMetal1 for the straps and Metal5 for buses and plates.
+       What the finger pitch and ``wf`` fix raises ``ValueError`` naming ``current``. The module
+       fails at import when the table lacks a layer its paths use. The stack at 25 mA has buses of
+       2.085 um on Metal2 to Metal5, straps of 1.64 um up to TopMetal1, and area 880 um2 against
+       721 um2 before (the sign-off's area figures at d97161b and b47a2c5).
+     - ``tests/test_current.py``. It connects the drawn cell with KLayout, measures the smallest cut
+       count and the narrowest metal of every level of the D and S paths (strips, plates, buses and
+       straps), and holds them against the current at 20 mA (nmos wf 4, nf 32, n 3), 25 mA (the
+       stack and cascode wf 2, nf 32, n 6) and two small points. It also checks that 1.601 mA widens
+       a 0.8 um strap to 0.805 um, that 3.205 mA raises the bus to 0.805 um, that 4.01 mA makes the
+       drain strap climb to Metal4, that a current just past the contacts, the Metal2 strip or the
+       plate raises, that negative, zero and non-numeric currents raise, and that a table without
+       Via2 fails at import. DRC, LVS and extraction of the three cases in ``signoff run``.
+   * - DR19
+     - serious
+     - The cascode's G1 was contacted on the bottom bar only, beyond the middle strap, so every G1
+       finger ran 0.62 um of poly past the active area before its first contact (G2 0.36 um), near
+       76 ohm for a finger of 2 um.
+     - Built in ``beamlay/mos.py`` and ``beamlay/cascode.py``. Every gate of the cascode has a poly
+       pad of its own with its contact Cnt.e (0.14 um) from the active area where ``wf`` leaves the
+       strips room: G1 below the row, on the side away from the drain bus, and G2 above it.
+     - ``test_each_gate_is_contacted_at_the_nearest_rule_distance`` measures 0.14 um for G1 and G2
+       on the drawn stack. DRC and LVS of the ten cascode cases and the two guarded ones.
+   * - DR19
+     - serious
+     - The middle strap crossed every G1 finger. G1 to MID was 27.6 fF in the stack before the
+       repair, which the cascode's gain from G1 to MID roughly doubles at the input.
+     - The middle strips rise on Metal2 to a Metal3 band between the G2 pads and the drain bus, and
+       the bands join on a Metal3 link on the left, where MID is now pinned. Nothing of MID lies
+       between a gate and its contacts.
+     - ``test_middle_strips_are_contacted_and_joined_on_one_band`` (every middle diffusion reaches
+       the MID band through contacts, Via1 and Via2, at the four points of DR5) and
+       ``test_no_middle_or_drain_metal_lies_between_g1_and_its_contacts``. G1 to MID of the stack is
+       3.6 fF after the repair, and
+       ``test_drain_to_input_gate_wiring_of_the_stack_stays_under_a_femtofarad`` holds it under 5 fF.
+   * - DR19
+     - serious
+     - Magic gives the poly inside a device no resistance, and the kit's model adds gate resistance
+       only in its RF mode, so neither the sign-off nor the model sees the poly of our gates.
+     - ``mos.gate_resistance()`` and ``cascode.gate_resistance()`` give each gate net's effective
+       resistance from the geometry the cell draws, as poly, contacts and Metal1 bars in series.
+       For the stack at 25 mA G1 is 3.36 ohm (poly 0.83, contacts 0.16, Metal1 2.38) and G2 2.57
+       ohm. The Metal1 bars are in the extracted netlist; the poly part is not.
+     - ``test_gate_resistance_against_a_hand_calculation`` (a transistor contacted at both ends and
+       at one, which differ by more than 2.5 times) and
+       ``test_gate_resistance_of_the_stack_against_a_hand_calculation``, both within 1 %. The
+       contact counts are held against the drawn cells at seven points. The driver's
+       gate-resistance study that adds the poly part to the extracted netlist is not built yet
+       (``beamlay:block:driver_layout``).
+   * - DR23
+     - serious
+     - A few femtofarads from OUT to the M1 gate break k: 1 fF took k at fast_cold from 1.18 to
+       1.11. The stack had 1.37 fF from D to G1 before the repair, and a G1 bar strapped at the
+       drain end, under straps widened for 25 mA, would have added more.
+     - G1 is reached from the source side only (its pads below the row and its strap on the left)
+       and G2 from the drain side, and no G1 metal runs under or beside drain metal. The G1 pads
+       hang off a Metal1 bar 1 um below them, and the drain strips are contacted only from 2 um (at
+       most half of ``wf``) above the G1 side of the row, because what lies beside the G1 contacts
+       couples into the input. The drain's diffusion carries its lower half's current up to the
+       contacts, which adds under 0.1 ohm to the stack at 25 mA.
+     - ``test_drain_to_input_gate_wiring_of_the_stack_stays_under_a_femtofarad`` extracts the stack
+       at 25 mA with ``parasitics = "rc"`` and requires D to G1 under 1 fF; it is 0.98 fF at
+       d97161b. The same stack in 2 um fingers (wf 2, nf 32, n 6) has 1.68 fF, which the plan's
+       choice of 4 um fingers avoids. The k row on the extracted driver is pending
+       (``driver:spec:k``). In exploratory extractions, not kept in the project, a G1 bar widened to
+       1 um cut its Metal1 from 2.38 to 0.62 ohm but raised D to G1 to 1.07 fF, and one doubled on
+       Metal2 raised it to 1.6 fF, so the bar stays narrow. A row whose drains were contacted over
+       their top 0.8 um only, with its G1 bar 1 um further out, still kept 0.23 fF a row, which lies
+       along the fingers themselves, each G1 gate two diffusions from a drain.
    * - DR25
      - minor
      - The guard ring took any clearance to what it encloses, and 0.0, 0.1 and 0.2 um built
@@ -195,11 +280,11 @@ must carry it.
      - Rule for the part
      - Pending row
    * - 1
-     - k and |delta| are taken at the 50 ohm ports, outside the lossy Q = 5 choke and matching,
+     - k and \|delta\| are taken at the 50 ohm ports, outside the lossy Q = 5 choke and matching,
        so their loss raises k. A 5 nH choke at Q = 5 puts 393 ohm (2.55 mS) across OUT, which
        lifts a cell of k = 0.4 and g22 = 0.5 mS to a reported k of 2.44. A Q = 20 choke adds
        only 0.64 mS, where k is 0.91 and the cell can oscillate.
-     - The sp bench also computes k and |delta| at the cell's own IN and OUT pins, with bias fed
+     - The sp bench also computes k and \|delta\| at the cell's own IN and OUT pins, with bias fed
        through ideal lossless elements, and reports the worse of the two planes.
      - ``beamlay:bench:sp``
    * - 2

@@ -37,8 +37,8 @@ everything that failed is on `signoff/pending`, which is not a sign-off.
 
 | primitive | module | parameters | ports |
 |---|---|---|---|
-| multi-finger transistor | `beamlay/mos.py` | kind (nmos, pmos), finger width `wf`, fingers `nf` (1 to 64), parallel cells `n`, length `l`, gate contacts at one or both `ends`, `dummies` at the row ends | D G S B |
-| stacked cascode | `beamlay/cascode.py` | kind, `wf`, `nf`, `n`, `l1`, `l2` | D G1 G2 MID S B |
+| multi-finger transistor | `beamlay/mos.py` | kind (nmos, pmos), finger width `wf`, fingers `nf` (1 to 64), parallel cells `n`, length `l`, gate contacts at one or both `ends`, `dummies` at the row ends, design `current` of drain and source in mA (0.3 by default) | D G S B |
+| stacked cascode | `beamlay/cascode.py` | kind, `wf`, `nf`, `n`, `l1`, `l2`, `current` as for the transistor | D G1 G2 MID S B |
 | p+ guard ring | `beamlay/guard.py` | inner box, ring width, contact pitch; `around()` takes the box it encloses and a `clearance` | B |
 | common-centroid mirror | `beamlay/mirror.py` | kind, unit `wf`, `nf` (even) and `l`, `m` units on IN and `k` units on OUT | IN OUT S B |
 | RC gate network | `beamlay/rcnet.py` | rppd `w` and `l`; a cap_cmim of `cap_w` by `cap_l` across it, or none for a plain resistor | A Z |
@@ -50,6 +50,41 @@ drains gathered on Metal2 and Metal3 buses, its sources on a Metal4 plate, and p
 (PMOS) taps on both sides. A row that would put diffusion further from a tap than the latch-up rule
 allows is folded into more rows. Mirrored rows share a gate bar, which carries one contact array
 whatever the lengths of the two rows. `spice()` states the device as `w = wf*nf`, `ng = nf`, `m = n`.
+
+Every strap, bus and via array on the drain and source paths is sized for `current`, the average
+current of the device, against the limits of the kit's process specification for 11 years at 105 C
+(SG13G2 Process Specification, section 2.15), which `beamlay/tech.py` keeps in one table. A
+diffusion strip carries the current of the two fingers beside it, a source plate that of its row,
+a drain bus that of the two rows it joins, and each strap the whole current. A strap or bus widens
+from its default width (0.8 um) as the current needs, and where it would pass 2 um it climbs one
+more metal instead: the drain strap from Metal3 up to TopMetal1, the source strap from Metal4, the
+bus from Metal2 and Metal3 up to Metal5, and the source plate from Metal4 to Metal5. The straps
+widen outwards over the body taps, which keep their place. D and S are pinned on the top metal of
+their straps. What the finger pitch and `wf` fix (the contacts and vias of a strip, the 0.3 um
+Metal2 drain strip and the height of the plate) cannot grow, so a current past them raises
+`ValueError` naming `current` before anything is drawn. The default of 0.3 mA is one contact's worth,
+which every legal point carries, and draws the wiring that the cells had before. For the driver's
+stack (cascode wf 4, nf 32, n 3 at 25 mA) the buses are 2.085 um of Metal2 to Metal5, both straps
+1.64 um wide up to TopMetal1, the plates Metal4 and Metal5, and the tightest level is the Metal2
+drain strip (0.6 mA against 0.52 mA), as drawn at d97161b and measured with the level measurement of
+`tests/test_current.py`. Cell names carry `_i25` and the like where the current differs
+from the default.
+
+The cascode contacts every gate on a poly pad of its own, G1 below the row, on the side away from
+the drain bus, and G2 above it, each Cnt.e (0.14 um) from the active area where `wf` leaves the
+strips room. A bar shared by two gate nets would have to clear the other gate's end caps, at least
+0.43 um out (Gat.c, Gat.b and Cnt.d). The G1 pads hang off a Metal1 bar 1 um further
+out, fed from the left strap only, and the drain strips are contacted only from 2 um (at most half
+of `wf`) above the G1 side of the row. Both keep drain metal and diffusion away from G1, because
+coupling from D to G1 spends the driver's stability margin. The middle strips rise on Metal2 to a
+Metal3 band between the G2 pads and the drain bus, and the bands join on a Metal3 link on the left,
+where MID is pinned, so nothing of MID lies on the path of either gate. `cascode.gate_resistance()`
+and `mos.gate_resistance()` give the effective gate resistance of each gate net from the geometry
+the cell draws: the poly sheet (7 ohm per square) over each finger, a third of it for a finger
+contacted at one end and a twelfth at both, the poly beyond the active area, the contacts (15 ohm
+each) and the Metal1 bars, each a line fed from one or both ends. The extraction gives the poly no
+resistance and the kit's model adds none outside its RF mode, so the driver's benches will add the
+poly part.
 
 With `dummies=True` every row carries one more gate at each end, with its gate and both its
 diffusions on S, so that a small device (a replica or a mirror unit) sees the row ends of the wide
