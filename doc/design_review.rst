@@ -222,7 +222,11 @@ Findings
        hang off a Metal1 bar 1 um below them, and the drain strips are contacted only from 2 um (at
        most half of ``wf``) above the G1 side of the row, because what lies beside the G1 contacts
        couples into the input. The drain's diffusion carries its lower half's current up to the
-       contacts, which adds under 0.1 ohm to the stack at 25 mA.
+       contacts. For the stack at 25 mA we estimate that this adds about 0.06 ohm in series with the
+       drain if the salicided diffusion is near the 7 ohm per square of salicided poly, and 0.6 ohm
+       at the 67 ohm per square of unsalicided nSD-Activ (SG13G2 Process Specification, section
+       2.13), which the process specification gives no salicided figure below. Neither was
+       simulated.
      - ``test_drain_to_input_gate_wiring_of_the_stack_stays_under_a_femtofarad`` extracts the stack
        at 25 mA with ``parasitics = "rc"`` and requires D to G1 under 1 fF; it is 0.98 fF at
        d97161b. The same stack in 2 um fingers (wf 2, nf 32, n 6) has 1.68 fF, which the plan's
