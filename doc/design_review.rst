@@ -225,7 +225,7 @@ Findings
        contacts. For the stack at 25 mA we estimate that this adds about 0.06 ohm in series with the
        drain if the salicided diffusion is near the 7 ohm per square of salicided poly, and 0.6 ohm
        at the 67 ohm per square of unsalicided nSD-Activ (SG13G2 Process Specification, section
-       2.13), which the process specification gives no salicided figure below. Neither was
+       2.13), because the specification gives no figure for salicided diffusion. Neither was
        simulated.
      - ``test_drain_to_input_gate_wiring_of_the_stack_stays_under_a_femtofarad`` extracts the stack
        at 25 mA with ``parasitics = "rc"`` and requires D to G1 under 1 fF; it is 0.98 fF at
