@@ -18,6 +18,17 @@ def default_name(kind, wf, nf, n, l1, l2, current=mos.SMALL_CURRENT):
     return name + mos.current_name(current)
 
 
+def planned(kind, wf, nf, n, l1, l2, current):
+    """(finger pairs of each row, wiring, row plan) of cascode() at these parameters, the wiring held
+    against its current."""
+    unit = [um(l1), um(l2)]
+    folds = mos.row_fingers(kind, mos.Fingers(wf, min(l1, l2), middle=True), nf, unit) * n
+    wiring = mos.Wiring(current, folds)
+    plan = mos.Fingers(wf, min(l1, l2), middle=True, bus=wiring.bus_height * tech.DBU)
+    wiring.fit(plan)
+    return folds, wiring, plan
+
+
 def cascode(layout, kind="nmos", wf=2.0, nf=1, n=1, l1=0.13, l2=0.13, current=mos.SMALL_CURRENT, name=None):
     """n parallel cells of nf stacked fingers, each wf wide, with gate lengths l1 and l2.
 
@@ -31,11 +42,7 @@ def cascode(layout, kind="nmos", wf=2.0, nf=1, n=1, l1=0.13, l2=0.13, current=mo
     straps where the current makes them climb.
     """
     check(kind, wf, nf, n, l1, l2)
-    unit = [um(l1), um(l2)]
-    folds = mos.row_fingers(kind, mos.Fingers(wf, min(l1, l2), middle=True), nf, unit) * n
-    wiring = mos.Wiring(current, folds)
-    plan = mos.Fingers(wf, min(l1, l2), middle=True, bus=wiring.bus_height * tech.DBU)
-    wiring.fit(plan)
+    folds, wiring, plan = planned(kind, wf, nf, n, l1, l2, current)
     cell = layout.create_cell(name or default_name(kind, wf, nf, n, l1, l2, current))
 
     rows = []
@@ -73,10 +80,8 @@ def gate_resistance(kind="nmos", wf=2.0, nf=1, n=1, l1=0.13, l2=0.13, current=mo
     left strap, and G2 from the top on a bar fed from the right strap.
     """
     check(kind, wf, nf, n, l1, l2)
-    unit = [um(l1), um(l2)]
-    folds = mos.row_fingers(kind, mos.Fingers(wf, min(l1, l2), middle=True), nf, unit) * n
-    plan = mos.Fingers(wf, min(l1, l2), middle=True, bus=mos.Wiring(current, folds).bus_height * tech.DBU)
-    widths = [plan.width(unit * count) for count in folds]
+    folds, _, plan = planned(kind, wf, nf, n, l1, l2, current)
+    widths = [plan.width([um(l1), um(l2)] * count) for count in folds]
     found = {}
     for gate, length, side, access, stub in (
             ("G1", l1, "bottom", -plan.bar_contact[1], plan.pad_metal[1] - plan.bar_metal[1]),

@@ -711,6 +711,16 @@ def fold(kind, wf, nf, n, l, dummies):
     return row_fingers(kind, plan, nf, [um(l)]) * n
 
 
+def planned(kind, wf, nf, n, l, dummies, current):
+    """(fingers of each row, wiring, row plan) of mos() at these parameters, the wiring held against
+    its current."""
+    folds = fold(kind, wf, nf, n, l, dummies)
+    wiring = Wiring(current, folds)
+    plan = Fingers(wf, l, bus=wiring.bus_height * tech.DBU)
+    wiring.fit(plan)
+    return folds, wiring, plan
+
+
 def mos(layout, kind="nmos", wf=2.0, nf=1, n=1, l=0.13, ends=2, dummies=False, current=SMALL_CURRENT, name=None):
     """A multi-finger transistor of n parallel rows of nf fingers, each wf wide and l long.
 
@@ -722,10 +732,7 @@ def mos(layout, kind="nmos", wf=2.0, nf=1, n=1, l=0.13, ends=2, dummies=False, c
     """
     check(kind, wf, nf, n, l)
     check_options(nf, ends, dummies)
-    folds = fold(kind, wf, nf, n, l, dummies)
-    wiring = Wiring(current, folds)
-    plan = Fingers(wf, l, bus=wiring.bus_height * tech.DBU)
-    wiring.fit(plan)
+    folds, wiring, plan = planned(kind, wf, nf, n, l, dummies, current)
     cell = layout.create_cell(name or mos_name(kind, wf, nf, n, l, ends, dummies, current))
 
     rows = []
@@ -791,8 +798,7 @@ def gate_resistance(kind="nmos", wf=2.0, nf=1, n=1, l=0.13, ends=2, dummies=Fals
     """
     check(kind, wf, nf, n, l)
     check_options(nf, ends, dummies)
-    folds = fold(kind, wf, nf, n, l, dummies)
-    plan = Fingers(wf, l, bus=Wiring(current, folds).bus_height * tech.DBU)
+    folds, _, plan = planned(kind, wf, nf, n, l, dummies, current)
     widths = [plan.width([um(l)] * (count + (2 if dummies else 0))) for count in folds]
     sides = [True, False] if ends == 2 else [True]
     bars = [bar for shared in sides for bar in bars_of(plan, widths, shared, 2, "bottom" if shared else "top")]
