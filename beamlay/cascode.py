@@ -22,7 +22,8 @@ def planned(kind, wf, nf, n, l1, l2, current):
     """(finger pairs of each row, wiring, row plan) of cascode() at these parameters, the wiring held
     against its current."""
     unit = [um(l1), um(l2)]
-    folds = mos.row_fingers(kind, mos.Fingers(wf, min(l1, l2), middle=True), nf, unit) * n
+    what = f"at l1 = {l1:g} um and l2 = {l2:g} um, one stacked finger of nf = {nf}"
+    folds = mos.row_fingers(kind, mos.Fingers(wf, min(l1, l2), middle=True), nf, unit, what=what) * n
     wiring = mos.Wiring(current, folds)
     plan = mos.Fingers(wf, min(l1, l2), middle=True, bus=wiring.bus_height * tech.DBU)
     wiring.fit(plan)

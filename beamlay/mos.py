@@ -203,15 +203,21 @@ class Fingers:
         return self.region_x(lengths, index) + self.region
 
     def row_origin(self, row):
-        """(y offset, mirrored) of a row; odd rows mirror about the drain bus they share."""
-        return (row // 2) * self.period, row % 2 == 1
+        """(x offset, y offset, mirrored) of a row; odd rows mirror about the drain bus they share."""
+        return 0, (row // 2) * self.period, row % 2 == 1
+
+    def outline(self):
+        """Bottom and top of one row's drawing, in row-local database units."""
+        return min(self.bar_poly[0], self.bar_metal[0]), self.bus[1]
 
 
-def place(box, offset, mirrored, mirror):
-    """Move a row-local box into the cell, mirroring odd rows about y = mirror / 2."""
+def place(box, origin, mirror):
+    """Move a row-local box into the cell by origin (x, y, mirrored), mirroring a mirrored row
+    about y = mirror / 2 first."""
+    x, y, mirrored = origin
     if mirrored:
-        return db.Box(box.left, offset + mirror - box.top, box.right, offset + mirror - box.bottom)
-    return db.Box(box.left, box.bottom + offset, box.right, box.top + offset)
+        return db.Box(box.left + x, y + mirror - box.top, box.right + x, y + mirror - box.bottom)
+    return box.moved(x, y)
 
 
 def draw_tie(cell, plan, placed, lengths, index):
@@ -271,8 +277,8 @@ def draw_pads(cell, plan, put, placed, gates, poly, pad_metal, metal):
     return min(left for left, _ in spans), max(right for _, right in spans)
 
 
-def draw_row(cell, plan, row, lengths, roles, gate_nets, bars, drains=DRAINS):
-    """One row of fingers.
+def draw_row(cell, plan, origin, lengths, roles, gate_nets, bars, drains=DRAINS):
+    """One row of fingers, placed at origin (x, y, mirrored).
 
     lengths gives each finger's gate length in database units, roles each diffusion region's net
     (S, MID or a drain net), gate_nets each finger's gate net and bars the gate net contacted at
@@ -282,10 +288,8 @@ def draw_row(cell, plan, row, lengths, roles, gate_nets, bars, drains=DRAINS):
     source plate, middle band and outline, placed in the cell. Gate bars are returned as (net,
     poly, metal) and drawn by draw_bars, because mirrored rows share them.
     """
-    offset, mirrored = plan.row_origin(row)
-
     def placed(box):
-        return place(box, offset, mirrored, plan.mirror)
+        return place(box, origin, plan.mirror)
 
     def put(name, box):
         return route.rect(cell, name, placed(box))
@@ -347,7 +351,7 @@ def draw_row(cell, plan, row, lengths, roles, gate_nets, bars, drains=DRAINS):
     drawn["plate"].append(placed(db.Box(0, plan.strip_low, width, plan.strip_high)))
     if plan.band:
         drawn["middle"].append(placed(db.Box(0, plan.band[0], width, plan.band[1])))
-    drawn["outline"] = placed(db.Box(0, min(plan.bar_poly[0], plan.bar_metal[0]), width, plan.bus[1]))
+    drawn["outline"] = placed(db.Box(0, plan.outline()[0], width, plan.outline()[1]))
     return drawn
 
 
@@ -380,11 +384,16 @@ def draw_bars(cell, plan, bars):
     return drawn
 
 
-def draw_rows(cell, plan, rows, bars, drains=DRAINS):
-    """Every row of a device, each given as (lengths, roles, gate nets), gathered by kind."""
+def draw_rows(cell, plan, rows, bars, drains=DRAINS, origins=None):
+    """Every row of a device, each given as (lengths, roles, gate nets), gathered by kind.
+
+    Rows go where plan.row_origin() puts them, in mirrored pairs, unless origins gives each
+    row's (x, y, mirrored).
+    """
     drawn = {"bars": [], "bus": {}, "plate": [], "middle": [], "outline": []}
     for row, (lengths, roles, gate_nets) in enumerate(rows):
-        part = draw_row(cell, plan, row, lengths, roles, gate_nets, bars, drains)
+        origin = origins[row] if origins else plan.row_origin(row)
+        part = draw_row(cell, plan, origin, lengths, roles, gate_nets, bars, drains)
         for key in ("bars", "plate", "middle"):
             drawn[key] += part[key]
         for net, boxes in part["bus"].items():
@@ -399,31 +408,62 @@ def side_margin():
     return um(SIDE_MARGIN)
 
 
-def tap_offset():
-    """Space from the active area to the inner edge of the body taps, in database units."""
-    return side_margin() + um(SOURCE_STRAP) + 2 * um(tech.rule("M1.b"))
+def tap_offsets():
+    """Space from the active area to the inner edge of the body tap on the left and on the right,
+    in database units. The source strap lies on the left, the drain or OUT strap and a gate strap
+    on the right."""
+    gap = 2 * um(tech.rule("M1.b"))
+    left = side_margin() + um(SOURCE_STRAP)
+    right = max(side_margin() + um(SIDE_STRAP), um(DRAIN_OFFSET) + um(DRAIN_STRAP))
+    return left + gap, right + gap
+
+
+def reach_rule(kind):
+    """(name, um) of the latch-up rule on the distance from diffusion to a tap."""
+    name = "LU.b" if kind == "nmos" else "LU.a"
+    return name, tech.rule(name)
+
+
+def farthest(width, left, right):
+    """Largest distance from any point of a row width long to the nearer of the two taps, left and
+    right away from its ends."""
+    split = min(max((width + right - left) / 2, 0), width)
+    return max(min(x + left, width - x + right) for x in (0, split, width))
+
+
+def row_reach(plan, lengths):
+    """Distance in database units from the diffusion of a row of gates of these lengths that lies
+    furthest from a tap to that tap, each side measured from its own."""
+    return farthest(plan.width(lengths), *tap_offsets())
 
 
 def within_reach(kind, plan, lengths):
     """True where a row of gates of these lengths keeps its diffusion within LU.b (LU.a in NWell)
     of the side taps."""
-    limit = um(tech.rule("LU.b") if kind == "nmos" else tech.rule("LU.a"))
-    return plan.width(lengths) / 2 + tap_offset() <= limit
+    return row_reach(plan, lengths) <= um(reach_rule(kind)[1])
 
 
-def row_fingers(kind, plan, fingers, unit, ends=()):
+def out_of_reach(kind, plan, lengths, what):
+    """The refusal of a row whose shortest form, described by what, is out of the latch-up reach."""
+    name, limit = reach_rule(kind)
+    return ValueError(f"{what} is {plan.width(lengths) * tech.DBU:g} um wide, and its diffusion lies up to "
+                      f"{row_reach(plan, lengths) * tech.DBU:.3f} um from the nearer body tap, more than the "
+                      f"{limit:g} um of {name}")
+
+
+def row_fingers(kind, plan, fingers, unit, ends=(), what="one finger"):
     """Fold one cell of fingers into as few rows as keep every diffusion within the latch-up reach.
 
     unit is the list of gate lengths that one finger adds to a row (one gate for the transistor,
     two for the cascode), and ends the gates that every row carries besides (its dummies). Every
-    point of diffusion must lie within LU.b (LU.a in NWell) of a side tap. Returns the finger count
-    of each row.
+    point of diffusion must lie within LU.b (LU.a in NWell) of a side tap. what names the
+    parameters of the shortest row in the refusal. Returns the finger count of each row.
     """
     fit = 0
     while fit < fingers and within_reach(kind, plan, unit * (fit + 1) + list(ends)):
         fit += 1
     if fit == 0:
-        raise ValueError("a single finger of this length is wider than the latch-up rule allows")
+        raise out_of_reach(kind, plan, unit + list(ends), what)
     rows = -(-fingers // fit)
     return [fingers // rows + (1 if index < fingers % rows else 0) for index in range(rows)]
 
@@ -646,13 +686,15 @@ def draw_source(cell, drawn, metals=("Metal4",), width=None, plate=("Metal4",)):
     return source
 
 
-def draw_frame(cell, kind, drawn, right):
-    """Body taps around the rows, from the default source strap on the left to x = right, and pin B.
+def draw_frame(cell, kind, drawn):
+    """Body taps around the rows at tap_offsets() from them, and pin B.
 
     A strap wider than its default runs out over the taps, which keep their place.
     """
     width, low, high = row_span(drawn)
-    core = db.Box(-side_margin() - um(SOURCE_STRAP), low, max(gate_columns(drawn)["right"][1], right), high)
+    gap = 2 * um(tech.rule("M1.b"))
+    left, right = tap_offsets()
+    core = db.Box(gap - left, low, width + right - gap, high)
     body = draw_body(cell, kind, core)
     route.pin(cell, "Metal1", body, "B")
 
@@ -679,7 +721,7 @@ def finish(cell, kind, plan, drawn, gate_sides, wiring):
                         cuts_clear_of(bus, drain, wiring.bus_metals, metals))
 
     source = draw_source(cell, drawn, wiring.source_metals, wiring.source_width, wiring.plate_metals)
-    draw_frame(cell, kind, drawn, drain_left + um(DRAIN_STRAP))
+    draw_frame(cell, kind, drawn)
     route.pin(cell, wiring.source_metals[-1], source, "S")
     route.pin(cell, metals[-1], drain, "D")
     return gates
@@ -707,8 +749,10 @@ def fold(kind, wf, nf, n, l, dummies):
     """Fingers of each row: with dummies the rows fold in pairs, so that every row ends in sources."""
     plan = Fingers(wf, l)
     if dummies:
-        return pair_rows([2 * count for count in row_fingers(kind, plan, nf // 2, [um(l)] * 2, [um(l)] * 2)] * n)
-    return row_fingers(kind, plan, nf, [um(l)]) * n
+        what = (f"at l = {l:g} um with dummies = True, the shortest row (two of the nf = {nf} fingers and a "
+                "dummy at each end)")
+        return pair_rows([2 * count for count in row_fingers(kind, plan, nf // 2, [um(l)] * 2, [um(l)] * 2, what)] * n)
+    return row_fingers(kind, plan, nf, [um(l)], what=f"at l = {l:g} um, one finger of nf = {nf}") * n
 
 
 def planned(kind, wf, nf, n, l, dummies, current):

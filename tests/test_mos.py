@@ -112,6 +112,62 @@ def test_long_row_folds_within_the_latch_up_reach(new_layout):
     assert cell.bbox().width() * tech.DBU / 2 < tech.rule("LU.b") + 3
 
 
+@pytest.mark.parametrize("width, left, right, expected", [
+    (30, 4, 2, 18), (30, 2, 4, 18), (1, 10, 2, 3), (1, 2, 10, 3), (0, 3, 5, 3)])
+def test_farthest_diffusion_counts_each_side_from_its_own_tap(width, left, right, expected):
+    assert mos.farthest(width, left, right) == expected
+
+
+def frame(cell):
+    """(row boxes, distance to the left tap, distance to the right tap) as drawn, in um."""
+    active = db.Region(cell.begin_shapes_rec(cell.layout().layer(*tech.layer("Activ")))).merged()
+    boxes = sorted((polygon.bbox() for polygon in active.each()), key=lambda box: box.left)
+    left, rows, right = boxes[0], boxes[1:-1], boxes[-1]
+    return rows, min(row.left for row in rows) - left.right, right.left - max(row.right for row in rows)
+
+
+def drawn_reach(cell):
+    rows, left, right = frame(cell)
+    return max(mos.farthest(row.width(), row.left - min(row.left for row in rows) + left,
+                            max(row.right for row in rows) - row.right + right) for row in rows) * tech.DBU
+
+
+# The row of two fingers and two dummies is 4 l + 1.9 um wide, and with the taps 2.06 and 1.56 um
+# away it reaches exactly 20 um at l = 8.62 um. Swapping the strap widths puts the longer side
+# on the right.
+@pytest.mark.parametrize("straps", [{}, {"SOURCE_STRAP": 0.3, "DRAIN_STRAP": 1.3}])
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_rows_just_inside_the_reach_of_each_side_draw(new_layout, monkeypatch, straps, kind):
+    for name, value in straps.items():
+        monkeypatch.setattr(mos, name, value)
+    left, right = mos.tap_offsets()
+    assert (left > right) == (not straps) and left + right == 3620
+    cell = mos.mos(new_layout(), kind, 2.0, 2, 1, 8.62, dummies=True)
+    rows, drawn_left, drawn_right = frame(cell)
+    assert len(rows) == 1 and (drawn_left, drawn_right) == (left, right)
+    assert drawn_reach(cell) == pytest.approx(20.0, abs=1e-6)
+    assert drawn_reach(cell) <= mos.reach_rule(kind)[1]
+
+
+@pytest.mark.parametrize("straps", [{}, {"SOURCE_STRAP": 0.3, "DRAIN_STRAP": 1.3}])
+@pytest.mark.parametrize("kind, rule", [("nmos", "LU.b"), ("pmos", "LU.a")])
+def test_rows_just_outside_the_reach_raise_naming_l_nf_and_dummies(new_layout, monkeypatch, straps, kind, rule):
+    for name, value in straps.items():
+        monkeypatch.setattr(mos, name, value)
+    layout = new_layout()
+    with pytest.raises(ValueError, match=rf"l = 8.625 um with dummies = True.*nf = 2.*20.010 um.*{rule}"):
+        mos.mos(layout, kind, 2.0, 2, 1, 8.625, dummies=True)
+    assert layout.cells() == 0
+    mos.mos(new_layout(), kind, 2.0, 2, 1, 8.625)
+
+
+def test_the_rows_of_the_third_review_draw(new_layout):
+    for kind in ("nmos", "pmos"):
+        cell = mos.mos(new_layout(), kind, 2.0, 2, 1, 8.56, dummies=True)
+        assert 35.88 < frame(cell)[0][0].width() * tech.DBU < 36.38
+        assert drawn_reach(cell) < 20
+
+
 def gate_contacts(cell):
     target = cell.layout()
     contacts = db.Region(cell.begin_shapes_rec(target.layer(*tech.layer("Cont"))))

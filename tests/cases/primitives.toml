@@ -23,6 +23,9 @@ mos = [
     { kind = "pmos", wf = 1.0, nf = 4, n = 3, l = 0.25, dummies = true },
     # drain and source sized for a design current in mA (finding DR18)
     { kind = "nmos", wf = 4.0, nf = 32, n = 3, l = 0.13, current = 20.0 },
+    # rows between 35.88 and 36.38 um, within the reach of each side's own tap (finding DR31)
+    { kind = "nmos", wf = 2.0, nf = 2, n = 1, l = 8.56, dummies = true },
+    { kind = "pmos", wf = 2.0, nf = 2, n = 1, l = 8.56, dummies = true },
 ]
 
 cascode = [
@@ -50,6 +53,11 @@ mirror = [
     { kind = "nmos", wf = 0.5, nf = 4, l = 0.25, m = 5, k = 2 },
     { kind = "nmos", wf = 0.3, nf = 2, l = 0.13, m = 2, k = 2 },
     { kind = "pmos", wf = 4.0, nf = 6, l = 0.35, m = 3, k = 4 },
+    # in rows: the bias mirror's unit at 3:10 and 3:20, an NMOS in two rows, and 32 units (finding DR28)
+    { kind = "pmos", wf = 4.0, nf = 2, l = 1.0, m = 3, k = 10 },
+    { kind = "pmos", wf = 4.0, nf = 2, l = 1.0, m = 3, k = 20 },
+    { kind = "nmos", wf = 4.0, nf = 4, l = 0.5, m = 4, k = 12 },
+    { kind = "pmos", wf = 4.0, nf = 2, l = 1.0, m = 8, k = 24 },
 ]
 
 # rppd resistors, plain and with a cap_cmim across them (the RC gate network)

@@ -40,7 +40,7 @@ everything that failed is on `signoff/pending`, which is not a sign-off.
 | multi-finger transistor | `beamlay/mos.py` | kind (nmos, pmos), finger width `wf`, fingers `nf` (1 to 64), parallel cells `n`, length `l`, gate contacts at one or both `ends`, `dummies` at the row ends, design `current` of drain and source in mA (0.3 by default) | D G S B |
 | stacked cascode | `beamlay/cascode.py` | kind, `wf`, `nf`, `n`, `l1`, `l2`, `current` as for the transistor | D G1 G2 MID S B |
 | p+ guard ring | `beamlay/guard.py` | inner box, ring width, contact pitch; `around()` takes the box it encloses and a `clearance` | B |
-| common-centroid mirror | `beamlay/mirror.py` | kind, unit `wf`, `nf` (even) and `l`, `m` units on IN and `k` units on OUT | IN OUT S B |
+| common-centroid mirror | `beamlay/mirror.py` | kind, unit `wf`, `nf` (even) and `l`, `m` units on IN and `k` units on OUT, in as many rows as the latch-up reach needs | IN OUT S B |
 | RC gate network | `beamlay/rcnet.py` | rppd `w` and `l`; a cap_cmim of `cap_w` by `cap_l` across it, or none for a plain resistor | A Z |
 | MIM decoupling array | `beamlay/decap.py` | unit `w` and `l`, `rows`, `columns` | PLUS MINUS |
 
@@ -48,8 +48,12 @@ Lengths are in um on the 5 nm grid. A parameter out of range raises `ValueError`
 anything is drawn. The transistor is drawn as rows of fingers with its gates on Metal1 bars, its
 drains gathered on Metal2 and Metal3 buses, its sources on a Metal4 plate, and p+ (NMOS) or n+
 (PMOS) taps on both sides. A row that would put diffusion further from a tap than the latch-up rule
-allows is folded into more rows. Mirrored rows share a gate bar, which carries one contact array
-whatever the lengths of the two rows. `spice()` states the device as `w = wf*nf`, `ng = nf`, `m = n`.
+allows (LU.b, or LU.a in an NWell, both 20 um) is folded into more rows. Each point of diffusion is
+measured from the nearer tap, and each tap from its own side: the left tap lies 2.06 um from the
+row, beyond the source strap, and the right one 1.56 um, so a row may be 36.38 um wide. Where even
+the shortest row is too wide (two fingers and their dummies at a long `l`), `ValueError` names `l`,
+`nf` and `dummies`. Mirrored rows share a gate bar, which carries one contact array whatever the
+lengths of the two rows. `spice()` states the device as `w = wf*nf`, `ng = nf`, `m = n`.
 
 Every strap, bus and via array on the drain and source paths is sized for `current`, the average
 current of the device, against the limits of the kit's process specification for 11 years at 105 C
@@ -92,13 +96,21 @@ one it copies. The dummy gate is tied through a contacted poly pad beside the ro
 row must then be sources, so `nf` must be even. LVS drops the shorted dummies and `spice()` leaves
 them out. Cell names carry `_ends1` and `_dummies` where those options differ from the default.
 
-The mirror places its m + k units in one row, in an order that is symmetric about the row's
-centre, so IN and OUT share a centroid. For 2:5 the row reads B A B B B A B, with A on IN. The odd
-count takes the centre unit, so a ratio whose two counts are both odd (1:5, say) has no such order
-and raises `ValueError`. The units abut at their sources, which needs an even `nf`, and the row
-ends in one dummy gate on each side. IN is diode connected inside the cell. A row that would put
-diffusion further from the taps than the latch-up rule allows raises `ValueError`, because the
-mirror is never folded into more rows.
+The mirror places its m + k units in one row where the latch-up reach allows, in an order that is
+symmetric about the row's centre, so IN and OUT share a centroid. For 2:5 the row reads
+B A B B B A B, with A on IN. The units abut at their sources, which needs an even `nf`, every row
+ends in one dummy gate on each side, and IN is diode connected inside the cell.
+
+A ratio too wide for one row goes into the fewest rows that fit. The rows are stacked the same way
+up at one pitch, each centred on the widest, and the i-th row from the bottom holds the same units
+as the i-th from the top, so the centroids coincide in y as well as in x. The smaller count is spread over
+the rows as evenly as it can be, and the larger one fills them. At the bias mirror's unit (PMOS,
+wf 4, nf 2, l 1, at most 12 units a row) 3:10 is drawn as rows of 1:4, 1:2 and 1:4 and 3:20 as
+1:6, 1:8 and 1:6, each row with its IN unit at the centre, and 20:3 is the same with IN and OUT
+swapped. Every row's IN bus joins the gate strap, and the OUT buses meet on one Metal3 strap. A
+count that is odd needs the centre unit of the middle row, so a ratio whose two counts are both odd
+(1:5, say) has no common-centroid arrangement and raises `ValueError` naming `m` and `k`. So does a
+unit too wide for a row of its own between two dummies, naming `l` and `nf`.
 
 A guard ring must keep `guard.min_clearance()` (0.34 um, set by pSD.b) from what it encloses.
 `guard.around(layout, box, clearance)` draws the ring that far from a box and raises `ValueError`
