@@ -47,10 +47,23 @@ def check_unit(w, l, names=("w", "l")):
                          f"the kit's cap_cmim range of {smallest * 1e15:g} fF to {largest * 1e12:g} pF")
 
 
+def check_budget(area, names):
+    """MIM area of one cell in um2 against rule MIM.gR, the deck's recommended limit for a whole chip.
+
+    The sign-off checks every cell of a configuration as one layout, so one cell must stay under it.
+    """
+    limit = tech.deck_rule("Mim.gR")
+    if area > limit + 1e-6:
+        raise ValueError(f"{names} hold {area:,.0f} um2 of MIM, over the {limit:,.0f} um2 "
+                         f"of rule MIM.gR for a whole chip")
+
+
 def check(w, l, rows, columns):
     check_unit(w, l)
     mos.check_count("rows", rows, 1, MAX_UNITS)
     mos.check_count("columns", columns, 1, MAX_UNITS)
+    check_budget(rows * columns * w * l,
+                 f"rows x columns = {rows} x {columns} units of w x l = {w:g} x {l:g} um")
 
 
 def default_name(w, l, rows, columns):

@@ -28,6 +28,7 @@ def check(w, l, cap_w=None, cap_l=None):
         raise ValueError("cap_w and cap_l must be given together, or neither for a plain resistor")
     if cap_w is not None:
         decap.check_unit(cap_w, cap_l, names=("cap_w", "cap_l"))
+        decap.check_budget(cap_w * cap_l, f"cap_w x cap_l = {cap_w:g} x {cap_l:g} um")
 
 
 def default_name(w, l, cap_w=None, cap_l=None):
@@ -67,7 +68,7 @@ def draw_resistor(cell, w, l):
         column = db.Box(left, 0, left + contact, width)
         if route.cuts(cell, "Cont", column, enclosure=(0, rule("Cnt.d"))) == 0:
             raise RuntimeError("no contact fits in the resistor's head")
-        pad_left = left + contact // 2 - route.snap_down(metal_width // 2)
+        pad_left = left + route.snap_down((contact - metal_width) // 2)
         pad = db.Box(pad_left, 0, pad_left + metal_width, width)
         route.rect(cell, "Metal1", pad)
         route.rect(cell, "Metal2", pad)
@@ -85,8 +86,11 @@ def draw_capacitor(cell, a, z, cap_w, cap_l):
     """
     rule = tech.rule
     side = um(rule("TM1.a"))
-    centre = (a.bottom + a.top) // 2
-    pad_a = db.Box(a.right - side, centre - side // 2, a.right, centre - side // 2 + side)
+
+    # Snap the pad's offset from the head, never the head's middle, because the middle of a w that
+    # is an odd multiple of the grid lies half a grid step off it.
+    bottom = a.bottom + route.snap_down((a.height() - side) // 2)
+    pad_a = db.Box(a.right - side, bottom, a.right, bottom + side)
     pad_z = db.Box(z.left, pad_a.bottom, z.left + side, pad_a.top)
     route.via_stack(cell, pad_a, "Metal2", "TopMetal1")
     route.via_stack(cell, pad_z, "Metal2", "Metal5")

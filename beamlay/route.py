@@ -129,7 +129,11 @@ def pin(cell, metal, box, name):
     """A port: the shape on the metal's pin purpose, with its label on the same purpose."""
     rect(cell, metal + ".pin", box)
     layout = cell.layout()
-    text = db.Text(name, db.Trans(box.center()))
+
+    # The centre of a pin an odd number of grid steps across lies off the grid, so the label goes
+    # on the grid point just below and left of it.
+    centre = db.Point(box.left + snap_down(box.width() // 2), box.bottom + snap_down(box.height() // 2))
+    text = db.Text(name, db.Trans(centre))
     cell.shapes(layout.layer(*tech.layer(metal + ".text"))).insert(text)
     return box
 

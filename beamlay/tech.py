@@ -1,6 +1,7 @@
 """SG13G2 layers and rule values, read from the kit under $PDK_ROOT."""
 
 import json
+import math
 import os
 import re
 from functools import lru_cache
@@ -91,6 +92,41 @@ def rule(name):
         value = params()[key]
     except KeyError:
         raise KeyError(f"the kit's technology parameters have no rule {name}") from None
+    return float(value)
+
+
+def deck_path():
+    return klayout_dir() / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+
+
+@lru_cache(maxsize=None)
+def deck_rules(path=None):
+    """The rule values that the kit's DRC deck checks against, by the deck's own keys ('Mim_gR')."""
+    path = Path(path) if path else deck_path()
+    try:
+        with open(path) as handle:
+            rules = json.load(handle)["drc_rules"]
+    except OSError as error:
+        raise RuntimeError(f"cannot read the kit's DRC rule values from {path}: {error.strerror}") from None
+    except (ValueError, KeyError, TypeError):
+        raise RuntimeError(f"{path} holds no table of drc_rules") from None
+    if not isinstance(rules, dict):
+        raise RuntimeError(f"{path} holds no table of drc_rules")
+    return rules
+
+
+def deck_rule(name):
+    """A rule value of the DRC deck by the rule's name in the design manual ('Mim.gR'), in um or um2.
+
+    A missing or garbled value raises, so that a limit never reads as zero.
+    """
+    key = name.replace(".", "_")
+    try:
+        value = deck_rules()[key]
+    except KeyError:
+        raise KeyError(f"the kit's DRC deck has no rule {name}") from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"the kit's DRC deck gives rule {name} as {value!r}, not a number")
     return float(value)
 
 

@@ -1,12 +1,16 @@
 import tomllib
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from beamlay import decap, guard, rcnet
+from beamlay import decap, guard, rcnet, tech
 from tests.cases import build
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# MIM of the driver's own decoupling in um2, which is not drawn yet (finding DR30)
+DRIVER_DECOUPLING = 8700.0
 
 
 def blocks():
@@ -89,3 +93,23 @@ def test_case_under_the_minimum_clearance_raises(tmp_path):
         build.names(cases)
     with pytest.raises(ValueError, match="clearance"):
         build.build(tmp_path / "out", cases)
+
+
+def mim_area(cell):
+    layout = cell.layout()
+    return db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("MIM")))).merged().area() * tech.DBU ** 2
+
+
+def test_the_cases_and_the_driver_decoupling_stay_under_the_chip_budget():
+    # the sign-off checks every cell as one layout, so MIM.gR binds the sum
+    cases = {}
+    for kind, params in build.load():
+        layout = tech.new_layout()
+        cell = build.BUILDERS[kind][0](layout, **params)
+        cases[cell.name] = mim_area(cell)
+    assert cases["decap_w72p9_l72p9_r1_c1"] == pytest.approx(72.9 * 72.9)
+    total = sum(cases.values()) + DRIVER_DECOUPLING
+    limit = tech.deck_rule("Mim.gR")
+    print(f"MIM of the cases {sum(cases.values()):,.0f} um2, with the driver's decoupling {total:,.0f} um2, "
+          f"against {limit:,.0f} um2 of MIM.gR")
+    assert total < limit, f"{total:,.0f} um2 of MIM is over the {limit:,.0f} um2 of MIM.gR"

@@ -74,3 +74,32 @@ def test_largest_units_pass():
 def test_bad_counts_raise_naming_them(rows, columns, name):
     with pytest.raises(ValueError, match=name):
         decap.check(20.0, 20.0, rows, columns)
+
+
+def test_an_array_over_the_chip_budget_raises(new_layout):
+    # 36 units of 72.9 um square are 191,319 um2, over the 174,800 um2 of MIM.gR
+    layout = new_layout()
+    with pytest.raises(ValueError, match=r"rows x columns = 6 x 6 units of w x l = 72.9 x 72.9 um .*MIM.gR"):
+        decap.decap(layout, 72.9, 72.9, 6, 6)
+    assert layout.cells() == 0
+    with pytest.raises(ValueError, match="MIM.gR"):
+        decap.spice(72.9, 72.9, 6, 6)
+
+
+def test_the_largest_array_under_the_budget_draws_and_one_unit_more_raises(new_layout):
+    # 32 units hold 170,061 um2 and 33 units 175,376 um2
+    unit = 72.9 * 72.9
+    assert 32 * unit < tech.deck_rule("Mim.gR") < 33 * unit
+    cell = decap.decap(new_layout(), 72.9, 72.9, 4, 8)
+    assert region(cell, "MIM").area() * tech.DBU ** 2 == pytest.approx(32 * unit)
+    with pytest.raises(ValueError, match=r"3 x 11 units .*MIM.gR"):
+        decap.check(72.9, 72.9, 3, 11)
+
+
+def test_a_missing_or_garbled_budget_raises(monkeypatch):
+    monkeypatch.setitem(tech.deck_rules(), "Mim_gR", "No value")
+    with pytest.raises(ValueError, match="Mim.gR"):
+        decap.check(20.0, 20.0, 1, 1)
+    monkeypatch.delitem(tech.deck_rules(), "Mim_gR")
+    with pytest.raises(KeyError, match="Mim.gR"):
+        decap.check(20.0, 20.0, 1, 1)

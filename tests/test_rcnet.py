@@ -59,6 +59,44 @@ def test_capacitor_sits_between_topmetal1_on_a_and_metal5_on_z(new_layout):
     assert not plate.interacting(z).is_empty() and plate.interacting(a).is_empty()
 
 
+def off_grid(cell):
+    """Layers of the cell with a polygon point or label off the grid, and how many."""
+    layout = cell.layout()
+    step = um(tech.grid())
+    found = {}
+    for index in layout.layer_indexes():
+        points = []
+        for shape in cell.begin_shapes_rec(index).each():
+            if shape.shape().is_text():
+                points.append(shape.shape().text.transformed(shape.trans()).trans.disp)
+            else:
+                polygon = shape.shape().polygon.transformed(shape.trans())
+                points.extend(polygon.each_point_hull())
+                for hole in range(polygon.holes()):
+                    points.extend(polygon.each_point_hole(hole))
+        count = sum(1 for point in points if point.x % step or point.y % step)
+        if count:
+            found[str(layout.get_info(index))] = count
+    return found
+
+
+@pytest.mark.parametrize("w", [1.005, 1.01, 1.015, 2.775])
+def test_every_shape_is_on_the_grid(new_layout, w):
+    # a w that is an odd multiple of the grid has its middle half a step off it (DR29)
+    cell = rcnet.rcnet(new_layout(), w, 7.315, 24.965, 9.125)
+    assert not region(cell, "MIM").is_empty()
+    assert off_grid(cell) == {}
+
+
+def test_the_grid_check_sees_a_point_off_the_grid(new_layout):
+    cell = rcnet.rcnet(new_layout(), 1.0, 4.0)
+    layout = cell.layout()
+    triangle = db.Polygon([db.Point(0, 0), db.Point(1000, 0), db.Point(502, 700)])
+    cell.shapes(layout.layer(*tech.layer("Metal3"))).insert(triangle)
+    cell.shapes(layout.layer(*tech.layer("Metal2.text"))).insert(db.Text("A", db.Trans(db.Point(500, 503))))
+    assert off_grid(cell) == {"%d/%d" % tech.layer("Metal3"): 1, "%d/%d" % tech.layer("Metal2.text"): 1}
+
+
 def test_spice_text():
     assert rcnet.spice(1.0, 4.0).splitlines() == [
         ".subckt rcnet_w1_l4 A Z", "XR1 A Z sub! rppd w=1u l=4u b=0 m=1", ".ends rcnet_w1_l4"]
@@ -83,6 +121,17 @@ def test_bad_values_raise_naming_them(new_layout, params, words):
     assert layout.cells() == 0
     with pytest.raises(ValueError, match=words):
         rcnet.spice(**params)
+
+
+def test_one_plate_stays_under_the_chip_budget_on_its_own(monkeypatch):
+    # Mim.g caps one plate far below MIM.gR, so the budget check in rcnet.check can only fire
+    # with a lowered limit, which shows that it is called
+    assert tech.rule("Mim.g") < tech.deck_rule("Mim.gR")
+    rcnet.check(1.0, 4.0, 72.9, 72.9)
+    monkeypatch.setitem(tech.deck_rules(), "Mim_gR", 5000.0)
+    with pytest.raises(ValueError, match=r"cap_w x cap_l = 72.9 x 72.9 um .*MIM.gR"):
+        rcnet.check(1.0, 4.0, 72.9, 72.9)
+    rcnet.check(1.0, 4.0, 60.0, 60.0)
 
 
 def test_hand_resistance_of_the_model():

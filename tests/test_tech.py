@@ -60,3 +60,29 @@ def test_missing_kit_raises(monkeypatch, tmp_path):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(RuntimeError, match="PDK_ROOT"):
         tech.kit_root()
+
+
+def test_deck_rules_come_from_the_drc_deck():
+    assert tech.deck_rule("Mim.gR") == pytest.approx(174800.0)
+    assert tech.deck_rule("Mim.g") == pytest.approx(tech.rule("Mim.g"))
+
+
+def test_missing_or_garbled_deck_values_raise(monkeypatch):
+    with pytest.raises(KeyError, match="nokit.rule"):
+        tech.deck_rule("nokit.rule")
+    for garbled in ("No value", "174800", None, True, float("nan")):
+        monkeypatch.setitem(tech.deck_rules(), "Mim_gR", garbled)
+        with pytest.raises(ValueError, match="Mim.gR"):
+            tech.deck_rule("Mim.gR")
+    monkeypatch.delitem(tech.deck_rules(), "Mim_gR")
+    with pytest.raises(KeyError, match="Mim.gR"):
+        tech.deck_rule("Mim.gR")
+
+
+@pytest.mark.parametrize("text", [None, "", "{", '{"rules": {}}', '{"drc_rules": [1, 2]}'])
+def test_missing_or_garbled_deck_file_raises(tmp_path, text):
+    path = tmp_path / "nokit_rules.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(RuntimeError, match="nokit_rules.json"):
+        tech.deck_rules(path)

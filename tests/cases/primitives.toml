@@ -64,6 +64,10 @@ rcnet = [
     { w = 1.0, l = 15.2, cap_w = 18.25, cap_l = 18.25 },
     # a resistor longer than its plate, whose Z reaches the plate along a Metal5 bar
     { w = 4.0, l = 40.0, cap_w = 5.0, cap_l = 5.0 },
+    # w an odd multiple of the grid, whose middle lies off it (finding DR29)
+    { w = 1.185, l = 20.365, cap_w = 24.96, cap_l = 9.125 },
+    { w = 2.775, l = 11.22, cap_w = 31.7, cap_l = 58.88 },
+    { w = 6.215, l = 17.48, cap_w = 44.375, cap_l = 33.49 },
 ]
 
 # MIM decoupling arrays of two unit sizes, and the smallest and largest units (finding DR10)
