@@ -102,7 +102,10 @@ mirror is never folded into more rows.
 
 A guard ring must keep `guard.min_clearance()` (0.34 um, set by pSD.b) from what it encloses.
 `guard.around(layout, box, clearance)` draws the ring that far from a box and raises `ValueError`
-naming `clearance` below the minimum.
+naming `clearance` below the minimum. `guard.MAX_SIDE` (1000 um) is our own bound, not a kit rule.
+It caps the side of the box a ring accepts, and its clearance and contact pitch, so that a box far
+larger than any block (one typed in nm rather than um, say) raises `ValueError` instead of drawing
+a ring millimetres across.
 The narrowest finger is 0.30 um (Cnt.a + 2 Cnt.c), wider than the kit's 0.15 um, because we draw
 no dog-bone diffusion under the contacts.
 
@@ -114,13 +117,22 @@ so the resistor is recognised in the GDS that klayout.db writes. With a capacito
 `rcnet.resistance()` and `decap.capacitance()` give the kit model's typical values (260 ohm per
 square with 35 ohm um at each head, and 1.5 fF/um2 with 0.04 fF/um of edge). A 1 kohm, 1 pF network
 (w 1, l 3.55, a 25.8 um square plate) simulates at 980 ohm and 1.003 pF at the typical corner
-(`tests/test_rcnet.py`).
+(`tests/test_rcnet.py`). Its plate is held to the chip's MIM budget in the same way as the
+decoupling array (below), although rule Mim.g already keeps one plate far under it.
 
 The decoupling array places its units in rows and columns, 0.6 um apart (Mim.b), under one
 TopMetal1 sheet (PLUS) and over one Metal5 sheet, which ends in a 2 um Metal5 band below the array
 (MINUS). A unit must be at least 1.64 um on a side, the width of TopMetal1, and keep under the
 5,625 um2 plate of rule Mim.g and the kit's 8 pF for one cap_cmim, so the largest square unit is
-72.9 um.
+72.9 um. The kit's DRC deck recommends at most 174,800 um2 of MIM on a chip (rule MIM.gR), and
+`beamlay/tech.py` reads that value from the deck. A cell whose MIM would pass it raises
+`ValueError` naming `rows`, `columns`, `w` and `l` (or `cap_w` and `cap_l`), so one array holds at
+most 32 units of 72.9 um (4 by 8, for example). The sign-off checks every cell of
+`signoff/driver.toml` as one layout, so the cases and the driver's own decoupling must stay under
+the rule together. The driver's decoupling is not drawn yet and counts as the design review's
+estimate of 8,700 um2 (finding DR30). At 6e0c4f5,
+`test_the_cases_and_the_driver_decoupling_stay_under_the_chip_budget` in `tests/test_cases.py`
+measured 77,970 um2 of MIM in the cases, 86,670 um2 with the driver's decoupling.
 
 `beamlay/tech.py` reads the kit's technology parameters and layer map, and `beamlay/route.py` holds
 the via arrays, via stacks, straps and pins that blocks are wired with.
