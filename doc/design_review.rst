@@ -7,7 +7,9 @@ what the project did about each and which test or run covers it. A second round 
 DR13 to DR27; the six of them that concern the primitives already built (DR17, DR18, DR19, DR23,
 DR25 and DR26) follow DR12 in the table, and the others will join it with the driver's parts. The
 repair of the transistor and cascode for current and gate access found five faults, which fall under
-DR18, DR19 (three rows) and DR23. A second reading of the plan added four cases about the testbench
+DR18, DR19 (three rows) and DR23. A third round drew 350 random parameter points of the primitives
+through the sign-off's DRC and LVS and ran the kit's own decks on 27 cells, and its four findings
+(DR28 to DR31) follow DR26. A second reading of the plan added four cases about the testbench
 fixture, listed after them.
 
 The coupling figures below come from ``signoff extract`` with ``parasitics = "rc"`` on the stack
@@ -265,6 +267,68 @@ Findings
        two of them and finds every dummy on S, S, S and B. The mirror (``beamlay/mirror.py``) ends
        its row in the same dummies, and its seven cases pass DRC and LVS. The replica that will
        use the option is not built yet (``beamlay:block:driver_layout``).
+   * - DR28
+     - serious
+     - The mirror drew its units in one row with taps at the ends, so a PMOS row had to keep its
+       diffusion within LU.a (20 um) of a tap. At the bias mirror's unit (wf 4, nf 2, l 1) neither
+       the plan's 3:10 nor the 3:20 of the double_mirror_ratio fault could be drawn, and 41 of 60
+       random mirror points were refused.
+     - Built in ``beamlay/mirror.py``. ``arrange()`` puts the m + k units in the fewest rows that
+       keep every diffusion within reach, each row ending in a dummy on each side. The rows are
+       stacked the same way up at one pitch and centred on each other, and rows at equal distance
+       from the middle hold the same units, each in a symmetric order, so IN and OUT share a
+       centroid in x and y. The smaller count is spread evenly over the rows. 3:10 at the bias unit
+       is drawn as rows of 1:4, 1:2 and 1:4, 3:20 as 1:6, 1:8 and 1:6. A ratio whose counts are
+       both odd raises ``ValueError`` naming ``m`` and ``k``, and a unit too wide for a row of its
+       own raises naming ``l`` and ``nf``. A ratio that fits one row keeps the single row of
+       before. The 57 earlier case cells and ``bias_mirror`` drew the same polygons on every
+       layer before and after this change.
+     - DRC, LVS and extraction of four cases in rows: PMOS wf 4 nf 2 l 1 at 3:10, 3:20 and 8:24
+       (three rows each) and NMOS wf 4 nf 4 l 0.5 at 4:12 (two rows). ``tests/test_mirror.py``
+       checks the centroids at 3:10, 3:20, 10:3, 20:3, 8:24, 4:12 and 1:62 from the arrangement,
+       and at 3:10, 3:20, 10:3 and 4:12 from the drawn drain columns, that 3:20 and 20:3 swap IN
+       and OUT, and that every drawn row lies within the reach of its taps. The bias mirror's
+       bench at 3:10 and 3:20 is in the datasheet of the block. The fault itself is drawn with the
+       driver (``beamlay:fault:double_mirror_ratio``).
+   * - DR29
+     - serious
+     - An RC network with a capacitor left the 5 nm grid where ``w`` is an odd multiple of 5 nm,
+       because A's pad was centred on the middle of the head, half a grid step off. Its via
+       stacks, the plate, MIM and Vmim followed it, and 12 of 20 random networks failed the
+       off-grid check on eleven layers.
+     - Built in ``beamlay/rcnet.py``. The pad's offset from the head is snapped to the grid, never
+       the head's middle, and the resistor's head pads are placed the same way. ``route.pin()``
+       puts a label on the grid point next to the middle of its pin for the same reason.
+     - DRC and LVS of three cases that failed before: w 1.185, l 20.365 with a 24.96 by 9.125 um
+       plate, w 2.775, l 11.22 with 31.7 by 58.88 um, and w 6.215, l 17.48 with 44.375 by
+       33.49 um. ``test_every_shape_is_on_the_grid`` draws networks at ``w`` of 1.005, 1.01, 1.015
+       and 2.775 um and requires every polygon point and label on the grid.
+   * - DR30
+     - serious
+     - One MIM array could exceed MIM.gR, the 174,800 um2 of MIM that the kit's deck recommends
+       for a whole chip, and the sign-off checks every cell of the configuration as one layout.
+       A 6 by 6 array of 72.9 um units (191,000 um2) was drawn without complaint.
+     - Built in ``beamlay/decap.py`` and ``beamlay/rcnet.py``. ``tech.deck_rule()`` reads MIM.gR
+       from the kit's DRC deck, and a cell whose MIM would exceed it raises ``ValueError`` naming
+       its parameters before anything is drawn. One RC network's plate is already held under
+       Mim.g (5,625 um2), so its check cannot fire on its own.
+     - ``tests/test_decap.py``: 6 by 6 of 72.9 um raises, 4 by 8 (32 units) draws and 3 by 11
+       (33 units) raises. ``test_the_cases_and_the_driver_decoupling_stay_under_the_chip_budget``
+       measures the MIM of every case (77,970 um2) and adds 8,700 um2 for the driver's own
+       decoupling, which is not drawn yet.
+   * - DR31
+     - minor
+     - The latch-up reach took the left tap's offset (2.06 um) on both sides of a row, where the
+       right tap lies 1.56 um away, so rows 35.88 to 36.38 um wide were refused though every
+       diffusion lay within 20 um of a tap. The refusal named neither ``l`` nor ``dummies``.
+     - Built in ``beamlay/mos.py``. ``tap_offsets()`` gives each side's offset, ``draw_frame()``
+       places the taps from it, and ``farthest()`` measures every point of a row from the nearer
+       tap. A row whose shortest form is out of reach raises naming ``l``, ``nf`` and
+       ``dummies``. No earlier case folds differently.
+     - DRC and LVS of NMOS and PMOS wf 2, nf 2, n 1, l 8.56 with dummies (36.14 um rows), refused
+       before. ``tests/test_mos.py`` draws rows at exactly 20 um of reach (l 8.62) and raises at
+       l 8.625 (20.01 um), with the longer offset on the left as drawn and on the right with the
+       strap widths swapped, and checks ``farthest()`` with unequal offsets in both orders.
 
 Second reading of the plan
 --------------------------

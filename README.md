@@ -103,11 +103,11 @@ ends in one dummy gate on each side, and IN is diode connected inside the cell.
 
 A ratio too wide for one row goes into the fewest rows that fit. The rows are stacked the same way
 up at one pitch, each centred on the widest, and the i-th row from the bottom holds the same units
-as the i-th from the top, so the centroids coincide in y as well as in x. The smaller count is spread over
-the rows as evenly as it can be, and the larger one fills them. At the bias mirror's unit (PMOS,
-wf 4, nf 2, l 1, at most 12 units a row) 3:10 is drawn as rows of 1:4, 1:2 and 1:4 and 3:20 as
-1:6, 1:8 and 1:6, each row with its IN unit at the centre, and 20:3 is the same with IN and OUT
-swapped. Every row's IN bus joins the gate strap, and the OUT buses meet on one Metal3 strap. A
+as the i-th from the top, so the centroids coincide in y as well as in x. The smaller count is
+spread over the rows as evenly as it can be, and the larger one fills them. At the bias mirror's
+unit (PMOS, wf 4, nf 2, l 1, at most 12 units a row) 3:10 is drawn as rows of 1:4, 1:2 and 1:4 and
+3:20 as 1:6, 1:8 and 1:6, each row with its IN unit at the centre, and 20:3 is the same with IN and
+OUT swapped. Every row's IN bus joins the gate strap, and the OUT buses meet on one Metal3 strap. A
 count that is odd needs the centre unit of the middle row, so a ratio whose two counts are both odd
 (1:5, say) has no common-centroid arrangement and raises `ValueError` naming `m` and `k`. So does a
 unit too wide for a row of its own between two dummies, naming `l` and `nf`.
