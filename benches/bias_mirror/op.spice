@@ -16,6 +16,12 @@ op
 let iout_ua = i(vout) * 1e6
 echo result iout_ua $&iout_ua
 echo result vin_v $&v(in)
+
+* gm/Id of the IN device
+* The diode's conductance at IN is gm + gds of the IN device, so this reads about 1 % above gm/Id.
+tf v(in) iref
+let gm_id = -1 / (transfer_function * @iref[dc])
+echo result gm_id $&gm_id
 .endc
 
 .end
