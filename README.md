@@ -159,8 +159,10 @@ A block keeps its sizes in `sizing.json`, draws its layout in `layout.py` from l
 and has an xschem schematic whose netlist, written in batch mode by the block's `netlist.sh`, is
 the reference for LVS. `make` builds both into `build/`. The testbench of the bias mirror,
 `benches/bias_mirror/run.py`, runs ngspice at the three corners of the specification and rewrites
-the generated table of its datasheet, `doc/bias_mirror.rst` (`make datasheets`). A unit test fails
-when the committed table differs from a fresh run.
+the generated tables of its datasheet, `doc/bias_mirror.rst` (`make datasheets`). Besides the
+block's own 2:5, it runs copies of the block's netlist at 3:10 and 3:20, the ratios the driver
+will choose between, and 40 seeded mismatch samples of 3:10 at the typical corner. A unit test
+fails when the committed tables differ from a fresh run.
 
 ## Checks
 
