@@ -23,7 +23,7 @@ def planned(kind, wf, nf, n, l1, l2, current):
     against its current."""
     unit = [um(l1), um(l2)]
     what = f"at l1 = {l1:g} um and l2 = {l2:g} um, one stacked finger of nf = {nf}"
-    folds = mos.row_fingers(kind, mos.Fingers(wf, min(l1, l2), middle=True), nf, unit, what=what) * n
+    folds = mos.row_fingers(kind, mos.Fingers(wf, min(l1, l2), middle=True), nf, unit, what) * n
     wiring = mos.Wiring(current, folds)
     plan = mos.Fingers(wf, min(l1, l2), middle=True, bus=wiring.bus_height * tech.DBU)
     wiring.fit(plan)

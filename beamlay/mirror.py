@@ -25,14 +25,8 @@ def check_ratio(m, k):
 
 def widest_row(kind, wf, nf, l):
     """Most units that one row holds with its dummies inside the latch-up reach."""
-    plan = mos.Fingers(wf, l)
-    units = 0
-    while units < MAX_UNITS and mos.within_reach(kind, plan, [um(l)] * ((units + 1) * nf + 2)):
-        units += 1
-    if units == 0:
-        raise mos.out_of_reach(kind, plan, [um(l)] * (nf + 2),
-                               f"at l = {l:g} um, one unit of nf = {nf} fingers between its two dummies")
-    return units
+    return mos.most_in_row(kind, mos.Fingers(wf, l), [um(l)] * nf, [um(l)] * 2, MAX_UNITS,
+                           f"at l = {l:g} um, one unit of nf = {nf} fingers between its two dummies")
 
 
 def check(kind, wf, nf, l, m, k):

@@ -451,19 +451,26 @@ def out_of_reach(kind, plan, lengths, what):
                       f"{limit:g} um of {name}")
 
 
-def row_fingers(kind, plan, fingers, unit, ends=(), what="one finger"):
-    """Fold one cell of fingers into as few rows as keep every diffusion within the latch-up reach.
-
-    unit is the list of gate lengths that one finger adds to a row (one gate for the transistor,
-    two for the cascode), and ends the gates that every row carries besides (its dummies). Every
-    point of diffusion must lie within LU.b (LU.a in NWell) of a side tap. what names the
-    parameters of the shortest row in the refusal. Returns the finger count of each row.
-    """
+def most_in_row(kind, plan, unit, ends, most, what):
+    """Most repeats of unit, a list of gate lengths, that one row holds besides the gates of ends
+    with every diffusion within LU.b (LU.a in NWell) of a side tap, up to most. Raises naming
+    what, the parameters of the shortest row, where not even one fits."""
     fit = 0
-    while fit < fingers and within_reach(kind, plan, unit * (fit + 1) + list(ends)):
+    while fit < most and within_reach(kind, plan, unit * (fit + 1) + list(ends)):
         fit += 1
     if fit == 0:
         raise out_of_reach(kind, plan, unit + list(ends), what)
+    return fit
+
+
+def row_fingers(kind, plan, fingers, unit, what, ends=()):
+    """Fold one cell of fingers into as few rows as keep every diffusion within the latch-up reach.
+
+    unit is the list of gate lengths that one finger adds to a row (one gate for the transistor,
+    two for the cascode), and ends the gates that every row carries besides (its dummies). what
+    names the parameters of the shortest row in a refusal. Returns the finger count of each row.
+    """
+    fit = most_in_row(kind, plan, unit, ends, fingers, what)
     rows = -(-fingers // fit)
     return [fingers // rows + (1 if index < fingers % rows else 0) for index in range(rows)]
 
@@ -751,8 +758,8 @@ def fold(kind, wf, nf, n, l, dummies):
     if dummies:
         what = (f"at l = {l:g} um with dummies = True, the shortest row (two of the nf = {nf} fingers and a "
                 "dummy at each end)")
-        return pair_rows([2 * count for count in row_fingers(kind, plan, nf // 2, [um(l)] * 2, [um(l)] * 2, what)] * n)
-    return row_fingers(kind, plan, nf, [um(l)], what=f"at l = {l:g} um, one finger of nf = {nf}") * n
+        return pair_rows([2 * count for count in row_fingers(kind, plan, nf // 2, [um(l)] * 2, what, [um(l)] * 2)] * n)
+    return row_fingers(kind, plan, nf, [um(l)], f"at l = {l:g} um, one finger of nf = {nf}") * n
 
 
 def planned(kind, wf, nf, n, l, dummies, current):
