@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import subprocess
@@ -119,6 +120,8 @@ def test_netlist_devices_match_the_sizing(netlist):
     ("XM1 IN IN VDD VDD sg13_lv_pmos\n", "no .subckt"),
     (".subckt bias_mirror VDD IN OUT\nXM1 IN IN VDD VDD sg13_lv_pmos\n.ends\n", "ports"),
     (".subckt bias_mirror VDD IN OUT VSS\n.ends\n", "no device"),
+    (".subckt bias_mirror VDD IN OUT VSS\nXM1 IN IN VDD VDD sg13_lv_pmos w=?\nXl=1.0e-6 m=3\n.ends\n",
+     "could not evaluate"),
 ])
 def test_netlist_check_fails_on_a_bad_netlist(tmp_path, text, message):
     path = tmp_path / "bias_mirror.spice"
@@ -142,6 +145,15 @@ def test_failed_netlisting_leaves_no_netlist(tmp_path):
     assert not out.exists()
 
 
+def test_netlisting_without_the_sizes_fails(tmp_path):
+    out = tmp_path / "bias_mirror.spice"
+    out.write_text("* an older netlist\n")
+    done = netlist_script(out, home=tmp_path, PYTHON="false")
+    assert done.returncode != 0
+    assert "no sizes from blocks/driver/sizing.json" in done.stderr
+    assert not out.exists()
+
+
 def test_typical_current_is_the_unit_ratio(rows):
     sizing = bench.load_sizing()
     typical = by_name(rows)
@@ -150,30 +162,50 @@ def test_typical_current_is_the_unit_ratio(rows):
     assert abs(typical["error_pc"]) < 3
 
 
-@pytest.mark.parametrize("counts, by_hand", [((3, 10), 166.67), ((3, 20), 333.33)])
-def test_study_ratios_at_typical_are_the_unit_ratio(ratios, counts, by_hand):
-    typical = by_name(ratios[counts])
-    assert typical["iout_ua"] == pytest.approx(by_hand, rel=0.02)
-    assert abs(typical["error_pc"]) < 2
+def test_block_takes_the_mirror_of_the_driver_sizing():
+    sizing = json.loads((ROOT / "blocks" / "driver" / "sizing.json").read_text())["mirror"]
+    assert bench.load_sizing() == sizing
+    assert not (ROOT / "blocks" / "bias_mirror" / "sizing.json").exists()
+
+
+def test_study_is_the_doubled_ratio():
+    sizing = bench.load_sizing()
+    assert bench.study_ratios(sizing) == ((sizing["m"], 2 * sizing["k"]),)
+
+
+def test_study_ratio_at_typical_is_the_unit_ratio(ratios):
+    sizing = bench.load_sizing()
+    for (m, k), rows in ratios.items():
+        typical = by_name(rows)
+        assert typical["iout_ua"] == pytest.approx(sizing["iref_ua"] * k / m, rel=0.02)
+        assert abs(typical["error_pc"]) < 2
 
 
 def test_study_ratios_cover_every_corner(ratios):
     names = [corner["name"] for corner in bench.load_corners()]
-    assert list(ratios) == list(bench.RATIOS)
+    assert list(ratios) == list(bench.study_ratios(bench.load_sizing()))
     for rows in ratios.values():
         assert [row["name"] for row in rows] == names
 
 
-def test_run_folders_hold_the_netlist_with_only_the_unit_counts_changed(netlist, ratio_runs):
+def test_run_folders_hold_the_netlist_with_only_the_unit_counts_set(netlist, ratio_runs):
     out, _ = ratio_runs
     original = netlist.read_text().splitlines()
-    for counts in bench.RATIOS:
+    sizing = bench.load_sizing()
+    for counts in bench.study_ratios(sizing):
         units = {"IN": f"m={counts[0]}", "OUT": f"m={counts[1]}"}
         for corner in bench.load_corners():
             copy = (out / f"ratio_{counts[0]}_{counts[1]}" / corner["name"] / "bias_mirror.spice").read_text()
             assert len(copy.splitlines()) == len(original)
+            devices = {words[1]: words for words in map(str.split, copy.splitlines())
+                       if words and words[0] in ("XM1", "XM2")}
+            assert sorted(devices) == ["IN", "OUT"]
+            assert all(units[drain] in words for drain, words in devices.items())
+
+            # the IN count stays at the block's own, so only OUT's line differs
             changed = [(old.split(), new.split()) for old, new in zip(original, copy.splitlines()) if old != new]
-            assert sorted(new[1] for _, new in changed) == ["IN", "OUT"]
+            assert counts[0] == sizing["m"]
+            assert [new[1] for _, new in changed] == ["OUT"]
             for old, new in changed:
                 differ = [(before, after) for before, after in zip(old, new) if before != after]
                 assert len(old) == len(new)
@@ -217,9 +249,9 @@ def test_mismatch_samples_differ_and_repeat(mismatch):
     assert abs(mismatch["worst_ua"]) >= mismatch["sigma_ua"]
 
 
-def test_mismatch_sigma_agrees_with_a_hand_estimate(ratios, mismatch):
-    gm_id = by_name(ratios[bench.MISMATCH_RATIO])["gm_id"]
-    by_hand = hand_sigma_pc(gm_id, bench.load_sizing(), bench.MISMATCH_RATIO, kit_mismatch())
+def test_mismatch_sigma_agrees_with_a_hand_estimate(rows, mismatch):
+    sizing = bench.load_sizing()
+    by_hand = hand_sigma_pc(by_name(rows)["gm_id"], sizing, bench.own_ratio(sizing), kit_mismatch())
     simulated = mismatch["sigma_ua"] / mismatch["ideal_ua"] * 100
 
     # A sigma from n samples lies within three of its standard errors, 1 / sqrt(2 (n - 1)), of the

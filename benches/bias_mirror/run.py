@@ -1,8 +1,7 @@
 """Output current of bias_mirror at the locked corners, on the xschem netlist of the block, at its own
-ratio and at the study ratios, and its spread over mismatch samples at one ratio."""
+ratio and at the doubled ratio, and its spread over mismatch samples at its own ratio."""
 
 import argparse
-import json
 import math
 import os
 import shutil
@@ -14,9 +13,11 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from blocks.driver import netlist as driver_netlist
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
-SIZING = ROOT / "blocks" / "bias_mirror" / "sizing.json"
+SIZING = ROOT / "blocks" / "driver" / "sizing.json"
 LIMITS = ROOT / "signoff" / "driver.limits.toml"
 NETLIST = ROOT / "build" / "netlists" / "bias_mirror.spice"
 OUT = ROOT / "build" / "benches" / "bias_mirror"
@@ -28,9 +29,6 @@ RESULTS = ("iout_ua", "vin_v", "gm_id")
 TIMEOUT = 60
 WORKERS = 2
 
-# study ratios as (IN units, OUT units), at the unit of sizing.json
-RATIOS = ((3, 10), (3, 20))
-MISMATCH_RATIO = (3, 10)
 MISMATCH_LIBRARY = "mos_tt_mismatch"
 SEEDS = tuple(range(1, 41))
 
@@ -47,11 +45,20 @@ class BenchError(Exception):
 
 
 def load_sizing(path=SIZING):
-    sizing = json.loads(Path(path).read_text())
-    missing = {"kind", "wf", "nf", "l", "m", "k", "iref_ua", "vout_v"} - set(sizing)
-    if missing:
-        raise BenchError(f"{path}: no {', '.join(sorted(missing))}")
-    return sizing
+    """The mirror section of the driver's sizing.json."""
+    try:
+        return driver_netlist.load(path)["mirror"]
+    except (driver_netlist.SizingError, RuntimeError) as error:
+        raise BenchError(str(error)) from None
+
+
+def own_ratio(sizing):
+    return sizing["m"], sizing["k"]
+
+
+def study_ratios(sizing):
+    """Ratios run besides the block's own, as (IN units, OUT units): the OUT count doubled."""
+    return ((sizing["m"], 2 * sizing["k"]),)
 
 
 def load_corners(path=LIMITS):
@@ -212,8 +219,9 @@ def folder_name(kind, counts):
     return f"{kind}_{counts[0]}_{counts[1]}"
 
 
-def run_ratios(corners, sizing, netlist=NETLIST, out=OUT, ratios=RATIOS):
+def run_ratios(corners, sizing, netlist=NETLIST, out=OUT, ratios=None):
     """Rows for every corner at each study ratio, as {counts: rows}."""
+    ratios = ratios or study_ratios(sizing)
     jobs = []
     for counts in ratios:
         text = with_units(ready(netlist).read_text(), counts)
@@ -260,13 +268,14 @@ def check_repeat(seed, first, again):
 
 
 def run_mismatch(corners, sizing, netlist=NETLIST, out=OUT, seeds=SEEDS):
-    """Iout at the typical corner over one mismatch sample for each seed, with the first seed run
-    twice."""
+    """Iout at the typical corner and the block's own ratio over one mismatch sample for each seed,
+    with the first seed run twice."""
     if len(set(seeds)) < 2 or len(set(seeds)) != len(seeds):
         raise BenchError(f"the mismatch seeds {list(seeds)} must be at least two and all different")
     corner = typical(corners)
-    text = with_units(ready(netlist).read_text(), MISMATCH_RATIO)
-    folder = Path(out) / folder_name("mismatch", MISMATCH_RATIO)
+    counts = own_ratio(sizing)
+    text = with_units(ready(netlist).read_text(), counts)
+    folder = Path(out) / folder_name("mismatch", counts)
     places = [folder / f"seed_{seed}" for seed in seeds] + [folder / f"seed_{seeds[0]}_again"]
     for place in places:
         place.mkdir(parents=True, exist_ok=True)
@@ -275,7 +284,7 @@ def run_mismatch(corners, sizing, netlist=NETLIST, out=OUT, seeds=SEEDS):
     currents = gather([(run_sample, corner, sizing, place / "bias_mirror.spice", place, seed)
                        for place, seed in zip(places, seeds + seeds[:1])])
     check_repeat(seeds[0], currents[0], currents[-1])
-    return {**spread(dict(zip(seeds, currents)), ideal_ua(sizing, MISMATCH_RATIO)), "corner": corner["name"],
+    return {**spread(dict(zip(seeds, currents)), ideal_ua(sizing, counts)), "corner": corner["name"],
             "seeds": seeds}
 
 
@@ -332,8 +341,8 @@ def generated(results, sizing, netlist, out=OUT):
     lines = [BEGIN, "", "Characterisation", "----------------", ""]
     lines += paragraph(
         f"The table below is written by ``benches/bias_mirror/run.py`` from ``{relative(netlist)}``, "
-        "the xschem netlist of ``blocks/bias_mirror/bias_mirror.sch``, with the sizes of "
-        "``blocks/bias_mirror/sizing.json``. Each row is one DC operating point on the kit's "
+        "the xschem netlist of ``blocks/bias_mirror/bias_mirror.sch``, with the sizes of the mirror "
+        "section of ``blocks/driver/sizing.json``. Each row is one DC operating point on the kit's "
         f"cornerMOSlv models, with {sizing['iref_ua']:g} uA drawn out of IN to VSS and OUT held at "
         f"{sizing['vout_v']:g} V. The unit is an sg13_lv_{sizing['kind']} of {sizing['nf']} fingers, "
         f"each {sizing['wf']:g} um wide and {sizing['l']:g} um long. IN has {sizing['m']} units and OUT "
@@ -341,11 +350,12 @@ def generated(results, sizing, netlist, out=OUT):
         f"relative deviation of Iout from {ideal_ua(sizing):g} uA.")
     lines += [*corner_table(rows), ""]
 
-    lines += ["Other ratios", "~~~~~~~~~~~~", ""]
+    lines += ["Doubled ratio", "~~~~~~~~~~~~~", ""]
     lines += paragraph(
-        f"The tables below come from the same deck ({deck}) at the same corners, bias and unit. The circuit "
-        "is a copy of the block's netlist in which only the unit counts (``m``) of the IN and OUT devices "
-        f"were changed, written into each run folder under ``{relative(out)}``. The last "
+        f"The table below comes from the same deck ({deck}) at the same corners, bias and unit, with the "
+        "number of OUT units doubled. The circuit is a copy of the block's netlist in which only the unit "
+        f"counts (``m``) of the IN and OUT devices were set, written into each run folder under "
+        f"``{relative(out)}``. The last "
         "column is the small-signal conductance of the diode at IN over its current, which is gm/Id of "
         "the IN device with its gds added.")
     for counts, corner_rows in ratios.items():
@@ -356,7 +366,7 @@ def generated(results, sizing, netlist, out=OUT):
 
     lines += ["Mismatch", "~~~~~~~~", ""]
     lines += paragraph(
-        f"The {MISMATCH_RATIO[0]}:{MISMATCH_RATIO[1]} copy was also run with {deck} at the {found['corner']} "
+        f"The block at its own {sizing['m']}:{sizing['k']} was also run with {deck} at the {found['corner']} "
         f"corner on the {MISMATCH_LIBRARY} section of cornerMOSlv.lib, which draws a threshold shift, a "
         "current factor and width and length offsets for every device. There were "
         f"{found['samples']} samples, one run each with the ngspice option seed set to "
@@ -400,7 +410,7 @@ def main(argv=None):
         for counts, rows in results["ratios"].items():
             print(f"\n{counts[0]}:{counts[1]}")
             print("\n".join(ratio_table(rows)))
-        print(f"\nmismatch at {MISMATCH_RATIO[0]}:{MISMATCH_RATIO[1]}")
+        print(f"\nmismatch at {sizing['m']}:{sizing['k']}")
         print("\n".join(spread_table(results["mismatch"])))
         if not args.no_doc:
             write_doc(args.doc, generated(results, sizing, args.netlist, args.out))

@@ -6,6 +6,9 @@ V {}
 S {}
 E {}
 T {VSS only ties the guard ring} 30 120 0 0 0.25 0.25 {}
+T {The unit and ratio come from the mirror section of blocks/driver/sizing.json at netlist time.
+To open this schematic with them loaded, run from the top of the repository:
+PYTHONPATH=. python3 blocks/driver/netlist.py --gui blocks/bias_mirror/bias_mirror.sch} 0 170 0 0 0.25 0.25 {}
 N 0 -80 70 -80 {lab=VDD}
 N 70 -80 80 -80 {lab=VDD}
 N 80 -80 260 -80 {lab=VDD}
@@ -25,18 +28,18 @@ N 0 60 80 60 {lab=IN}
 N 260 30 260 60 {lab=OUT}
 N 260 60 340 60 {lab=OUT}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 1 {name=M1
-l=1u
-w=8u
-ng=2
-m=2
+l="tcleval($sizing(mirror.l)e-6)"
+w="tcleval([expr $sizing(mirror.wf)*$sizing(mirror.nf)]e-6)"
+ng="tcleval($sizing(mirror.nf))"
+m="tcleval($sizing(mirror.m))"
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 0 0 0 {name=M2
-l=1u
-w=8u
-ng=2
-m=5
+l="tcleval($sizing(mirror.l)e-6)"
+w="tcleval([expr $sizing(mirror.wf)*$sizing(mirror.nf)]e-6)"
+ng="tcleval($sizing(mirror.nf))"
+m="tcleval($sizing(mirror.k))"
 model=sg13_lv_pmos
 spiceprefix=X
 }

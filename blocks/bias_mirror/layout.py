@@ -7,12 +7,16 @@ from pathlib import Path
 
 from beamlay import guard, mirror, route, tech
 
-SIZING = Path(__file__).with_name("sizing.json")
+# the mirror's unit and ratio are part of the driver's sizes
+SIZING = Path(__file__).resolve().parent.parent / "driver" / "sizing.json"
 
 
 def sizing(path=SIZING):
     with open(path) as handle:
-        return json.load(handle)
+        sizes = json.load(handle)
+    if not isinstance(sizes, dict) or not isinstance(sizes.get("mirror"), dict):
+        raise ValueError(f"{path} has no mirror section")
+    return sizes["mirror"]
 
 
 def bias_mirror(layout, sizes=None):

@@ -23,6 +23,7 @@ check() {
     [ "${words[1]}" = bias_mirror ] || fail "$file holds .subckt ${words[1]}, not .subckt bias_mirror"
     [ "${words[*]:2}" = "$ports" ] || fail "$file has ports '${words[*]:2}', not '$ports'"
     grep -q '^[Xx]' "$file" || fail "$file holds no device"
+    ! grep -q '=?$' "$file" || fail "$file holds a size that xschem could not evaluate"
     grep -qi '^\.ends' "$file" || fail "$file has no .ends"
 }
 
@@ -45,16 +46,21 @@ rcfile=${PDK_ROOT:-}/ihp-sg13g2/libs.tech/xschem/xschemrc
 [ -f "$rcfile" ] || fail "no xschemrc at $rcfile (is PDK_ROOT set?)"
 command -v xschem >/dev/null || fail "xschem is not on PATH"
 
+# the unit and ratio come from the mirror section of the driver's sizing.json, as a Tcl array
+sizes=$(PYTHONPATH="$root${PYTHONPATH:+:$PYTHONPATH}" "${PYTHON:-python3}" "$root/blocks/driver/netlist.py" --tcl) \
+    || fail "no sizes from blocks/driver/sizing.json"
+
 # Batch xschem can exit 1 without a netlist when HOME has no .xschem folder, as in CI.
 mkdir -p "${HOME:?}/.xschem"
 
-(cd "$work" && xschem --rcfile "$rcfile" --tcl 'set top_is_subckt 1; set undo_type memory' \
+(cd "$work" && xschem --rcfile "$rcfile" --tcl "set top_is_subckt 1; set undo_type memory; $sizes" \
     -n -s -q -x -o "$work" -N bias_mirror.spice "$here/bias_mirror.sch") > "$work/xschem.log" 2>&1 \
     || { cat "$work/xschem.log" >&2; fail "xschem failed on $here/bias_mirror.sch"; }
 
-# first line names the source instead of xschem's absolute sch_path
+# first line names the sources instead of xschem's absolute sch_path
 {
-    echo "* bias_mirror, written by xschem from blocks/bias_mirror/bias_mirror.sch"
+    echo "* bias_mirror, written by xschem from blocks/bias_mirror/bias_mirror.sch" \
+        "with the sizes of blocks/driver/sizing.json"
     grep -v '^\*\* sch_path:' "$work/bias_mirror.spice" || true
 } > "$work/netlist.spice"
 check "$work/netlist.spice"
