@@ -4,9 +4,9 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 BLOCKS := bias_mirror
 
-.PHONY: all cases blocks $(BLOCKS) datasheets study test unit rings signoff clean
+.PHONY: all cases blocks $(BLOCKS) driver datasheets study test unit rings signoff clean
 
-all: cases blocks
+all: cases blocks driver
 
 cases:
 	$(PYTHON) tests/cases/build.py --out build
@@ -16,6 +16,11 @@ blocks: $(BLOCKS)
 bias_mirror:
 	$(PYTHON) blocks/bias_mirror/layout.py --out build
 	blocks/bias_mirror/netlist.sh build/netlists/bias_mirror.spice
+
+# The driver has a netlist but no layout yet, so it stays out of BLOCKS, which feeds the ring check and
+# the sign-off.
+driver:
+	$(PYTHON) blocks/driver/netlist.py --out build/netlists/driver.spice
 
 # rewrites the generated tables in doc/, which are committed
 datasheets: blocks
