@@ -4,7 +4,7 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 BLOCKS := bias_mirror
 
-.PHONY: all cases blocks $(BLOCKS) driver datasheets study test unit rings signoff clean
+.PHONY: all cases blocks $(BLOCKS) driver sizing datasheets study test unit rings signoff clean
 
 all: cases blocks driver
 
@@ -17,10 +17,13 @@ bias_mirror:
 	$(PYTHON) blocks/bias_mirror/layout.py --out build
 	blocks/bias_mirror/netlist.sh build/netlists/bias_mirror.spice
 
-# The driver has a netlist but no layout yet, so it stays out of BLOCKS, which feeds the ring check and
-# the sign-off.
+# The driver has a netlist but no layout yet, so it stays out of BLOCKS, which feeds the ring check.
 driver:
-	$(PYTHON) blocks/driver/netlist.py --out build/netlists/driver.spice
+	$(PYTHON) blocks/driver/netlist.py --out build/netlists/driver.spice --fixture build/netlists/driver_fixture.spice
+
+# rewrites blocks/driver/sizing.json, which is committed, from the driver's targets
+sizing:
+	$(PYTHON) blocks/driver/sizing.py
 
 # rewrites the generated tables in doc/, which are committed
 datasheets: blocks
@@ -45,7 +48,7 @@ rings: cases blocks
 		$(PYTHON) -m beamlay.rings --only rppd build/gds/$$cell.gds || exit 1; \
 	done
 
-signoff: cases blocks
+signoff: cases blocks driver
 	signoff run signoff/driver.toml
 
 clean:

@@ -4,8 +4,8 @@ Design review of the first plan
 The first plan of the library and the band 7 driver was reviewed before any layout existed, on
 schematic-level devices with the kit's models. Its twelve findings (DR1 to DR12) are kept here with
 what the project did about each and which test or run covers it. A second round of review added
-DR13 to DR27; the six of them that concern the primitives already built (DR17, DR18, DR19, DR23,
-DR25 and DR26) follow DR12 in the table, and the others will join it with the driver's parts. The
+DR13 to DR27, which follow DR12 in the table, the ones about the driver with what its sizing script,
+schematic and fixture cover and the pending row that holds the rest. The
 repair of the transistor and cascode for current and gate access found five faults, which fall under
 DR18, DR19 (three rows) and DR23. A third round drew 350 random parameter points of the primitives
 through the sign-off's DRC and LVS and ran the kit's own decks on 27 cells, and its four findings
@@ -39,32 +39,40 @@ Findings
        triode and P1dB drops to about 0 dBm at typical.
      - The cascode gate is tied to VDD, and the sizing script checks that M1 and M1R keep 0.1 V
        of Vds over saturation at every corner.
-     - Not built yet. The sizing test of that step, the middle-node voltage of the quiescent bench
-       and the p1db row will cover it (pending rows ``beamlay:block:driver_sizing``,
-       ``beamlay:bench:quiescent`` and ``driver:spec:p1db``).
+     - Built in ``blocks/driver/driver.sch`` (RG feeds the cascode gate from VDD) and in step 7 of
+       ``blocks/driver/sizing.py``, which exits naming the step when M1 or M1R has less than 0.1 V
+       over its saturation voltage at any corner. In the sizing run that wrote the committed
+       ``blocks/driver/sizing.json`` the margins were 0.41 to 0.46 V for M1 and 0.30 to 0.34 V for
+       M1R, with the middle node at 0.595 to 0.613 V. The quiescent bench prints the middle node
+       (``mid_v``). The p1db row is not built yet (``driver:spec:p1db``).
    * - DR2
      - serious
      - A width sized for the quiescent current caps the fundamental current near Iq, so 128 um
        in class A gave at most 4.5 dBm at the drain.
      - The width is sized for the peak current at the drain's trough from a DC sweep at
        slow_hot, and the stage is biased near threshold.
-     - Not built yet. The sizing test of steps 3 to 6 and the p1db row will cover it
-       (``beamlay:block:driver_sizing``, ``driver:spec:p1db``).
+     - Built in steps 2 to 4 of ``blocks/driver/sizing.py``: the swing from the knee and the Vds
+       budget, Ropt and the peak current from the load line, and the width that carries that peak at
+       the trough from a DC sweep at slow_hot. ``tests/test_driver_sizing.py`` holds step 3 against
+       a hand calculation and step 4 against a target that cannot be met. The p1db row is not built
+       yet (``driver:spec:p1db``).
    * - DR3
      - serious
      - A choke with series resistance at Q = 5 drops 0.2 to 0.6 V of DC headroom.
      - Every fixture inductor is an ideal L with 5 \|X(2.5 GHz)\| in parallel, and every capacitor
        an ideal C with \|X(2.5 GHz)\| / 5 in series.
-     - Not built yet. A fixture test of Q = 5 within 1 % and of the choke's DC path under 1 ohm
-       will cover it (``beamlay:bench:sp``).
+     - Built in ``benches/fixture.spice``. ``tests/test_fixture.py`` measures each element with its
+       loss resistor by .ac at 2.5 GHz and holds Q at 5 (10 for the supply inductance) within 1 %,
+       the choke's DC resistance under 1 ohm, and fails the fixture with the choke drawn at Q = 10.
    * - DR4
      - serious
      - RB = 10 kohm on about 4.2 pF gives a 42 ns bias pole, which fails the kick row of a stable
        driver.
      - Every pole of the bias path stays under 5 ns at slow_hot (RB of 1 to 2 kohm, CIN near
        1 pF, no divider on the cascode gate).
-     - Not built yet. The sizing test of the time constant and the kick row at every corner will
-       cover it (``beamlay:block:driver_sizing``, ``driver:spec:kick``).
+     - RB comes out of step 7 of the sizing script (890 ohm), CIN is 1 pF and the cascode gate has
+       no divider. The slowest pole is held under 4 ns at slow_hot, as in DR22. The kick row is not
+       built yet (``driver:spec:kick``).
    * - DR5
      - serious
      - Uncontacted middle islands of a stacked cascode each extract as a net of their own and fail
@@ -109,15 +117,15 @@ Findings
      - A 1:5 common-centroid mirror has no centre, while the doubled 1:10 could be drawn.
      - Ratios are given in units as m:k, 2:5 for the design and 2:10 for the fault, and a ratio
        with no common-centroid pattern raises ``ValueError``.
-     - Built in ``beamlay/mirror.py``. ``pattern(m, k)`` lays the units out symmetrically about
-       the centre of one row, the odd count taking the centre unit, so a ratio whose counts are
-       both odd raises ``ValueError`` before anything is drawn. 2:5 gives B A B B B A B and 2:10
-       gives B B A B B B B B B A B B. ``tests/test_mirror.py`` checks the centroids at 2:5, 2:10
-       and five other ratios, both from the pattern and from the drawn drain columns, and that
-       1:5, 5:1, 1:1 and 3:7 raise. DRC, LVS and extraction pass in ``signoff run`` on the seven
-       mirror cases of ``tests/cases/primitives.toml`` (2:5 and 2:10 in PMOS, 1:2, 2:6, 5:2 and
-       2:2 in NMOS, 3:4 in PMOS with six fingers) and on the ``bias_mirror`` block (2:5). The
-       2:10 fault is not built yet (``beamlay:fault:double_mirror_ratio``).
+     - Built in ``beamlay/mirror.py``. ``pattern(m, k)`` and, for ratios that need rows,
+       ``arrange()`` lay the units out symmetrically, the odd count taking the centre unit, so a
+       ratio whose counts are both odd raises ``ValueError`` before anything is drawn.
+       ``tests/test_mirror.py`` checks the centroids and that 1:5, 5:1, 1:1 and 3:7 raise. The
+       sizing script chose 3:10 for the driver, and the ``bias_mirror`` block now takes its ratio
+       from ``blocks/driver/sizing.json``. DRC and LVS pass in ``signoff run`` on the mirror cases
+       and on ``bias_mirror`` at 3:10. The ``double_mirror_ratio`` fault of ``signoff/driver.toml``
+       patches the ratio to 3:20 and is caught by the iq row on the schematic (16.86 to 17.03 mA
+       against the 12 mA row, in a ``signoff sim`` of the patched copy).
    * - DR10
      - minor
      - 21 pF of MIM at 1.5 fF/um2 leaves no area margin in 20,000 um2.
@@ -132,12 +140,53 @@ Findings
      - minor
      - The operating-point printout gave cgg = 67 fF where an .ac run gave 354 fF.
      - The sizing script reads capacitances from .ac or .sp runs only.
-     - Not built yet (``beamlay:block:driver_sizing``).
+     - Built in step 5 of ``blocks/driver/sizing.py``, which reads Cgg, Cgd, gm and gds from two .ac
+       runs. ``test_gate_capacitance_from_ac_agrees_with_the_charge_of_a_ramp`` holds Cgg within 5 %
+       of the gate current of a slow 10 mV ramp in a transient at one bias point (about 1.4 fF per
+       um).
    * - DR12
      - minor
      - An idle branch with a grounded cascode gate sees about 1.85 V across M2.
      - Branches are switched at the common-source gate only.
      - Later release (``beamlay:release:branch_combined_driver``).
+   * - DR13
+     - serious
+     - With bias fed through lossless elements the bare stack had k of 0.29 to 0.33 at its own pins,
+       while the loss of the Q = 5 fixture made the ports read k above 1.
+     - k and \|delta\| are taken on both planes and the worse is reported, and the cell carries ROUT
+       (250 ohm) from OUT to the cascode gate.
+     - ROUT is drawn in ``blocks/driver/driver.sch`` and sized by the sizing script (w 3.5 um for
+       its RF current). The two-plane sp bench is not built yet (``beamlay:bench:sp``,
+       ``driver:spec:k``, ``driver:spec:delta``).
+   * - DR14
+     - serious
+     - With the cascode gate and ROUT returned to VDD, 0.4 nH of supply inductance and 10 pF on chip
+       resonated at 2.52 GHz and k fell below 1.
+     - The cascode gate is fed from VDD through RG and decoupled by CG to VSS, and ROUT returns to
+       the cascode gate.
+     - Drawn so in ``blocks/driver/driver.sch`` (RG from VDD to g2, CG from g2 to VSS, ROUT from OUT
+       to g2), which ``tests/test_driver_netlist.py`` holds device by device.
+       ``benches/fixture.spice`` feeds the VDD pin through 0, 0.4 or 1 nH at Q = 10 (``lsupply``).
+       The sp and kick benches at each inductance are not built yet (``beamlay:bench:sp``,
+       ``beamlay:bench:kick``).
+   * - DR15
+     - serious
+     - A stepped sweep read P1dB 0.15 to 0.21 dB high, and RF rectified in the replica gate sagged
+       the M1 bias, so the planned cell held only 2.86 dBm at slow_hot.
+     - The stepped sweep only locates compression and the figures come from held drives, CGR holds
+       the replica gate at AC ground, and the stack is sized for the peak current.
+     - CGR (2 pF) is drawn in the schematic. The sizing script sizes the stack from the peak current
+       (steps 3 and 4). A probe transient of the sized cell through the fixture, run by hand and not
+       committed, put P1dB near 6.4 dBm at slow_hot. The compression bench and the halve_cs_fingers
+       fault are not built yet (``beamlay:bench:compression``, ``beamlay:fault:halve_cs_fingers``,
+       ``driver:spec:p1db``).
+   * - DR16
+     - serious
+     - A driver dividing by two at the P1dB drive passes the decay ratio, because both kick runs
+       share the locked oscillation.
+     - Before the pulse, every 400 ps period of the undisturbed run must repeat within 1e-3 of the
+       node's half swing at three nodes, or the figure is 1.
+     - Not built yet (``beamlay:bench:kick``, ``driver:spec:kick``).
    * - DR17
      - serious
      - 125 of 500 random points failed DRC (CntB.a1, CntB.b, CntB.b2). Mirrored rows share a gate
@@ -214,6 +263,41 @@ Findings
        contact counts are held against the drawn cells at seven points. The driver's
        gate-resistance study that adds the poly part to the extracted netlist is not built yet
        (``beamlay:block:driver_layout``).
+   * - DR20
+     - serious
+     - The sign-off transients on the extracted stack of 2 um fingers did not fit the CI budget (185
+       s a held drive at 5 ps).
+     - Fewer, wider fingers, transients at most 10 ps a step, and the kick at 0 and 1 nH only.
+     - The sizing script takes the widest finger whose gate corner 1/(2 pi Rg Cgg) stays 20 times
+       over 2.5 GHz, with Rg from ``cascode.gate_resistance()``. In the sizing run of
+       ``blocks/driver/sizing.py`` that wrote the committed ``blocks/driver/sizing.json`` that is Wf
+       6 um (Nf 48, n 2, 576 um); 8 um was refused because 25 mA overloads its Metal2 drain strip.
+       The timed held drive and kick are not built yet (``beamlay:bench:compression``,
+       ``beamlay:bench:kick``).
+   * - DR21
+     - serious
+     - The sizing ignored ROUT and the choke's loss resistance, which sit across OUT, so a drain
+       sized for 36 ohm saw about 31 ohm.
+     - Ropt is the whole drain load, and the network presents R_net with R_net, ROUT and the choke's
+       loss in parallel equal to Ropt.
+     - ``sizing.load_line()`` (step 3). ``test_load_line_matches_the_hand_calculation`` holds Ropt,
+       R_net, the fundamental and the peak current against a hand calculation written out in the
+       test, within 0.1 %, and another test holds that the network alone sees the load line of the
+       port's power. In the sizing run of ``blocks/driver/sizing.py`` that wrote the committed
+       ``blocks/driver/sizing.json``: Ropt 54.6 ohm, R_net 83.3 ohm, ROUT 277 ohm at wcs and a choke
+       loss of 371 ohm.
+   * - DR22
+     - serious
+     - The bias poles are coupled (CGR on the replica's 1/gm, through RB to the M1 gate), and the
+       slowest was over 5 ns though each RC product alone was under 4.1 ns.
+     - Step 7 takes the slowest pole of the whole bias network at slow_hot with rppd and cap_cmim at
+       wcs.
+     - ``sizing.step_pole()`` fits the decay of the M1 gate after a 10 uA step, and the script
+       lowers RB until that pole is under 4 ns, a fifth under the limit for the extraction's wiring.
+       ``test_bias_pole_from_the_step_agrees_with_pole_zero`` holds it within 5 % of ngspice's .pz
+       on the committed sizes. In the sizing run of ``blocks/driver/sizing.py`` that wrote the
+       committed ``blocks/driver/sizing.json``: 3.80 ns with RB 890 ohm. The kick row is not built
+       yet (``driver:spec:kick``).
    * - DR23
      - serious
      - A few femtofarads from OUT to the M1 gate break k: 1 fF took k at fast_cold from 1.18 to
@@ -238,6 +322,13 @@ Findings
        Metal2 raised it to 1.6 fF, so the bar stays narrow. A row whose drains were contacted over
        their top 0.8 um only, with its G1 bar 1 um further out, still kept 0.23 fF a row, which lies
        along the fingers themselves, each G1 gate two diffusions from a drain.
+   * - DR24
+     - serious
+     - Inner nets are probed, and a planted fault reaches only nets labelled in the top cell.
+     - Text labels on ``mid``, the M1 gate, the cascode gate and the replica gate of the top cell.
+     - The schematic names these nets ``mid``, ``g1``, ``g2`` and ``gr``, and the quiescent bench
+       probes ``mid``. The labels belong to the layout, which is not built yet
+       (``beamlay:block:driver_layout``).
    * - DR25
      - minor
      - The guard ring took any clearance to what it encloses, and 0.0, 0.1 and 0.2 um built
@@ -267,6 +358,12 @@ Findings
        two of them and finds every dummy on S, S, S and B. The mirror (``beamlay/mirror.py``) ends
        its row in the same dummies, and its seven cases pass DRC and LVS. The replica that will
        use the option is not built yet (``beamlay:block:driver_layout``).
+   * - DR27
+     - minor
+     - RG CG is tight against 5 ns: 680 ohm and 6 pF give 4.1 ns, about 4.9 ns at wcs.
+     - The sizing script checks every bias pole at the wcs values.
+     - The pole of step 7 is taken on the whole cell at slow_hot with rppd and cap_cmim at wcs, so
+       RG CG is in it. Covered by the same test as DR22.
    * - DR28
      - serious
      - The mirror drew its units in one row with taps at the ends, so a PMOS row had to keep its
@@ -369,7 +466,7 @@ must carry it.
        at Q = 10 the cascode gate sees about 63 ohm at 2.5 GHz instead of a short.
      - A supply inductance range is stated for the VDD pin. Gain, k, delta and kick run across it
        as well as with the ideal source, and CVDD is damped with a series rppd where needed.
-     - ``beamlay:bench:sp``, ``beamlay:block:driver_schematic``
+     - ``beamlay:bench:sp``
    * - 4
      - The sweep raises the drive every 3 ns, but a 5 ns bias pole covers only 45 % of a step in
        that time. On 0.5 dB steps the bias lags by one time constant, about 0.8 dB of drive, so

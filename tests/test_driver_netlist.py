@@ -11,6 +11,8 @@ from blocks.driver import netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "blocks" / "driver" / "netlist.py"
+# the sizes of the plan's second spike, so that these tests do not move with the sizing script
+CASE = ROOT / "tests" / "cases" / "driver_sizing.json"
 
 
 def run_script(*args, home, **environment):
@@ -19,16 +21,23 @@ def run_script(*args, home, **environment):
 
 
 def placeholder():
-    return json.loads(netlist.SIZING.read_text())
+    return json.loads(CASE.read_text())
 
 
 @pytest.fixture(scope="module")
 def fresh(tmp_path_factory):
     """A fresh netlist of the committed schematic, written with an empty HOME as in CI."""
     out = tmp_path_factory.mktemp("netlists") / "driver.spice"
-    done = run_script("--out", out, home=tmp_path_factory.mktemp("home"))
+    done = run_script("--out", out, "--sizing", CASE, home=tmp_path_factory.mktemp("home"))
     assert done.returncode == 0, done.stderr
     return out.read_text()
+
+
+def test_the_committed_sizes_give_a_netlist_that_equals_them(tmp_path):
+    out = tmp_path / "driver.spice"
+    done = run_script("--out", out, home=tmp_path)
+    assert done.returncode == 0, done.stderr
+    netlist.check(out.read_text(), json.loads(netlist.SIZING.read_text()))
 
 
 def um(text):
@@ -53,7 +62,7 @@ def devices(text, name):
 
 def test_first_line_names_the_generator_and_sources(fresh):
     assert fresh.splitlines()[0] == ("* driver, written by blocks/driver/netlist.py with xschem from "
-                                     "blocks/driver/driver.sch and blocks/driver/sizing.json")
+                                     "blocks/driver/driver.sch and tests/cases/driver_sizing.json")
     assert "sch_path" not in fresh and "sym_path" not in fresh
 
 
@@ -362,7 +371,7 @@ def test_gui_opens_the_schematic_with_the_sizes(monkeypatch):
     assert netlist.main(["--gui"]) == 0
     (command, options), = calls
     assert command[0] == "xschem" and command[-1] == str(netlist.SCHEMATIC)
-    assert command[command.index("--tcl") + 1] == netlist.tcl(placeholder())
+    assert command[command.index("--tcl") + 1] == netlist.tcl(json.loads(netlist.SIZING.read_text()))
     assert options["env"]["XSCHEM_USER_LIBRARY_PATH"] == str(ROOT / "blocks")
 
 

@@ -348,6 +348,39 @@ def write(out=OUT, sizing=SIZING):
     return out
 
 
+FIXTURE_KEYS = ("frequency_ghz", "q", "supply_q", "iref_ua", "choke_nh", "blocking_pf", "shunt_pf", "feed_nh")
+
+
+def fixture_parameters(fixture):
+    """The .param lines of the fixture's values, which benches/fixture.spice includes."""
+    if not isinstance(fixture, dict):
+        raise ValueError("section 'fixture' is not a JSON object")
+    for name, value in zip(FIXTURE_KEYS, keys(fixture, FIXTURE_KEYS, "fixture")):
+        positive(value, name, "fixture")
+    return "\n".join([
+        "* fixture values of the driver's benches, written by blocks/driver/netlist.py from sizing.json",
+        f".param fixture_q={fixture['q']:g} fixture_supply_q={fixture['supply_q']:g} "
+        f"fixture_frequency={fixture['frequency_ghz']:g}g",
+        f".param fixture_choke={fixture['choke_nh']:g}n fixture_blocking={fixture['blocking_pf']:g}p",
+        f".param fixture_shunt={fixture['shunt_pf']:g}p fixture_feed={fixture['feed_nh']:g}n",
+        f".param fixture_iref={fixture['iref_ua']:g}u",
+        "",
+    ])
+
+
+def write_fixture(out, sizing=SIZING):
+    sizes = load(sizing)
+    out = Path(out).resolve()
+    out.unlink(missing_ok=True)
+    try:
+        text = fixture_parameters(section(sizes, "fixture"))
+    except ValueError as error:
+        raise SizingError(f"{relative(sizing)}: {error}") from None
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
+
+
 def gui(schematic, sizing):
     sizes = load(sizing)
     rcfile = xschem_setup()
@@ -364,6 +397,8 @@ def main(argv=None):
                "(or --gui blocks/bias_mirror/bias_mirror.sch for the mirror).")
     parser.add_argument("--out", default=OUT, type=Path)
     parser.add_argument("--sizing", default=SIZING, type=Path)
+    parser.add_argument("--fixture", type=Path, metavar="OUT",
+                        help="also write the fixture's values, from the file's fixture section, as .param lines")
     parser.add_argument("--tcl", action="store_true", help="print the sizes as the Tcl array the schematics read")
     parser.add_argument("--gui", nargs="?", const=SCHEMATIC, type=Path, metavar="SCHEMATIC",
                         help="open the schematic (driver.sch by default) in xschem with the sizes loaded")
@@ -376,6 +411,8 @@ def main(argv=None):
             return gui(args.gui, args.sizing)
         else:
             print(f"wrote {write(args.out, args.sizing)}")
+            if args.fixture:
+                print(f"wrote {write_fixture(args.fixture, args.sizing)}")
     except (SizingError, NetlistError, OSError, RuntimeError) as error:
         print(f"driver netlist: {error}", file=sys.stderr)
         return 1

@@ -2,7 +2,6 @@
 """Sizing of the band 7 driver, from its targets to blocks/driver/sizing.json."""
 
 import argparse
-import cmath
 import json
 import math
 import os
@@ -18,7 +17,8 @@ ROOT = HERE.parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from beamlay import cascode, decap, mirror, mos, rcnet  # noqa: E402
+from beamlay import cascode, decap, mirror, rcnet  # noqa: E402
+from blocks.driver import netlist as schematic  # noqa: E402
 
 SIZING = HERE / "sizing.json"
 NETLISTER = HERE / "netlist.py"
@@ -356,13 +356,16 @@ def swing(stack, density, gate_swing, vds_row):
 def width_for(stack, vswing, fundamental_ma, peak_ma):
     """Step 4: the total width whose stack carries the peak current with its drain at the trough
     and its gate at the bias plus the swing that gives the fundamental at the small-signal gm. The
-    gain is still within 1 dB of small signal at P1dB, so the gate swings about that far."""
+    gain is still within 1 dB of small signal at P1dB, so the gate swings about that far, and a
+    width that needs the gate above VDD carries nothing."""
     trough = VDD - vswing
 
     def carried(width):
         gate, _, gm = stack.bias(IQ_TARGET_MA * 1e-3 / width)
         amplitude = fundamental_ma * 1e-3 / (gm * width)
-        return stack.density(min(gate + amplitude, VDD), trough) * width * 1e3, gate, amplitude
+        if gate + amplitude > VDD:
+            return 0.0, gate, amplitude
+        return stack.density(gate + amplitude, trough) * width * 1e3, gate, amplitude
 
     # The carried current rises with width and falls again once the bias sinks under threshold, so
     # take the narrowest width that carries the peak.
@@ -531,6 +534,31 @@ def resistor_widths(vswing, r_out_low):
     return widths
 
 
+def check_stack(chosen):
+    """Step 5's stack against the model's and the primitive's limits."""
+    if not 1 <= chosen["nf"] <= MOST_FINGERS:
+        raise StepError(5, f"nf = {chosen['nf']} lies outside 1 to {MOST_FINGERS}")
+    try:
+        cascode.check("nmos", chosen["wf"], chosen["nf"], chosen["n"], LENGTH, LENGTH)
+    except ValueError as error:
+        raise StepError(5, f"the stack cannot be drawn: {error}") from None
+
+
+def check_drawn(resistors, capacitors):
+    """Step 6's resistors and capacitors against the primitives' limits, RSTAB with CSTAB across it."""
+    try:
+        for name, size in resistors.items():
+            if name == "RSTAB":
+                across = capacitors["CSTAB"]
+                rcnet.check(size["w"], size["l"], across["w"], across["l"])
+            else:
+                rcnet.check(size["w"], size["l"])
+        for size in capacitors.values():
+            decap.check(size["w"], size["l"], 1, 1)
+    except ValueError as error:
+        raise StepError(6, f"a resistor or capacitor cannot be drawn: {error}") from None
+
+
 # the whole cell
 
 def netlist(sizes, folder):
@@ -540,8 +568,9 @@ def netlist(sizes, folder):
     draft = folder / "sizing.json"
     draft.write_text(json.dumps(sizes, indent=2) + "\n")
     out = folder / "driver.spice"
+    environment = dict(os.environ, PYTHONPATH=os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])))
     done = subprocess.run([sys.executable, str(NETLISTER), "--sizing", str(draft), "--out", str(out)],
-                          capture_output=True, text=True, timeout=TIMEOUT, cwd=ROOT)
+                          capture_output=True, text=True, timeout=TIMEOUT, cwd=ROOT, env=environment)
     if done.returncode != 0 or not out.is_file():
         raise SizingError(f"the netlist step failed on {draft}:\n{done.stdout}{done.stderr}")
     return out
@@ -715,22 +744,10 @@ def input_design(band):
     return {"shunt": best[1], "feed": best[2], "worst_db": best[0]}
 
 
-def fixture_parameters(fixture):
-    """The .param lines that benches/fixture.spice reads."""
-    return "\n".join([
-        f".param fixture_q={fixture['q']:g} fixture_supply_q={fixture['supply_q']:g} "
-        f"fixture_frequency={fixture['frequency_ghz']:g}g",
-        f".param fixture_choke={fixture['choke_nh']:g}n fixture_blocking={fixture['blocking_pf']:g}p",
-        f".param fixture_shunt={fixture['shunt_pf']:g}p fixture_feed={fixture['feed_nh']:g}n",
-        f".param fixture_iref={fixture['iref_ua']:g}u",
-        "",
-    ])
-
-
 def fixture_text(folder, fixture):
     """benches/fixture.spice with its values written beside it, for runs outside the sign-off."""
     values = Path(folder) / "fixture_values.spice"
-    values.write_text(fixture_parameters(fixture))
+    values.write_text(schematic.fixture_parameters(fixture))
     text = FIXTURE.read_text()
     return text.replace("$ROOT/build/netlists/driver_fixture.spice", str(values))
 
@@ -798,9 +815,7 @@ def one_pass(corners, rows, state, folder):
     unit = unit_admittances(typical, state["wf"], bias, VDD / 2, folder / "admittance")
     chosen, options = finger_choice(steps[4]["width_um"], unit, STACK_CURRENT_MA)
     steps[5] = {"unit": unit, "options": options, "chosen": chosen, "current_ma": STACK_CURRENT_MA}
-    for name, value in (("nf", chosen["nf"]), ("n", chosen["n"])):
-        if not 1 <= value <= (MOST_FINGERS if name == "nf" else 1000):
-            raise StepError(5, f"{name} = {value} lies outside the model's range")
+    check_stack(chosen)
 
     # 6. bias
     ratio = chosen["nf"] * chosen["n"] / REPLICA_FINGERS
@@ -814,17 +829,7 @@ def one_pass(corners, rows, state, folder):
     resistors = resistor_sizes(typical, {**RESISTORS, "RB": state["rb"]}, widths, folder / "resistors")
     capacitors = {name: {"pf": value, "w": capacitor_side(value), "l": capacitor_side(value)}
                   for name, value in CAPACITORS.items()}
-    try:
-        for name, size in resistors.items():
-            if name == "RSTAB":
-                size_c = capacitors["CSTAB"]
-                rcnet.check(size["w"], size["l"], size_c["w"], size_c["l"])
-            else:
-                rcnet.check(size["w"], size["l"])
-        for name, size in capacitors.items():
-            decap.check(size["w"], size["l"], 1, 1)
-    except ValueError as error:
-        raise StepError(6, f"a resistor or capacitor cannot be drawn: {error}") from None
+    check_drawn(resistors, capacitors)
     sizes = {
         "generator": GENERATOR,
         "stack": {"kind": "nmos", "wf": chosen["wf"], "nf": chosen["nf"], "n": chosen["n"],

@@ -1,0 +1,265 @@
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from blocks.driver import netlist as schematic
+from blocks.driver import sizing
+
+CORNERS, ROWS = sizing.load_limits()
+
+
+@pytest.fixture(scope="module")
+def cell(tmp_path_factory):
+    """The driver's netlist at the committed sizes."""
+    return schematic.write(tmp_path_factory.mktemp("netlist") / "driver.spice")
+
+
+@pytest.fixture(scope="module")
+def slow_stack(tmp_path_factory):
+    return sizing.Stack(CORNERS["slow_hot"], 4.0, tmp_path_factory.mktemp("stack"))
+
+
+# step 3
+
+def test_load_line_matches_the_hand_calculation():
+    # 5.5 dBm at the port is 3.548 mW, 3.981 mW into a network that loses 0.5 dB. At 0.8 V of swing
+    # ROUT of 280 ohm takes 0.64 / 560 = 1.143 mW and a choke loss of 400 ohm 0.64 / 800 = 0.800 mW,
+    # so the drain gives 5.924 mW and Ropt = 0.64 / (2 x 5.924 mW) = 54.02 ohm. R_net is what is
+    # left of Ropt beside ROUT and the choke: 1 / (1/54.02 - 1/280 - 1/400) = 80.38 ohm. The
+    # fundamental is 0.8 / 54.02 = 14.81 mA and the peak twice that.
+    found = sizing.load_line(5.5, 0.8, 0.5, 280.0, 400.0)
+    assert found["drain_mw"] == pytest.approx(5.924, rel=1e-3)
+    assert found["r_opt"] == pytest.approx(54.02, rel=1e-3)
+    assert found["r_net"] == pytest.approx(80.38, rel=1e-3)
+    assert found["fundamental_ma"] == pytest.approx(14.81, rel=1e-3)
+    assert found["peak_ma"] == pytest.approx(29.62, rel=1e-3)
+
+
+def test_rout_and_the_choke_load_the_drain_beside_the_network():
+    bare = sizing.load_line(5.5, 0.8, 0.5, math.inf, math.inf)
+    loaded = sizing.load_line(5.5, 0.8, 0.5, 280.0, 400.0)
+    assert bare["r_net"] == pytest.approx(bare["r_opt"])
+    assert loaded["r_opt"] < bare["r_opt"]
+    # the network alone takes the port's power at the same swing, so it sees the bare load line
+    assert loaded["r_net"] == pytest.approx(bare["r_opt"])
+
+
+def test_output_loss_of_the_series_capacitor():
+    # 50 up to 83.3 ohm has a loaded Q of sqrt(83.3 / 50 - 1) = 0.8155, and a capacitor of Q = 5
+    # adds 0.8155 / 5 of the port's resistance in series: 10 log(1.163) = 0.656 dB.
+    assert sizing.output_loss_db(83.3) == pytest.approx(0.656, abs=0.002)
+    assert sizing.output_loss_db(50.0) is None
+
+
+# step 4 and the bad target
+
+def test_a_p1db_target_of_20_dbm_fails_at_step_4(slow_stack):
+    line = sizing.load_line(20.0, 0.8, 0.5, 280.0, 400.0)
+    with pytest.raises(sizing.StepError, match="step 4: no width"):
+        sizing.width_for(slow_stack, 0.8, line["fundamental_ma"], line["peak_ma"])
+
+
+def test_the_script_exits_naming_the_step_for_a_20_dbm_target(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(sizing, "P1DB_MARGIN_DB", 16.0)
+    out = tmp_path / "sizing.json"
+    assert sizing.main(["--out", str(out), "--runs", str(tmp_path / "runs")]) == 1
+    assert "step 4" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_width_grows_with_the_peak_current(slow_stack):
+    narrow = sizing.width_for(slow_stack, 0.8, 10.0, 20.0)["width_um"]
+    wide = sizing.width_for(slow_stack, 0.8, 15.0, 30.0)["width_um"]
+    assert narrow < wide
+
+
+# step 5: capacitance from .ac, against the charge of a slow ramp
+
+def ramp_deck(corner, gate_v, drain_v, width, nf):
+    return "\n".join([
+        sizing.header(corner),
+        f"XM1 d g 0 0 sg13_lv_nmos w={width:g}u l={sizing.LENGTH:g}u ng={nf} m=1",
+        f"VG g 0 pwl(0 {gate_v - 0.005} 1n {gate_v - 0.005} 3n {gate_v + 0.005} 4n {gate_v + 0.005})",
+        f"VD d 0 {drain_v}",
+        ".control", "set num_threads=1", "tran 1p 4n",
+        # over the middle of the ramp the gate current is Cgg dV/dt, with dV/dt = 5 mV per ns
+        "meas tran current avg i(vg) from=1.5n to=2.5n",
+        sizing.result("cgg_ff_um", f"-current / 5e6 / {width:g} * 1e15"),
+        ".endc", ".end", ""])
+
+
+def test_gate_capacitance_from_ac_agrees_with_the_charge_of_a_ramp(tmp_path):
+    corner = CORNERS["typical"]
+    gate_v, drain_v, wf = 0.55, 0.6, 4.0
+    small = sizing.unit_admittances(corner, wf, gate_v, drain_v, tmp_path / "ac")["cgg_ff_um"]
+    width = wf * sizing.REPLICA_FINGERS
+    charged, _ = sizing.simulate(tmp_path / "ramp", ramp_deck(corner, gate_v, drain_v, width, sizing.REPLICA_FINGERS),
+                                 ["cgg_ff_um"])
+    # per um of gate width, about 1.4 fF here; the operating-point printout gave a fifth of it (DR11)
+    assert small == pytest.approx(charged["cgg_ff_um"], rel=0.05)
+    assert 0.5 < small < 5
+
+
+def test_fingers_stay_within_the_model():
+    assert sizing.fingers(576, 6.0) == (48, 2)
+    assert sizing.fingers(576, 1.0) == (64, 9)
+    assert sizing.fingers(64 * 4, 4.0) == (64, 1)
+    assert sizing.fingers(64 * 4 + 1, 4.0) == (33, 2)
+
+
+def test_a_stack_past_the_model_fails_at_step_5():
+    with pytest.raises(sizing.StepError, match="step 5: nf = 65"):
+        sizing.check_stack({"wf": 4.0, "nf": 65, "n": 1})
+    with pytest.raises(sizing.StepError, match="step 5: the stack cannot be drawn.*wf"):
+        sizing.check_stack({"wf": 0.1, "nf": 4, "n": 1})
+
+
+def test_a_resistor_under_its_minimum_length_fails_at_step_6():
+    resistors = {"RSTAB": {"w": 1.0, "l": 0.495}}
+    capacitors = {"CSTAB": {"w": 36.46, "l": 36.46}}
+    with pytest.raises(sizing.StepError, match="step 6: .*l = 0.495"):
+        sizing.check_drawn(resistors, capacitors)
+    sizing.check_drawn({"RSTAB": {"w": 1.0, "l": 0.5}}, capacitors)
+
+
+# step 6
+
+@pytest.mark.parametrize("ratio, expected", [
+    (10 / 3, (3, 10)),
+    (3.0, (2, 6)),          # 1:3 has no common-centroid arrangement
+    (2.0, (1, 2)),
+    (1.63, (5, 8)),         # 2:3 and 4:7 lie 8 % off and 3:5 has no arrangement
+])
+def test_mirror_ratio(ratio, expected):
+    assert sizing.mirror_ratio(ratio) == expected
+
+
+def test_capacitor_side_gives_the_capacitance():
+    side = sizing.capacitor_side(2.0)
+    assert sizing.decap.capacitance(side, side) == pytest.approx(2000, rel=2e-3)
+
+
+# step 7
+
+def test_bias_pole_from_the_step_agrees_with_pole_zero(cell, tmp_path):
+    corner = CORNERS["slow_hot"]
+    stepped = sizing.step_pole(corner, cell, tmp_path / "step")
+    analysed = sizing.pz_pole(corner, cell, tmp_path / "pz")
+    assert stepped == pytest.approx(analysed, rel=0.05)
+    assert stepped < sizing.POLE_LIMIT_NS
+
+
+def test_committed_pole_is_under_the_target():
+    sizes = json.loads(sizing.SIZING.read_text())
+    assert sizes["figures"]["pole_ns"] <= sizing.POLE_TARGET_NS
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_pole_in_both_orders(order):
+    found = [complex(-2e8, 0), complex(-5e8, 0), complex(-3e9, 1e9)][::order]
+    assert sizing.slowest_pole_ns(found) == pytest.approx(5.0)
+
+
+def test_a_pole_that_does_not_decay_fails():
+    with pytest.raises(sizing.SizingError, match="does not decay"):
+        sizing.slowest_pole_ns([complex(-2e8, 0), complex(1e6, 0)])
+
+
+def test_pole_lines_are_parsed_or_refused():
+    text = "pole(1) = -2.12622e+08,0.000000e+00\npole(2) = -3.09039e+09,1.388501e+09\n"
+    assert sizing.poles(text) == [complex(-2.12622e8, 0), complex(-3.09039e9, 1.388501e9)]
+    with pytest.raises(sizing.SizingError, match="no pole"):
+        sizing.poles("No. of Data Rows : 1\n")
+    with pytest.raises(sizing.SizingError, match="cannot parse"):
+        sizing.poles("pole(1) = -2.1e+08x,0\n")
+
+
+def test_decay_of_two_exponentials_is_the_slower():
+    table = [[t * 1e-9, -1e-3 * math.exp(-t / 4.0) - 3e-3 * math.exp(-t / 1.0)] for t in
+             [index * 0.1 for index in range(400)]]
+    assert sizing.decay_ns(table, 20, 38) == pytest.approx(4.0, rel=1e-3)
+
+
+def test_a_response_that_crosses_its_settled_value_fails():
+    table = [[t * 1e-9, math.cos(t) * math.exp(-t / 4.0)] for t in [index * 0.1 for index in range(400)]]
+    with pytest.raises(sizing.SizingError, match="crosses"):
+        sizing.decay_ns(table, 20, 38)
+
+
+# step 8
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_input_design_takes_the_worst_frequency_in_both_orders(order):
+    band = [(2.4e9, complex(16, -165)), (2.6e9, complex(16, -150))][::order]
+    found = sizing.input_design(band)
+    worst = max(sizing.input_reflection(z, f, found["shunt"], found["feed"]) for f, z in band)
+    assert found["worst_db"] == pytest.approx(worst)
+    assert found["worst_db"] < -15
+
+
+def test_output_design_gives_r_net_at_out():
+    admittance = complex(5.9e-3, 5.5e-3)
+    found = sizing.output_design(admittance, 83.3)
+    load = sizing.inductor(found["choke"]) + 1 / (1 / sizing.capacitor(found["blocking"]) + sizing.PORT)
+    # the network's conductance is 1/R_net beside the choke's own loss, and no susceptance is left
+    assert load.real - 1 / (sizing.Q * sizing.omega() * found["choke"]) == pytest.approx(1 / 83.3, rel=1e-6)
+    assert load.imag + admittance.imag == pytest.approx(0, abs=1e-9)
+
+
+def test_an_r_net_under_the_port_fails_at_step_8():
+    with pytest.raises(sizing.StepError, match="step 8"):
+        sizing.output_design(complex(5e-3, 5e-3), 45.0)
+
+
+# ngspice and its output
+
+def test_ngspice_errors_fail(tmp_path):
+    with pytest.raises(sizing.SizingError, match="exited with"):
+        sizing.simulate(tmp_path / "broken", "* broken\nXM1 a b nosuchmodel\n.control\nop\n.endc\n.end\n", ["x"])
+
+
+def test_a_deck_that_prints_no_value_fails(tmp_path):
+    deck = "* quiet\nR1 a 0 1k\nV1 a 0 1\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(sizing.SizingError, match="no result for x"):
+        sizing.simulate(tmp_path / "quiet", deck, ["x"])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("result x 1.5\nresult x 2\n", "given twice"),
+    ("result x nan\n", "is nan"),
+    ("result x 1.5e\n", "cannot parse"),
+    ("result x 1 2\n", "cannot parse"),
+    ("", "no result"),
+])
+def test_garbled_results_fail(text, message):
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.parse(text, ["x"])
+
+
+def test_interpolation_outside_the_table_fails():
+    assert sizing.interpolate([0, 1, 2], [0, 10, 20], 1.5) == 15
+    with pytest.raises(sizing.SizingError, match="outside"):
+        sizing.interpolate([0, 1, 2], [0, 10, 20], 2.5)
+
+
+def test_tables_that_are_ragged_or_empty_fail(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text("1 2\n3\n")
+    with pytest.raises(sizing.SizingError, match="ragged"):
+        sizing.read_table(path)
+    path.write_text("")
+    with pytest.raises(sizing.SizingError, match="empty"):
+        sizing.read_table(path)
+    with pytest.raises(sizing.SizingError, match="no table"):
+        sizing.read_table(tmp_path / "missing.txt")
+
+
+# the committed file
+
+def test_committed_sizing_names_its_generator_and_loads():
+    sizes = schematic.load(sizing.SIZING)
+    assert "blocks/driver/sizing.py" in sizes["generator"]
+    assert set(sizes["figures"]["iq_ma"]) == {"typical", "slow_hot", "fast_cold"}
+    assert max(sizes["figures"]["iq_ma"].values()) < ROWS["iq"]["max"] < min(sizes["figures"]["doubled_iq_ma"].values())

@@ -153,15 +153,81 @@ the via arrays, via stacks, straps and pins that blocks are wired with.
 
 | block | folder | what it is | ports |
 |---|---|---|---|
-| bias mirror | `blocks/bias_mirror/` | PMOS mirror of 2:5 units in a p+ guard ring, turning 50 uA drawn out of IN into 125 uA out of OUT | VDD IN OUT VSS |
+| bias mirror | `blocks/bias_mirror/` | PMOS mirror of 3:10 units in a p+ guard ring, turning 50 uA drawn out of IN into 166.7 uA out of OUT | VDD IN OUT VSS |
+| driver | `blocks/driver/` | class-AB cascode driver for LTE band 7 at 2.5 GHz, schematic only so far | IN OUT VDD IREF VSS |
 
-A block keeps its sizes in `sizing.json`, draws its layout in `layout.py` from library calls only,
-and has an xschem schematic whose netlist, written in batch mode by the block's `netlist.sh`, is
-the reference for LVS. `make` builds both into `build/`. The testbench of the bias mirror,
-`benches/bias_mirror/run.py`, runs ngspice at the three corners of the specification and rewrites
-the generated tables of its datasheet, `doc/bias_mirror.rst` (`make datasheets`). Besides the
-block's own 2:5, it runs copies of the block's netlist at 3:10 and 3:20, the ratios the driver
-will choose between, and 40 seeded mismatch samples of 3:10 at the typical corner. A unit test
+A block draws its layout in `layout.py` from library calls only, and has an xschem schematic whose
+netlist, written in batch mode, is the reference for LVS. `make` builds both into `build/`.
+
+Both blocks take their sizes from `blocks/driver/sizing.json`, which `blocks/driver/sizing.py`
+writes from the driver's targets (`make sizing`, about 45 s). The schematics hold no sizes of their
+own. Each device reads them at netlist time through `tcleval()` from a Tcl array (`sizing(stack.wf)`
+and the like), so one run of the sizing script moves every view. `blocks/driver/netlist.py` checks
+the file against the kit's device ranges and the primitives' limits, runs xschem, and checks that
+every size in the netlist equals the file before it writes `build/netlists/driver.spice`, which also
+carries `.subckt bias_mirror`. It also writes the fixture's values as `.param` lines into
+`build/netlists/driver_fixture.spice`. To open a schematic in xschem with the sizes loaded, run
+`PYTHONPATH=. python3 blocks/driver/netlist.py --gui` from the top of the repository (add
+`blocks/bias_mirror/bias_mirror.sch` for the mirror).
+
+### Sizing of the driver
+
+The script follows the eight steps of the plan and prints the numbers of each. It runs ngspice on
+one thread a run, two runs at a time, in `build/sizing/`, and repeats the steps until the sizes
+settle (six passes today). The targets are P1dB of 5.5 dBm at slow_hot (the row's 4 dBm and 1.5 dB),
+a peak Vds 0.1 V under the row, about 8 mA in the stack, 50 uA of reference and Q = 5 matching.
+
+1. The power at the port, the output network's loss at Q = 5, and ROUT at each corner's rppd.
+2. The swing: the smaller of VDD less the knee of the stack at full drive (80 % of its current at
+   VDD) and what the Vds budget leaves over the middle node with the gate at its trough.
+3. Ropt as the whole drain load, with ROUT and the choke's loss across it, R_net for the network,
+   the fundamental current and a peak of twice it.
+4. The narrowest width whose stack carries that peak with its drain at the trough and its gate at
+   the bias plus the swing that gives the fundamental at the quiescent gm, from DC sweeps at
+   slow_hot.
+5. Cgg, Cgd, gm and gds per um from .ac runs, never from the operating-point printout, and the
+   widest finger whose gate corner 1 / (2 pi Rg Cgg) stays 20 times over 2.5 GHz, with Rg from
+   `cascode.gate_resistance()`. Nf is at most 64 and n = ceil(W / (Wf Nf)).
+6. The replica (two fingers of Wf) and the mirror ratio for 8 mA, and the rppd and cap_cmim sizes of
+   every resistor and capacitor, with the rppd lengths fitted by ngspice.
+7. Operating points at every corner (M1 and M1R at least 0.1 V over saturation), and the slowest
+   bias pole at slow_hot with rppd and cap_cmim at wcs, from the decay of a small current step into
+   the M1 gate. RB is lowered until that pole is under 4 ns.
+8. The fixture's matching at typical: a choke that cancels the cell's output susceptance with a
+   series capacitor that presents R_net, and a series inductor and shunt capacitor at IN chosen for
+   the lowest worst S11 over 2.4 to 2.6 GHz, checked through `benches/fixture.spice`.
+
+The script exits with a message naming the step when a target cannot be met, when an ngspice run
+fails or prints no value, and when a size falls outside the model's or a primitive's limits. The
+last run gave these sizes against the plan's:
+
+| part | plan | sizing script |
+|---|---|---|
+| stack | Wf 4 um, Nf 32, n 3 (384 um) | Wf 6 um, Nf 48, n 2 (576 um) |
+| replica | two 4 um fingers, 1/48 | two 6 um fingers, 1/48 |
+| mirror | 3:10 | 3:10 |
+| RB | about 1.5 kohm | 890 ohm |
+| ROUT, RG, RSTAB | 250, 680, 200 ohm | the same, chosen |
+| CIN, CSTAB, CGR, CG, CVDD | 1, 2, 2, 6, 2 pF | the same, chosen |
+| Ropt | about 36 ohm | 54.6 ohm |
+| choke | | 4.73 nH |
+
+### Testbench fixture and benches
+
+Every bench of the driver instantiates `fixture` from `benches/fixture.spice`: 50 ohm ports (port
+sources that also serve .sp), the choke from the supply to OUT with a series capacitor to the output
+port, a series inductor from the input port and a shunt capacitor at IN, the 50 uA sink on IREF and
+the supply inductance at the VDD pin (`lsupply`, 0 by default, at Q = 10). Every inductor is an
+ideal L with 5 |X(2.5 GHz)| in parallel and every capacitor an ideal C with |X(2.5 GHz)| / 5 in
+series. `benches/quiescent.spice` is the quiescent bench of `signoff/driver.toml`. It prints
+`iq_ma`, every DC current of the bench's 1.2 V sources (the choke's and the VDD pin's, so the
+mirror's reference branch is in), and `mid_v`, the middle node. Until the layout exists, the driver
+is listed with `layout = ""`, so the sign-off judges the iq rows on the schematic.
+
+The testbench of the bias mirror, `benches/bias_mirror/run.py`, runs ngspice at the three corners
+of the specification and rewrites the generated tables of its datasheet, `doc/bias_mirror.rst`
+(`make datasheets`). Besides the block's own 3:10, it runs a copy of the block's netlist at the
+doubled ratio, 3:20, and 40 seeded mismatch samples of 3:10 at the typical corner. A unit test
 fails when the committed tables differ from a fresh run.
 
 ## Checks
