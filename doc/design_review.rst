@@ -176,7 +176,7 @@ Findings
      - The stepped sweep only locates compression and the figures come from held drives, CGR holds
        the replica gate at AC ground, and the stack is sized for the peak current.
      - CGR (2 pF) is drawn in the schematic. The sizing script sizes the stack from the peak current
-       (steps 3 and 4). A probe transient of the sized cell through the fixture, run by hand and not
+       (steps 3 and 4). A probe transient of the sized cell through the fixture, a scratch run that is not
        committed, put P1dB near 6.4 dBm at slow_hot. The compression bench and the halve_cs_fingers
        fault are not built yet (``beamlay:bench:compression``, ``beamlay:fault:halve_cs_fingers``,
        ``driver:spec:p1db``).
