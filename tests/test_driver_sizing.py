@@ -263,3 +263,10 @@ def test_committed_sizing_names_its_generator_and_loads():
     assert "blocks/driver/sizing.py" in sizes["generator"]
     assert set(sizes["figures"]["iq_ma"]) == {"typical", "slow_hot", "fast_cold"}
     assert max(sizes["figures"]["iq_ma"].values()) < ROWS["iq"]["max"] < min(sizes["figures"]["doubled_iq_ma"].values())
+
+
+def test_only_refuses_a_name_that_was_not_asked_for():
+    text = "result x 1\nresult nokit 2\n"
+    assert sizing.parse(text, ["x"]) == {"x": 1.0, "nokit": 2.0}
+    with pytest.raises(sizing.SizingError, match="cannot parse the result line 'result nokit 2'"):
+        sizing.parse(text, ["x"], only=True)

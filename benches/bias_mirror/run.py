@@ -2,7 +2,6 @@
 ratio and at the doubled ratio, and its spread over mismatch samples at its own ratio."""
 
 import argparse
-import math
 import os
 import shutil
 import statistics
@@ -14,6 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from blocks.driver import netlist as driver_netlist
+from blocks.driver.sizing import SizingError, parse as parse_results
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
@@ -120,26 +120,10 @@ def with_units(text, counts):
 
 def parse(text):
     """The deck's 'result NAME VALUE' lines, every one of RESULTS exactly once, as floats."""
-    found = {}
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0] != "result":
-            continue
-        if len(words) != 3 or words[1] not in RESULTS:
-            raise BenchError(f"cannot parse the result line {line!r}")
-        if words[1] in found:
-            raise BenchError(f"{words[1]} is given twice")
-        try:
-            value = float(words[2])
-        except ValueError:
-            raise BenchError(f"cannot parse the result line {line!r}") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{words[1]} is {words[2]}")
-        found[words[1]] = value
-    missing = [name for name in RESULTS if name not in found]
-    if missing:
-        raise BenchError(f"no result for {', '.join(missing)}")
-    return found
+    try:
+        return parse_results(text, RESULTS, only=True)
+    except SizingError as error:
+        raise BenchError(str(error)) from None
 
 
 def simulate(folder, text, label):

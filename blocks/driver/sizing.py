@@ -131,14 +131,15 @@ def result(name, expression):
     return f"let {name} = {expression}\necho result {name} $&{name}"
 
 
-def parse(text, names):
-    """The deck's 'result NAME VALUE' lines as floats, each of names exactly once."""
+def parse(text, names, only=False):
+    """The deck's 'result NAME VALUE' lines as floats, each of names exactly once, and with only set,
+    no other name."""
     found = {}
     for line in text.splitlines():
         words = line.split()
         if not words or words[0] != "result":
             continue
-        if len(words) != 3:
+        if len(words) != 3 or (only and words[1] not in names):
             raise SizingError(f"cannot parse the result line {line!r}")
         try:
             value = float(words[2])
