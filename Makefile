@@ -4,9 +4,9 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 BLOCKS := bias_mirror
 
-.PHONY: all cases blocks $(BLOCKS) driver sizing datasheets study test unit rings signoff clean
+.PHONY: all cases blocks $(BLOCKS) driver touchstone sizing datasheets study test unit rings signoff clean
 
-all: cases blocks driver
+all: cases blocks driver touchstone
 
 cases:
 	$(PYTHON) tests/cases/build.py --out build
@@ -20,6 +20,10 @@ bias_mirror:
 # The driver has a netlist but no layout yet, so it stays out of BLOCKS, which feeds the ring check.
 driver:
 	$(PYTHON) blocks/driver/netlist.py --out build/netlists/driver.spice --fixture build/netlists/driver_fixture.spice
+
+# S-parameters of the driver at its own pins, one .s2p a corner, in build/touchstone
+touchstone: driver
+	$(PYTHON) benches/touchstone.py --netlist build/netlists/driver.spice --out build/touchstone
 
 # rewrites blocks/driver/sizing.json, which is committed, from the driver's targets
 sizing:

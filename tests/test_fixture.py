@@ -15,12 +15,13 @@ QUALITY = {"LCHOKE": 5, "LFEED": 5, "CBLOCK": 5, "CSHUNT": 5, "LSUPPLY": 10}
 
 
 def body(text):
-    """Element lines and .param lines of the fixture subcircuit, by their first word."""
-    inside = re.search(r"^\.subckt fixture .*?$(.*?)^\.ends", text, re.M | re.S | re.I)
-    assert inside, "benches/fixture.spice holds no .subckt fixture"
-    lines = {}
-    for line in inside.group(1).splitlines():
-        if line.strip() and not line.startswith("*"):
+    """Element lines of the fixture's subcircuits, by their first word, and its .param lines."""
+    assert re.search(r"^\.subckt fixture ", text, re.M | re.I), "benches/fixture.spice holds no .subckt fixture"
+    lines = {".param": ""}
+    for line in text.splitlines():
+        if line.lower().startswith(".param"):
+            lines[".param"] += line + "\n"
+        elif line.strip() and not line.startswith(("*", ".", "X")):
             lines[line.split()[0]] = line
     return lines
 

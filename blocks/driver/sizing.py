@@ -753,6 +753,15 @@ def fixture_text(folder, fixture):
     return text.replace("$ROOT/build/netlists/driver_fixture.spice", str(values))
 
 
+def bench_deck(corner, cell, bench, folder, fixture):
+    """A bench of benches/ around the cell's netlist at one corner, with its fixture written out, as the
+    sign-off assembles it, for runs outside the sign-off."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    text = Path(bench).read_text().replace(".include $ROOT/benches/fixture.spice", fixture_text(folder, fixture))
+    return "\n".join([header(corner), f".param vdd={VDD}", f".include {cell}", text])
+
+
 def fixture_deck(corner, cell, fixture_text_, lsupply=0.0):
     return "\n".join([
         header(corner), f".param vdd={VDD}", f".include {cell}", fixture_text_,

@@ -11,7 +11,7 @@ parameters. The first block will be a class-AB cascode driver for LTE band 7 at 
 On a machine with the tools below, two commands do everything:
 
 ```sh
-make        # draws every layout into build/gds and every netlist into build/netlists
+make        # draws every layout into build/gds, every netlist into build/netlists, and the Touchstone files
 make test   # unit tests, the ring check, then signoff run signoff/driver.toml
 ```
 
@@ -24,6 +24,7 @@ the Python packages of `pyproject.toml`, runs `make test` with an empty HOME and
 | tool | used for |
 |---|---|
 | Python 3.11 with klayout and pytest | drawing, the ring check, unit tests |
+| scikit-rf | the driver's Touchstone files, and the tests of k and \|delta\| |
 | the ihp-sg13g2 kit under `$PDK_ROOT` | layers, rule values and device limits, read at run time |
 | KLayout, Magic, Netgen and ngspice | called by the kit's decks and by `signoff` |
 | xschem, with the kit's xschemrc | netlists of the block schematics |
@@ -219,10 +220,55 @@ sources that also serve .sp), the choke from the supply to OUT with a series cap
 port, a series inductor from the input port and a shunt capacitor at IN, the 50 uA sink on IREF and
 the supply inductance at the VDD pin (`lsupply`, 0 by default, at Q = 10). Every inductor is an
 ideal L with 5 |X(2.5 GHz)| in parallel and every capacitor an ideal C with |X(2.5 GHz)| / 5 in
-series. `benches/quiescent.spice` is the quiescent bench of `signoff/driver.toml`. It prints
-`iq_ma`, every DC current of the bench's 1.2 V sources (the choke's and the VDD pin's, so the
-mirror's reference branch is in), and `mid_v`, the middle node. Until the layout exists, the driver
-is listed with `layout = ""`, so the sign-off judges the iq rows on the schematic.
+series. The VDD pin's feed is a subcircuit of its own, `vdd_feed`, which the sp bench also uses at
+the cell's own pins. Until the layout exists, the driver is listed with `layout = ""`, so the
+sign-off judges every row on the schematic.
+
+| bench | deck | analysis | figures |
+|---|---|---|---|
+| quiescent | `benches/quiescent.spice` | operating point | `iq_ma`, every DC current of the bench's 1.2 V sources (the choke's and the VDD pin's, so the mirror's reference branch is in), and `mid_v`, the middle node |
+| sp | `benches/sp.spice` | .sp from 0.1 to 10 GHz at 40 points a decade and from 2.4 to 2.6 GHz in 10 MHz steps, on two planes, at 0, 0.4 and 1 nH at the VDD pin | `gain_db`, `s11_max_db`, `flatness_db`, `k_min`, `delta_max` |
+| smallsignal | `benches/smallsignal.spice` | .ac at 2.5 GHz, and a -30 dBm transient of 20 ns at 1 ps | `gain_ac_db`, `gain_tran_db`, `gain_error_db` |
+
+The sp bench holds two copies of the driver. One sits in the fixture, on ports 1 and 2. The other
+has ports 3 and 4 on its own IN and OUT pins, with OUT fed from 1.2 V through an ideal 1 mH choke and
+blocked by an ideal 1 uF capacitor, its VDD pin fed through `vdd_feed` and IREF drawn by an ideal
+sink. A `foreach` loop steps `lsupply_nh` through 0, 0.4 and 1 nH on both copies at once, and each
+plane's two-port goes to a table of its own (`fixture_band_0.4`, `cell_wide_1` and so on). The
+bench's post step, `python -m beamlay.rf sp`, reads the tables. It prints k and |delta| on each
+plane at each inductance (`k_min_cell_0p4nh`, with the frequency of each worst point), and gain,
+S11 and flatness through the fixture at each inductance. The row figures are the gain, S11 and
+flatness through the fixture at 0 nH, and k and |delta| as the worse over both planes and all
+three inductances, over both grids. The fixture's loss raises k, so the cell plane is the one
+that binds. `coupling_ff` (0 by default) adds a capacitor from OUT to the M1 gate of both copies,
+which is how the margin of DR23 is studied:
+
+```sh
+signoff sim signoff/driver.toml sp --schematic --at coupling_ff=0,1,2
+```
+
+The smallsignal bench drives port 1 with a 20 mV sine, which is -30 dBm available from 50 ohm. Its
+post step, `python -m beamlay.rf smallsignal`, takes the source's open-circuit voltage as
+`v(rfin) - 50 i(vport1)` and the fundamental at RFOUT from a DFT over the last 10 periods, which
+divide into the 1 ps step exactly. The transducer gain is 2 |V(RFOUT)| / |Vs| both from .ac and from
+the transient. The post step refuses a waveform whose last 5 periods differ from the 5 before them
+by more than 0.02 dB, because such a run has not settled.
+
+`beamlay/rf.py` exits with 1 and prints no figure when a table is missing or empty, when a line
+holds a word that is not a number, a value that is not finite or a count that differs from the
+header, when the header names other than S-parameters of exactly two ports, and when a grid does not
+reach both ends of the band a figure is taken over. `tests/test_rf.py` holds k against scikit-rf's
+`stability` and |delta| against the determinant of its S matrix, on a FET model that is unstable
+bare and stable when loaded, and gives every worst (k, |delta|, S11) two frequencies in both orders.
+It also holds the sp bench's |S21| at 2.5 GHz within 0.01 dB of an .ac run added to the same deck,
+and the smallsignal bench's transient gain within 0.01 dB of a hand calculation, on a linear two-port
+of gain 5 (13.98 dB) that `tests/cases/rf/linear_fixture.spice` puts in place of the fixture and
+the driver.
+
+`make touchstone` (part of `make`) runs the sp bench at every corner outside the sign-off and writes
+the cell plane at 0 nH as `build/touchstone/driver_typical.s2p` and the like through scikit-rf:
+port 1 on IN, port 2 on OUT, 50 ohm, the bias fed as in the bench. A chip team that simulates the
+driver in its own tools adds its matching and supply wiring to these files.
 
 The testbench of the bias mirror, `benches/bias_mirror/run.py`, runs ngspice at the three corners
 of the specification and rewrites the generated tables of its datasheet, `doc/bias_mirror.rst`
