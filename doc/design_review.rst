@@ -156,8 +156,12 @@ Findings
      - k and \|delta\| are taken on both planes and the worse is reported, and the cell carries ROUT
        (250 ohm) from OUT to the cascode gate.
      - ROUT is drawn in ``blocks/driver/driver.sch`` and sized by the sizing script (w 3.5 um for
-       its RF current). The two-plane sp bench is not built yet (``beamlay:bench:sp``,
-       ``driver:spec:k``, ``driver:spec:delta``).
+       its RF current). ``benches/sp.spice`` runs the driver through the fixture and at its own
+       pins with ideal bias feeds, and ``beamlay/rf.py`` reports the worse plane. At 46ce99d
+       ``signoff sim signoff/driver.toml sp --schematic`` gave k 1.24 to 1.44 on the cell plane
+       and 3.75 to 4.28 through the fixture, and \|delta\| 0.67 to 0.68 on the cell plane. The
+       k and delta rows are met on the schematic and wait for the layout (``driver:spec:k``,
+       ``driver:spec:delta``). ``tests/test_rf.py`` holds k and \|delta\| against scikit-rf.
    * - DR14
      - serious
      - With the cascode gate and ROUT returned to VDD, 0.4 nH of supply inductance and 10 pF on chip
@@ -167,8 +171,10 @@ Findings
      - Drawn so in ``blocks/driver/driver.sch`` (RG from VDD to g2, CG from g2 to VSS, ROUT from OUT
        to g2), which ``tests/test_driver_netlist.py`` holds device by device.
        ``benches/fixture.spice`` feeds the VDD pin through 0, 0.4 or 1 nH at Q = 10 (``lsupply``).
-       The sp and kick benches at each inductance are not built yet (``beamlay:bench:sp``,
-       ``beamlay:bench:kick``).
+       The sp bench runs both planes at each inductance. In the run of DR13, k on the cell plane
+       moved by at most 0.001 and the gain by at most 0.001 dB between 0 and 1 nH at every corner,
+       so CVDD needs no damping resistor. The kick bench is not built yet
+       (``beamlay:bench:kick``).
    * - DR15
      - serious
      - A stepped sweep read P1dB 0.15 to 0.21 dB high, and RF rectified in the replica gate sagged
@@ -317,7 +323,9 @@ Findings
        at 25 mA with ``parasitics = "rc"`` and requires D to G1 under 1 fF; it is 0.98 fF at
        d97161b. The same stack in 2 um fingers (wf 2, nf 32, n 6) has 1.68 fF, which the plan's
        choice of 4 um fingers avoids. The k row on the extracted driver is pending
-       (``driver:spec:k``). In exploratory extractions, not kept in the project, a G1 bar widened to
+       (``driver:spec:k``). On the sized schematic at 46ce99d, ``signoff sim signoff/driver.toml
+       sp --schematic --at coupling_ff=0,1,2`` took k on the cell plane from 1.44 to 1.40 (1 fF)
+       and 1.36 (2 fF) at fast_cold, and from 1.24 to 1.20 and 1.17 at slow_hot, the lowest corner. In exploratory extractions, not kept in the project, a G1 bar widened to
        1 um cut its Metal1 from 2.38 to 0.62 ohm but raised D to G1 to 1.07 fF, and one doubled on
        Metal2 raised it to 1.6 fF, so the bar stays narrow. A row whose drains were contacted over
        their top 0.8 um only, with its G1 bar 1 um further out, still kept 0.23 fF a row, which lies
@@ -451,7 +459,7 @@ must carry it.
        only 0.64 mS, where k is 0.91 and the cell can oscillate.
      - The sp bench also computes k and \|delta\| at the cell's own IN and OUT pins, with bias fed
        through ideal lossless elements, and reports the worse of the two planes.
-     - ``beamlay:bench:sp``
+     - Built in ``benches/sp.spice`` and ``beamlay/rf.py`` (DR13).
    * - 2
      - A driver that divides by two at the P1dB drive runs the same locked oscillation in the
        undisturbed and the disturbed run, so the difference decays and the kick figure passes.
@@ -466,7 +474,8 @@ must carry it.
        at Q = 10 the cascode gate sees about 63 ohm at 2.5 GHz instead of a short.
      - A supply inductance range is stated for the VDD pin. Gain, k, delta and kick run across it
        as well as with the ideal source, and CVDD is damped with a series rppd where needed.
-     - ``beamlay:bench:sp``
+     - Gain, k and delta built in ``benches/sp.spice``, which needed no damping (DR14). The kick
+       is ``beamlay:bench:kick``.
    * - 4
      - The sweep raises the drive every 3 ns, but a 5 ns bias pole covers only 45 % of a step in
        that time. On 0.5 dB steps the bias lags by one time constant, about 0.8 dB of drive, so

@@ -35,7 +35,7 @@ def symmetric(transfer, reflection=0.0):
 
 
 def symmetric_k(transfer, reflection=0.0):
-    """k of symmetric(), by hand: (1 - 2 r^2 + (r^2 - t^2)^2) / 2 t^2."""
+    """k of symmetric() in closed form, (1 - 2 r^2 + (r^2 - t^2)^2) / 2 t^2."""
     return (1 - 2 * reflection ** 2 + (reflection ** 2 - transfer ** 2) ** 2) / (2 * transfer ** 2)
 
 
@@ -145,10 +145,7 @@ def test_k_and_delta_are_the_worse_plane_in_both_orders(tmp_path, cell_transfer,
 
 def test_k_is_the_worse_inductance(tmp_path):
     planes(tmp_path, 0.5, 0.5, (0,))
-    (tmp_path / "one").mkdir()
-    planes(tmp_path / "one", 0.9, 0.5, (1,))
-    for path in (tmp_path / "one").iterdir():
-        path.rename(tmp_path / path.name)
+    planes(tmp_path, 0.9, 0.5, (1,))
     figures = rf.sp_figures(tmp_path, [0, 1], 0)
     assert figures["k_min_cell_1nh"] < figures["k_min_cell_0nh"]
     assert figures["k_min"] == figures["k_min_cell_1nh"]

@@ -254,6 +254,21 @@ divide into the 1 ps step exactly. The transducer gain is 2 |V(RFOUT)| / |Vs| bo
 the transient. The post step refuses a waveform whose last 5 periods differ from the 5 before them
 by more than 0.02 dB, because such a run has not settled.
 
+At 46ce99d, `signoff sim signoff/driver.toml sp --schematic` and the same command for smallsignal
+gave these figures of the schematic. k and |delta| are the worst over 0, 0.4 and 1 nH, which differ
+by at most 0.001, and the other figures are through the fixture at 0 nH.
+
+| corner | \|S21\| (dB) | S11 max (dB) | flatness (dB) | k, cell | k, fixture | \|delta\|, cell | \|delta\|, fixture | .ac against transient (dB) |
+|---|---|---|---|---|---|---|---|---|
+| typical | 13.02 | -18.11 | 0.506 | 1.310 | 3.95 | 0.672 | 0.984 | 0.003 |
+| slow_hot | 12.77 | -16.09 | 0.556 | 1.241 | 3.75 | 0.679 | 0.983 | 0.002 |
+| fast_cold | 12.89 | -15.45 | 0.433 | 1.438 | 4.28 | 0.666 | 0.986 | 0.002 |
+
+Flatness misses its 0.5 dB stretch row at typical and slow_hot, which the sizing study is to mend.
+On the fixture plane |delta| peaks at 0.1 GHz, where both DC-blocked ports reflect nearly all their
+power (DR34). With `coupling_ff` at 1 and 2 fF, k on the cell plane fell to 1.40 and 1.36 at
+fast_cold and to 1.20 and 1.17 at slow_hot.
+
 `beamlay/rf.py` exits with 1 and prints no figure when a table is missing or empty, when a line
 holds a word that is not a number, a value that is not finite or a count that differs from the
 header, when the header names other than S-parameters of exactly two ports, and when a grid does not
