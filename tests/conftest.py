@@ -3,6 +3,7 @@ import subprocess
 import pytest
 
 from beamlay import tech
+from blocks.driver import netlist as schematic
 
 
 @pytest.fixture
@@ -16,6 +17,12 @@ def new_layout():
         return layout
 
     yield make
+
+
+@pytest.fixture(scope="session")
+def driver_netlist(tmp_path_factory):
+    """The driver's netlist at the committed sizes."""
+    return schematic.write(tmp_path_factory.mktemp("netlist") / "driver.spice")
 
 
 @pytest.fixture

@@ -11,12 +11,6 @@ CORNERS, ROWS = sizing.load_limits()
 
 
 @pytest.fixture(scope="module")
-def cell(tmp_path_factory):
-    """The driver's netlist at the committed sizes."""
-    return schematic.write(tmp_path_factory.mktemp("netlist") / "driver.spice")
-
-
-@pytest.fixture(scope="module")
 def slow_stack(tmp_path_factory):
     return sizing.Stack(CORNERS["slow_hot"], 4.0, tmp_path_factory.mktemp("stack"))
 
@@ -143,10 +137,10 @@ def test_capacitor_side_gives_the_capacitance():
 
 # step 7
 
-def test_bias_pole_from_the_step_agrees_with_pole_zero(cell, tmp_path):
+def test_bias_pole_from_the_step_agrees_with_pole_zero(driver_netlist, tmp_path):
     corner = CORNERS["slow_hot"]
-    stepped = sizing.step_pole(corner, cell, tmp_path / "step")
-    analysed = sizing.pz_pole(corner, cell, tmp_path / "pz")
+    stepped = sizing.step_pole(corner, driver_netlist, tmp_path / "step")
+    analysed = sizing.pz_pole(corner, driver_netlist, tmp_path / "pz")
     assert stepped == pytest.approx(analysed, rel=0.05)
     assert stepped < sizing.POLE_LIMIT_NS
 

@@ -10,7 +10,6 @@ import pytest
 import skrf
 
 from beamlay import rf
-from blocks.driver import netlist as schematic
 from blocks.driver import sizing
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -286,18 +285,11 @@ def run_bench(bench, folder, cell, corner="typical", extra=""):
     sizing.simulate(folder, deck)
 
 
-@pytest.fixture(scope="module")
-def cell(tmp_path_factory):
-    """The driver's netlist at the committed sizes."""
-    return schematic.write(tmp_path_factory.mktemp("netlist") / "driver.spice")
-
-
-def test_the_gain_of_the_sp_bench_is_the_ac_gain_of_the_same_deck(cell, tmp_path):
+def test_the_gain_of_the_sp_bench_is_the_ac_gain_of_the_same_deck(driver_netlist, tmp_path):
     ac = "ac lin 1 2.5g 2.5g\nlet source = v(rfin) - 50 * i(v.xfix.vport1)\nwrdata ac source v(rfout)\n"
-    run_bench("sp.spice", tmp_path, cell, extra=ac)
-    names, rows = rf.read_table(tmp_path / "ac")
-    source, out = (complex(rows[0][index], rows[0][index + 1]) for index in (1, 3))
-    by_ac = rf.transducer_gain_db(source, out)
+    run_bench("sp.spice", tmp_path, driver_netlist, extra=ac)
+    ac = rf.complex_columns(tmp_path / "ac", *rf.read_table(tmp_path / "ac"))
+    by_ac = rf.transducer_gain_db(ac["source"][0], ac["v(rfout)"][0])
     band = rf.read_sp(tmp_path / "fixture_band_0")
     assert rf.gain_db(band) == pytest.approx(by_ac, abs=0.01)
     # a swapped port or a factor of 2 in power would be far outside that

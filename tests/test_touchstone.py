@@ -7,7 +7,6 @@ import pytest
 import skrf
 
 from beamlay import rf
-from blocks.driver import netlist as schematic
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "touchstone.py"
@@ -18,9 +17,8 @@ def run(*args):
                           cwd=ROOT, timeout=300, env={**os.environ, "PYTHONPATH": str(ROOT)})
 
 
-def test_each_corner_is_written_with_the_cell_plane_of_the_bench(tmp_path):
-    cell = schematic.write(tmp_path / "driver.spice")
-    done = run("--netlist", cell, "--out", tmp_path / "out")
+def test_each_corner_is_written_with_the_cell_plane_of_the_bench(driver_netlist, tmp_path):
+    done = run("--netlist", driver_netlist, "--out", tmp_path / "out")
     assert done.returncode == 0, done.stderr
     for corner in ("typical", "slow_hot", "fast_cold"):
         network = skrf.Network(str(tmp_path / "out" / f"driver_{corner}.s2p"))

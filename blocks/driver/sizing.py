@@ -17,13 +17,14 @@ ROOT = HERE.parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from beamlay import cascode, decap, mirror, rcnet  # noqa: E402
+from beamlay import cascode, decap, mirror, rcnet, rf  # noqa: E402
 from blocks.driver import netlist as schematic  # noqa: E402
 
 SIZING = HERE / "sizing.json"
 NETLISTER = HERE / "netlist.py"
 LIMITS = ROOT / "signoff" / "driver.limits.toml"
 FIXTURE = ROOT / "benches" / "fixture.spice"
+SP_BENCH = ROOT / "benches" / "sp.spice"
 RUNS = ROOT / "build" / "sizing"
 
 GENERATOR = "written by blocks/driver/sizing.py from its targets; rerun it rather than edit this file"
@@ -762,25 +763,15 @@ def bench_deck(corner, cell, bench, folder, fixture):
     return "\n".join([header(corner), f".param vdd={VDD}", f".include {cell}", text])
 
 
-def fixture_deck(corner, cell, fixture_text_, lsupply=0.0):
-    return "\n".join([
-        header(corner), f".param vdd={VDD}", f".include {cell}", fixture_text_,
-        "XDUT IN OUT VDD IREF 0 driver", f"XFIX RFIN RFOUT IN OUT VDD IREF 0 fixture lsupply={lsupply:g}",
-        ".control", "set num_threads=1", "set wr_singlescale",
-        f"sp lin 21 {BAND[0]:g} {BAND[1]:g}", "wrdata sp.txt s_1_1 s_2_1",
-        "echo result done 1", ".endc", ".end", ""])
-
-
 def fixture_sp(corner, cell, fixture, folder):
-    """|S11| and |S21| in dB over the band, through the fixture."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    _, tables = simulate(folder, fixture_deck(corner, cell, fixture_text(folder, fixture)), ["done"], ["sp.txt"])
-    rows = []
-    for row in tables["sp.txt"]:
-        s11, s21 = complex(row[1], row[2]), complex(row[3], row[4])
-        rows.append((row[0], 20 * math.log10(abs(s11)), 20 * math.log10(abs(s21))))
-    return rows
+    """The worst |S11| over the band and |S21| at the carrier in dB, through the fixture at 0 nH, from the
+    sp bench itself."""
+    simulate(folder, bench_deck(corner, cell, SP_BENCH, folder, fixture))
+    try:
+        band = rf.read_sp(Path(folder) / "fixture_band_0")
+        return rf.s11_max_db(band, BAND)[0], rf.gain_db(band, FREQUENCY)
+    except rf.RfError as error:
+        raise SizingError(f"the sp bench in {folder}: {error}") from None
 
 
 # the eight steps
@@ -888,15 +879,14 @@ def one_pass(corners, rows, state, folder):
                "iref_ua": IREF_UA, "choke_nh": round(output["choke"] * 1e9, 4),
                "blocking_pf": round(output["blocking"] * 1e12, 4), "shunt_pf": round(matched["shunt"] * 1e12, 4),
                "feed_nh": round(matched["feed"] * 1e9, 4)}
-    band = fixture_sp(typical, cell, fixture, folder / "fixture_sp")
-    worst = max(row[1] for row in band)
+    worst, gain = fixture_sp(typical, cell, fixture, folder / "fixture_sp")
     if worst > S11_TARGET_DB:
         raise StepError(8, f"S11 reaches {worst:.2f} dB in band at typical through the fixture, over "
                            f"{S11_TARGET_DB:g} dB")
     steps[8] = {"out_admittance_ms": (1e3 / at_carrier), "in_impedance_ohm": min(
         inward, key=lambda row: abs(row[0] - FREQUENCY))[1], "fixture": fixture, "s11_max_db": worst,
         "predicted_s11_db": matched["worst_db"],
-        "gain_db": min(band, key=lambda row: abs(row[0] - FREQUENCY))[2]}
+        "gain_db": gain}
     sizes["fixture"] = fixture
     return sizes, steps
 

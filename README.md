@@ -196,7 +196,7 @@ a peak Vds 0.1 V under the row, about 8 mA in the stack, 50 uA of reference and 
    the M1 gate. RB is lowered until that pole is under 4 ns.
 8. The fixture's matching at typical: a choke that cancels the cell's output susceptance with a
    series capacitor that presents R_net, and a series inductor and shunt capacitor at IN chosen for
-   the lowest worst S11 over 2.4 to 2.6 GHz, checked through `benches/fixture.spice`.
+   the lowest worst S11 over 2.4 to 2.6 GHz, checked through the fixture by the sp bench.
 
 The script exits with a message naming the step when a target cannot be met, when an ngspice run
 fails or prints no value, and when a size falls outside the model's or a primitive's limits. The
