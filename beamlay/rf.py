@@ -176,6 +176,37 @@ def per_period(times, frequency):
     return round(count)
 
 
+def resample(times, values, start, step, count):
+    """count samples from start at a uniform step, by cubic interpolation through the four nearest of
+    the simulator's own points, whose spacing may vary."""
+    if len(times) != len(values) or len(times) < 4:
+        raise RfError(f"{len(times)} times and {len(values)} values, where at least four of each are needed")
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise RfError("the times do not rise")
+    stop = start + step * (count - 1)
+    slack = 1e-6 * step
+    if start < times[0] - slack or stop > times[-1] + slack:
+        raise RfError(f"the waveform runs from {times[0]:g} to {times[-1]:g} s and does not cover "
+                      f"{start:g} to {stop:g} s")
+    samples = []
+    index = 1
+    for number in range(count):
+        time = start + step * number
+        while index < len(times) - 2 and times[index] < time:
+            index += 1
+        first = min(max(index - 2, 0), len(times) - 4)
+        points = range(first, first + 4)
+        value = 0.0
+        for i in points:
+            weight = 1.0
+            for j in points:
+                if j != i:
+                    weight *= (time - times[j]) / (times[i] - times[j])
+            value += weight * values[i]
+        samples.append(value)
+    return samples
+
+
 def fundamental(times, values, frequency=CARRIER, periods=10):
     """Complex amplitude of the fundamental over the last whole periods of a uniformly sampled waveform."""
     if len(times) != len(values):
@@ -265,6 +296,12 @@ def smallsignal_figures(folder, periods):
             "drive_dbm": 10 * math.log10(abs(source) ** 2 / (8 * PORT_OHM) / 1e-3)}
 
 
+def print_figures(figures):
+    """Each figure as the sign-off reads it, 'name = number'."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m beamlay.rf",
                                      description="Print the RF figures of a bench run as 'name = number'.")
@@ -286,8 +323,7 @@ def main(argv=None):
         print(f"rf: error: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -1,0 +1,245 @@
+import json
+import math
+import os
+import random
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from beamlay import compression, rf
+from beamlay.compression import CompressionError, PERIOD
+from blocks.driver import netlist as schematic
+from blocks.driver import sizing
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "compression"
+CORNERS, _ = sizing.load_limits()
+
+
+def jittered(stop, start=0.0, seed=1):
+    """Times as a simulator might take them: steps of 5 to 10 ps from start to stop."""
+    draw = random.Random(seed)
+    times = [start]
+    while times[-1] < stop:
+        times.append(min(times[-1] + draw.uniform(5e-12, 10e-12), stop))
+    return times
+
+
+# powers
+
+def test_the_available_power_of_the_small_signal_drive():
+    # 20 mV open circuit into a matched 50 ohm load: (10 mV)^2 / 2 / 50 ohm = 1 uW
+    assert compression.amplitude(-30) == pytest.approx(0.02, rel=1e-9)
+    assert compression.available_dbm(0.02) == pytest.approx(-30, abs=1e-9)
+
+
+def test_the_dft_power_of_a_sine_is_the_hand_calculation():
+    # 0.5 V peak across 50 ohm is 0.25 / 100 W = 2.5 mW = 3.979 dBm; taken as RMS it would read 3 dB high
+    times = jittered(12 * PERIOD)
+    values = [0.5 * math.sin(2 * math.pi * rf.CARRIER * t + 0.3) + 0.2 for t in times]
+    grid, samples = compression.uniform(times, values, 10, compression.STEP)
+    power = compression.delivered_dbm(rf.fundamental(grid, samples, rf.CARRIER, 10))
+    assert power == pytest.approx(10 * math.log10(2.5), abs=0.005)
+
+
+# the 1 dB point
+
+def piecewise(pin):
+    """12 dB up to -8 dBm, then falling 0.4 dB a dB, so 1 dB down at -5.5 dBm in."""
+    return 12 - max(0.0, 0.4 * (pin + 8))
+
+
+def smooth(pin, psat=3.0):
+    """12 dB less 10 log(1 + P/Psat), 1 dB down where P/Psat = 10^0.1 - 1."""
+    return 12 - 10 * math.log10(1 + 10 ** ((pin - psat) / 10))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_one_db_point_of_a_piecewise_curve(order):
+    drives = [(pin, piecewise(pin)) for pin in (-7.0, -6.0, -5.0, -4.0)][::order]
+    pin, index = compression.one_db_point(drives, 12.0)
+    assert pin == pytest.approx(-5.5, abs=1e-9)
+    assert drives[index][0] == -5.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_one_db_point_of_a_smooth_curve(order):
+    exact = 3.0 + 10 * math.log10(10 ** 0.1 - 1)
+    drives = [(exact + offset, smooth(exact + offset)) for offset in (-0.75, -0.25, 0.25, 0.75)][::order]
+    pin, index = compression.one_db_point(drives, 12.0)
+    assert pin == pytest.approx(exact, abs=0.01)
+    assert drives[index][0] == pytest.approx(exact + 0.25)
+
+
+def test_a_drive_compressed_by_exactly_one_db_is_the_point():
+    assert compression.one_db_point([(-7.0, 11.5), (-6.0, 11.0)], 12.0) == (pytest.approx(-6.0), 1)
+
+
+def test_drives_just_short_of_one_db_never_compress():
+    with pytest.raises(CompressionError, match="never compress by 1 dB up to -6.00 dBm"):
+        compression.one_db_point([(-7.0, 11.5), (-6.0, 11.001)], 12.0)
+
+
+def test_a_lowest_drive_already_compressed_fails():
+    with pytest.raises(CompressionError, match="already compressed"):
+        compression.one_db_point([(-7.0, 10.9), (-6.0, 10.5)], 12.0)
+
+
+def test_two_drives_at_one_power_fail():
+    with pytest.raises(CompressionError, match="same input power"):
+        compression.one_db_point([(-7.0, 11.5), (-7.0, 10.5)], 12.0)
+
+
+def test_sides_count_the_drives_under_and_over_the_point():
+    assert compression.sides([(-7.0, 11.5), (-6.0, 11.0), (-5.0, 10.5)], 12.0) == (1, 2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_device_is_the_largest_vds_in_both_orders(order):
+    peaks = dict(list({"m1": 0.86, "m2": 1.11}.items())[::order])
+    assert compression.worst_device(peaks) == ("m2", 1.11)
+
+
+def test_pae_by_hand():
+    # 10 mW out for 1 mW in, from 36 mW of DC
+    assert compression.pae_pct(0.0, 10.0, 36.0) == pytest.approx(25.0)
+
+
+# held drives from tables
+
+def held_table(amplitude=0.5, growth=0.0, stop=40e-9):
+    """A held drive's table over its last 11 periods: OUT a sine, 10 mA from the choke, 0.5 mA at the
+    VDD pin, and two devices."""
+    times = jittered(stop, stop - 11 * PERIOD)
+    names = ["time", "out", "i_choke", "i_vdd", "vds_m1", "vds_m2"]
+    rows = []
+    for t in times:
+        wave = math.sin(2 * math.pi * rf.CARRIER * t)
+        grown = amplitude * (1 + growth * (t - times[0]) / (times[-1] - times[0]))
+        rows.append([t, grown * wave, 10e-3 + 5e-3 * wave, 0.5e-3, 0.5 + 0.3 * wave, 0.7 - 0.45 * wave])
+    return names, rows
+
+
+def test_a_held_table_gives_its_figures():
+    held = compression.held_figures(*held_table(), dbm=-3.0)
+    assert held["pout_dbm"] == pytest.approx(10 * math.log10(2.5), abs=0.005)
+    assert held["gain_db"] == pytest.approx(held["pout_dbm"] + 3.0)
+    assert held["choke_ma"] == pytest.approx(10.0, abs=1e-3)
+    assert held["pdc_mw"] == pytest.approx(1.2 * 10.5, abs=2e-3)
+    assert held["vds_v"]["m1"] == pytest.approx(0.8, abs=1e-3)
+    assert held["vds_v"]["m2"] == pytest.approx(1.15, abs=1e-3)
+
+
+def test_a_held_drive_that_has_not_settled_fails():
+    # 0.65 % over the last eleven periods is 0.0102 dB between the last two and the two before
+    with pytest.raises(CompressionError, match=r"not settled.* by 0.0102 dB"):
+        compression.held_figures(*held_table(growth=0.0065), dbm=-3.0)
+
+
+def test_a_held_drive_just_settled_passes():
+    # 0.6 %, 0.0094 dB
+    compression.held_figures(*held_table(growth=0.006), dbm=-3.0)
+
+
+def test_a_held_table_without_a_column_fails():
+    names, rows = held_table()
+    with pytest.raises(CompressionError, match="no column i_vdd"):
+        compression.held_figures(names[:3] + ["other"] + names[4:], rows, dbm=-3.0)
+
+
+@pytest.mark.parametrize("case, message", [("missing", "no such file"), ("empty", "empty"),
+                                           ("garbled", "cannot parse"), ("short", "short of")])
+def test_a_bad_waveform_file_fails(case, message):
+    with pytest.raises(CompressionError, match=message):
+        compression.read_wave(CASES / case, 40e-9)
+
+
+def test_a_waveform_too_short_for_its_periods_fails():
+    names, rows = held_table()
+    with pytest.raises(CompressionError, match="does not cover"):
+        compression.held_figures(names, rows[len(rows) // 2:], dbm=-3.0)
+
+
+# the stepped sweep from a table
+
+def test_the_sweep_reads_the_gain_of_each_level():
+    levels = [-20.0, -10.0, -5.0]
+    points, stop = compression.sweep_levels(levels)
+    times = jittered(stop)
+    level = [next(value for start, value in reversed(points) if start <= t) for t in times]
+    out = [a * math.sin(2 * math.pi * rf.CARRIER * t) for a, t in zip(level, times)]
+    small, drives = compression.sweep_gains(times, level, out, levels)
+    # the load holds the source's open-circuit voltage, twice that of a matched through, 6.02 dB
+    assert small == pytest.approx(20 * math.log10(2), abs=0.01)
+    assert [pin for pin, _ in drives] == levels
+    assert all(gain == pytest.approx(small, abs=0.01) for _, gain in drives)
+
+
+# decks
+
+def test_a_deck_without_the_fixture_fails(tmp_path):
+    template = tmp_path / "bench.spice"
+    template.write_text("* title\nXDUT IN OUT VDD IREF 0 driver\n")
+    with pytest.raises(CompressionError, match="does not include the fixture"):
+        compression.deck(template, "header", "netlist")
+
+
+def test_a_deck_with_a_field_left_empty_fails():
+    with pytest.raises(CompressionError, match="no value for the field 'drive'"):
+        compression.deck(compression.HELD_DECK, "header", "netlist", reltol=1e-5, step=1e-11, stop=4e-8, start=3e-8)
+
+
+# the command
+
+def command(tmp_path, header, netlist):
+    environment = {"PATH": os.environ["PATH"], "PDK_ROOT": os.environ.get("PDK_ROOT", ""),
+                   "PYTHONPATH": str(ROOT), "SIGNOFF_DIR": str(tmp_path),
+                   "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist)}
+    return subprocess.run([sys.executable, "-m", "beamlay.compression"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+def test_the_command_fails_without_its_header(tmp_path):
+    done = command(tmp_path, tmp_path / "missing.spice", tmp_path / "missing.spice")
+    assert done.returncode == 1 and "SIGNOFF_HEADER" in done.stderr and "=" not in done.stdout
+
+
+def test_the_command_fails_without_a_figure_when_ngspice_fails(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(sizing.header(CORNERS["typical"]) + ".param vdd=1.2\n")
+    netlist = tmp_path / "garbled.spice"
+    netlist.write_text(".subckt driver IN OUT VDD IREF VSS\nXM1 OUT IN VSS VSS no_such_model w=1u l=1u\n.ends\n")
+    done = command(tmp_path / "run", header, netlist)
+    assert done.returncode == 1 and "error" in done.stderr and " = " not in done.stdout
+
+
+# one held drive of the driver, against the quiescent bench and by hand
+
+@pytest.fixture
+def fixture_values(tmp_path, monkeypatch):
+    values = tmp_path / "driver_fixture.spice"
+    values.write_text(schematic.fixture_parameters(json.loads(sizing.SIZING.read_text())["fixture"]))
+    monkeypatch.setattr(compression, "FIXTURE_VALUES", values)
+    header = tmp_path / "header.spice"
+    header.write_text(sizing.header(CORNERS["typical"]) + ".param vdd=1.2\n")
+    return header
+
+
+def test_a_held_drive_of_the_driver_against_its_operating_point_and_by_hand(driver_netlist, fixture_values, tmp_path):
+    quiet = compression.held(tmp_path / "small", fixture_values, driver_netlist, -30.0)
+    deck = sizing.bench_deck(CORNERS["typical"], driver_netlist, ROOT / "benches" / "quiescent.spice",
+                             tmp_path / "op", json.loads(sizing.SIZING.read_text())["fixture"])
+    results, _ = sizing.simulate(tmp_path / "op", deck.replace("echo iq_ma = $&iq_ma", "echo result iq_ma $&iq_ma")
+                                 .replace("echo mid_v = $&mid_v", "echo result mid_v $&mid_v"), ["iq_ma", "mid_v"])
+
+    # at -30 dBm the supplies draw the quiescent current, and M1's Vds peaks a few mV over the middle node
+    assert quiet["choke_ma"] + quiet["vdd_ma"] == pytest.approx(results["iq_ma"], rel=0.01)
+    assert quiet["vds_v"]["m1"] == pytest.approx(results["mid_v"], abs=0.02)
+    assert quiet["vds_v"]["m2"] == pytest.approx(1.2 - results["mid_v"], abs=0.05)
+
+    held = compression.held(tmp_path / "held", fixture_values, driver_netlist, -5.0)
+    by_hand = 100 * (10 ** (held["pout_dbm"] / 10) - 10 ** (-5.0 / 10)) / (1.2 * (held["choke_ma"] + held["vdd_ma"]))
+    assert compression.pae_pct(held["pin_dbm"], held["pout_dbm"], held["pdc_mw"]) == pytest.approx(by_hand, rel=1e-6)
+    assert 15 < by_hand < 40

@@ -229,6 +229,8 @@ sign-off judges every row on the schematic.
 | quiescent | `benches/quiescent.spice` | operating point | `iq_ma`, every DC current of the bench's 1.2 V sources (the choke's and the VDD pin's, so the mirror's reference branch is in), and `mid_v`, the middle node |
 | sp | `benches/sp.spice` | .sp from 0.1 to 10 GHz at 40 points a decade and from 2.4 to 2.6 GHz in 10 MHz steps, on two planes, at 0, 0.4 and 1 nH at the VDD pin | `gain_db`, `s11_max_db`, `flatness_db`, `k_min`, `delta_max` |
 | smallsignal | `benches/smallsignal.spice` | .ac at 2.5 GHz, and a -30 dBm transient of 20 ns at 1 ps | `gain_ac_db`, `gain_tran_db`, `gain_error_db` |
+| compression | `beamlay/compression.py` with `benches/stepped.spice` and `benches/held.spice` | a stepped-drive transient, then held drives of 40 ns at 10 ps, at 0 nH | `p1db_dbm`, `vds_max_v` and each device's `vds_m1_v` and the like, `pae_pct`, and `small_signal_gain_db`, `p1db_in_dbm` and the drive, powers and currents of the PAE |
+| kick | `beamlay/kick.py` with `benches/stepped.spice` and `benches/kick.spice` | the stepped sweep, then a held drive with a 1 ns, 1 mA pulse into the M1 gate, `mid` and OUT in turn, at 0 and 1 nH | `decay_ratio`, the ratio of each node and inductance, and the period check's figures |
 
 The sp bench holds two copies of the driver. One sits in the fixture, on ports 1 and 2. The other
 has ports 3 and 4 on its own IN and OUT pins, with OUT fed from 1.2 V through an ideal 1 mH choke and
@@ -268,6 +270,65 @@ Flatness misses its 0.5 dB stretch row at typical and slow_hot, which the sizing
 On the fixture plane |delta| peaks at 0.1 GHz, where both DC-blocked ports reflect nearly all their
 power (DR34). With `coupling_ff` at 1 and 2 fF, k on the cell plane fell to 1.40 and 1.36 at
 fast_cold and to 1.20 and 1.17 at slow_hot.
+
+### Compression and kick benches
+
+The compression and kick benches run several transients a corner and choose the later ones from the
+first, so the sign-off runs them as commands (`python3 -m beamlay.compression` and
+`python3 -m beamlay.kick`) once a corner. Each writes its decks into the run's folder from the
+templates in `benches/`, around the header and netlist that the sign-off names in
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, with the fixture at 0 nH unless stated. The decks set
+reltol themselves and use the KLU solver, which ran a held drive of the extracted stack 2.5 times as
+fast as the default solver with the same output power and Vds to 0.1 mV (see below).
+
+The stepped sweep holds -30 dBm for 25 periods and then raises the drive every 6 periods, through
+-20, -16, -13 and -11 dBm and on from -10 to +4 dBm in 1 dB steps. Its amplitude changes at whole periods,
+through a current source across port 1's own 50 ohm, and the gain of each step is read over its last
+3 periods. The sweep's 1 dB point is never reported. It places the held drives, which are the
+small-signal drive at -30 dBm and four drives at -0.5, 0, +0.5 and +1 dB from the sweep's point.
+Where fewer than two of them lie on either side of the 1 dB point, up to three more are added 0.5 dB
+further out on that side. Each held drive is a 40 ns transient at most 10 ps a step and reltol 1e-4,
+read over its last 10 periods. The simulator's own points are interpolated (cubic) onto 40 points a
+period, and a DFT over whole periods gives the fundamental at RFOUT. Output power is |V|^2 / 2 / 50
+ohm, and input power is the source's available power. A held drive whose output over its last two
+periods differs from the two before by more than 0.01 dB has not settled, and the bench fails.
+
+P1dB is the output power where the gain is 1 dB under the small-signal gain, linear in dB between the
+two held drives around it. With drives 0.5 dB apart, this interpolation reads a curve of the form
+G - 10 log(1 + P/Psat) within 0.006 dB. At the first held drive at or above the P1dB drive, the bench
+prints the peak Vds of each device over the read periods (`vds_m1_v`, `vds_m2_v`, `vds_m1r_v`,
+`vds_m2r_v`, and `vds_mp1_v` and `vds_mp2_v` for the mirror's PMOS, source to drain), the largest as
+`vds_max_v`, and PAE as (Pout - Pin) / PDC. PDC is 1.2 V times the mean current of both sources of
+the bench, the choke's and the VDD pin's, so the reference branch is in.
+
+On this driver the stepped sweep's 1 dB point lies 0.1 to 0.25 dB under the held one, because the
+bias lags each step (DR15 found it reading high on the plan's cell). The kick bench therefore runs
+the same sweep, from the same code in `beamlay/compression.py`, and drives 0.5 dB over its 1 dB
+point, which puts the kick at or just over P1dB. The drive is held for five times the sizing's
+slowest bias pole (`figures.pole_ns` in `sizing.json`, 3.8 ns) and then ten periods more, so the
+pulse starts at 23.2 ns. Each run puts a 1 mA pulse of 1 ns (10 ps edges) into one node, and its own
+waveform before the pulse serves as the undisturbed run, continued after the pulse by repeating its
+last period. The decay ratio is the peak of the residual from 20 to 22 ns after the pulse starts over
+its peak in the first 2 ns, at the node that took the pulse, and `decay_ratio` is the worst over the
+three nodes and both inductances. Before the pulse, the period check compares every sample of the
+last ten periods at the M1 gate, `mid` and OUT with the sample one period earlier and two periods
+earlier, each over the node's half swing. Where any one-period figure reaches 1e-3, the run's ratio
+is 1. A subharmonic gives a large one-period figure and a small two-period one, and a drift gives a
+two-period figure twice the one-period one. The kick runs use reltol 1e-5, because at 1e-4 the
+simulator's steps vary from period to period and a clean drive repeated only to 8e-4 of its swing at
+typical, against 2e-5 at 1e-5.
+
+Both commands exit with 1 and print no figure when ngspice fails or a table is missing, empty,
+garbled or ends early, when the drives never compress by 1 dB up to +4 dBm or the lowest is already
+compressed, when two held drives do not lie on each side of the 1 dB point, and when a held drive has
+not settled. `tests/test_compression.py` and `tests/test_kick.py` hold the DFT power of a sine
+against a hand calculation, the 1 dB point against compression curves known in closed form with
+their drives in both orders, each worst (device, node and inductance) in both orders, the period
+check on a clean drive, a subharmonic at -60 dBc (2e-3) and a drift, and the decay ratio of an
+exponential against its hand value. One held drive of the driver at typical is held against the
+quiescent bench (the supplies' mean current within 1 % of Iq and M1's peak Vds within 20 mV of the
+middle node at -30 dBm), and its PAE against a hand calculation from its own output power and
+currents.
 
 `beamlay/rf.py` exits with 1 and prints no figure when a table is missing or empty, when a line
 holds a word that is not a number, a value that is not finite or a count that differs from the
