@@ -328,6 +328,20 @@ def check_step(step):
         raise CompressionError(f"a step of {step:g} s is over {STEP:g} s or does not divide the period")
 
 
+def refined(step, reltol):
+    """step and reltol divided by the run's refine parameter (signoff sim --at refine=2), which shows
+    that a figure has converged."""
+    text = os.environ.get("SIGNOFF_REFINE", "1")
+    try:
+        refine = float(text)
+    except ValueError:
+        raise CompressionError(f"refine is {text!r}, not a number") from None
+    if not 1 <= refine <= 10:
+        raise CompressionError(f"refine is {refine:g}, outside 1 to 10")
+    check_step(step / refine)
+    return step / refine, reltol / refine
+
+
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -348,9 +362,9 @@ def main(argv=None):
         parser.error("no --dir and no SIGNOFF_DIR")
 
     try:
-        check_step(args.step)
+        step, reltol = refined(args.step, args.reltol)
         figures = compression(args.dir, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
-                              args.reltol, args.step)
+                              reltol, step)
     except CompressionError as error:
         print(f"compression: error: {error}", file=sys.stderr)
         return 1

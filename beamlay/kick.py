@@ -201,7 +201,8 @@ def main(argv=None):
     parser.add_argument("--step", type=float, default=STEP, help="largest time step in s")
     parser.add_argument("--reltol", type=float, default=RELTOL)
     parser.add_argument("--compare", action="store_true",
-                        help="compare the two ways of continuing the undisturbed run, at the M1 gate and 0 nH")
+                        help="compare the two ways of continuing the undisturbed run, at the M1 gate and 0 nH "
+                             "(also signoff sim --at compare=1)")
     args = parser.parse_args(argv)
     if not args.dir:
         parser.error("no --dir and no SIGNOFF_DIR")
@@ -209,8 +210,9 @@ def main(argv=None):
     try:
         header = compression.environment("SIGNOFF_HEADER")
         netlist = compression.environment("SIGNOFF_NETLIST")
-        compression.check_step(args.step)
-        figures = (compare if args.compare else kick)(args.dir, header, netlist, reltol=args.reltol, step=args.step)
+        step, reltol = compression.refined(args.step, args.reltol)
+        study = args.compare or os.environ.get("SIGNOFF_COMPARE", "0") not in ("0", "0.0")
+        figures = (compare if study else kick)(args.dir, header, netlist, reltol=reltol, step=step)
     except CompressionError as error:
         print(f"kick: error: {error}", file=sys.stderr)
         return 1

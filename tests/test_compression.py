@@ -243,3 +243,17 @@ def test_a_held_drive_of_the_driver_against_its_operating_point_and_by_hand(driv
     by_hand = 100 * (10 ** (held["pout_dbm"] / 10) - 10 ** (-5.0 / 10)) / (1.2 * (held["choke_ma"] + held["vdd_ma"]))
     assert compression.pae_pct(held["pin_dbm"], held["pout_dbm"], held["pdc_mw"]) == pytest.approx(by_hand, rel=1e-6)
     assert 15 < by_hand < 40
+
+
+@pytest.mark.parametrize("text, step", [("1", 10e-12), ("2", 5e-12), ("2.0", 5e-12)])
+def test_refine_divides_the_step_and_the_tolerance(monkeypatch, text, step):
+    monkeypatch.setenv("SIGNOFF_REFINE", text)
+    assert compression.refined(10e-12, 1e-4) == (pytest.approx(step), pytest.approx(1e-4 * step / 10e-12))
+
+
+@pytest.mark.parametrize("text, message", [("fine", "not a number"), ("0.5", "outside 1 to 10"),
+                                           ("1.23", "does not divide the period")])
+def test_a_bad_refine_fails(monkeypatch, text, message):
+    monkeypatch.setenv("SIGNOFF_REFINE", text)
+    with pytest.raises(CompressionError, match=message):
+        compression.refined(10e-12, 1e-4)

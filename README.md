@@ -318,6 +318,16 @@ two-period figure twice the one-period one. The kick runs use reltol 1e-5, becau
 simulator's steps vary from period to period and a clean drive repeated only to 8e-4 of its swing at
 typical, against 2e-5 at 1e-5.
 
+The parameter `refine` divides the step and reltol of both benches, which is how the figures are
+shown to have converged, and `compare` turns the kick bench into the comparison of the two ways of
+continuing the undisturbed run (a run of its own, and the last period repeated), at the M1 gate and
+0 nH:
+
+```sh
+signoff sim signoff/driver.toml compression --schematic --corner slow_hot --at refine=1,2
+signoff sim signoff/driver.toml kick --schematic --corner slow_hot --at compare=1
+```
+
 Both commands exit with 1 and print no figure when ngspice fails or a table is missing, empty,
 garbled or ends early, when the drives never compress by 1 dB up to +4 dBm or the lowest is already
 compressed, when two held drives do not lie on each side of the 1 dB point, and when a held drive has
