@@ -116,7 +116,8 @@ def deck(template, header, netlist, **fields):
         body = string.Template(body).substitute({name: str(value) for name, value in fields.items()})
     except (KeyError, ValueError) as error:
         raise CompressionError(f"{template}: no value for the field {error}") from None
-    return "\n".join([title, f".include {header}", f".include {netlist}", body])
+    # ngspice runs in the run's folder, so the includes are absolute
+    return "\n".join([title, f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}", body])
 
 
 def simulate(folder, name, text, table, stop):

@@ -102,7 +102,7 @@ def test_the_worst_device_is_the_largest_vds_in_both_orders(order):
     assert compression.worst_device(peaks) == ("m2", 1.11)
 
 
-def test_pae_by_hand():
+def test_pae_against_a_hand_calculation():
     # 10 mW out for 1 mW in, from 36 mW of DC
     assert compression.pae_pct(0.0, 10.0, 36.0) == pytest.approx(25.0)
 
@@ -215,7 +215,7 @@ def test_the_command_fails_without_a_figure_when_ngspice_fails(tmp_path, monkeyp
     assert done.returncode == 1 and "error" in done.stderr and " = " not in done.stdout
 
 
-# one held drive of the driver, against the quiescent bench and by hand
+# one held drive of the driver, against the quiescent bench and a hand calculation
 
 @pytest.fixture
 def fixture_values(tmp_path, monkeypatch):
@@ -227,7 +227,7 @@ def fixture_values(tmp_path, monkeypatch):
     return header
 
 
-def test_a_held_drive_of_the_driver_against_its_operating_point_and_by_hand(driver_netlist, fixture_values, tmp_path):
+def test_a_held_drive_of_the_driver_against_its_operating_point_and_a_hand_calculation(driver_netlist, fixture_values, tmp_path):
     quiet = compression.held(tmp_path / "small", fixture_values, driver_netlist, -30.0)
     deck = sizing.bench_deck(CORNERS["typical"], driver_netlist, ROOT / "benches" / "quiescent.spice",
                              tmp_path / "op", json.loads(sizing.SIZING.read_text())["fixture"])
@@ -240,9 +240,9 @@ def test_a_held_drive_of_the_driver_against_its_operating_point_and_by_hand(driv
     assert quiet["vds_v"]["m2"] == pytest.approx(1.2 - results["mid_v"], abs=0.05)
 
     held = compression.held(tmp_path / "held", fixture_values, driver_netlist, -5.0)
-    by_hand = 100 * (10 ** (held["pout_dbm"] / 10) - 10 ** (-5.0 / 10)) / (1.2 * (held["choke_ma"] + held["vdd_ma"]))
-    assert compression.pae_pct(held["pin_dbm"], held["pout_dbm"], held["pdc_mw"]) == pytest.approx(by_hand, rel=1e-6)
-    assert 15 < by_hand < 40
+    hand = 100 * (10 ** (held["pout_dbm"] / 10) - 10 ** (-5.0 / 10)) / (1.2 * (held["choke_ma"] + held["vdd_ma"]))
+    assert compression.pae_pct(held["pin_dbm"], held["pout_dbm"], held["pdc_mw"]) == pytest.approx(hand, rel=1e-6)
+    assert 15 < hand < 40
 
 
 @pytest.mark.parametrize("text, step", [("1", 10e-12), ("2", 5e-12), ("2.0", 5e-12)])
