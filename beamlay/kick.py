@@ -22,8 +22,8 @@ CURRENT = 1e-3
 WIDTH = 1e-9
 EDGE = 10e-12
 # At reltol 1e-4 the simulator's steps vary from period to period, and a clean drive repeated only to
-# 8e-4 of its swing at typical, near the check's 1e-3. At 3e-5 it repeated to 2e-4, and 1e-5 took
-# 1.7 times as long on the extracted stack for 1e-4.
+# 8e-4 of its swing at typical, near the check's 1e-3. At 3e-5 it repeated to 2.4e-4, and 1e-5 took
+# twice as long on the extracted stack.
 RELTOL = 3e-5
 
 # over the stepped sweep's 1 dB point, which reads 0.1 to 0.25 dB under the held one on this driver

@@ -91,8 +91,12 @@ Findings
      - Halving Nf of M1 alone cannot be drawn in a stack that shares its diffusion.
      - The cascode takes one ``nf`` for both devices, so the stack has one ``nf`` in
        ``sizing.json`` and the planted patch halves it.
-     - The shared ``nf`` is built into ``cascode()``. The patch and its confirming run at
-       typical and slow_hot are not built yet (``beamlay:fault:halve_cs_fingers``).
+     - The shared ``nf`` is built into ``cascode()``, and ``tests/faults/halve_cs_fingers.patch``
+       halves it. At 1ca5447 the compression bench held P1dB of the patched schematic at 7.08, 6.08
+       and 7.35 dBm at typical, slow_hot and fast_cold, against 6.92, 6.52 and 6.80 dBm unpatched,
+       with 2.0 to 2.2 dB less small-signal gain. The halved stack still reaches the drain swing that
+       Ropt sets, only at 1.8 to 2.6 dB more drive, so P1dB stays over the 4 dBm row and no ``[[fault]]`` entry
+       is added (``beamlay:fault:halve_cs_fingers``).
    * - DR7
      - serious
      - A ring check that only looks for loops in the flattened layout passes a ring opened on one
@@ -173,8 +177,8 @@ Findings
        ``benches/fixture.spice`` feeds the VDD pin through 0, 0.4 or 1 nH at Q = 10 (``lsupply``).
        The sp bench runs both planes at each inductance. In the run of DR13, k on the cell plane
        moved by at most 0.001 and the gain by at most 0.001 dB between 0 and 1 nH at every corner,
-       so CVDD needs no damping resistor. The kick bench is not built yet
-       (``beamlay:bench:kick``).
+       so CVDD needs no damping resistor. The kick bench runs at 0 and 1 nH, and at fb001e9 its
+       decay ratio differed by at most 0.0007 between them at every corner and node on the schematic.
    * - DR15
      - serious
      - A stepped sweep read P1dB 0.15 to 0.21 dB high, and RF rectified in the replica gate sagged
@@ -182,17 +186,24 @@ Findings
      - The stepped sweep only locates compression and the figures come from held drives, CGR holds
        the replica gate at AC ground, and the stack is sized for the peak current.
      - CGR (2 pF) is drawn in the schematic. The sizing script sizes the stack from the peak current
-       (steps 3 and 4). A probe transient of the sized cell through the fixture, a scratch run that is not
-       committed, put P1dB near 6.4 dBm at slow_hot. The compression bench and the halve_cs_fingers
-       fault are not built yet (``beamlay:bench:compression``, ``beamlay:fault:halve_cs_fingers``,
-       ``driver:spec:p1db``).
+       (steps 3 and 4). The compression bench (``beamlay/compression.py``) takes its figures from held
+       drives of 40 ns that its stepped sweep places, and at 1ca5447 it held P1dB at 6.92, 6.52 and
+       6.80 dBm on the schematic at typical, slow_hot and fast_cold. The sweep's own 1 dB point read
+       6.71, 6.32 and 6.57 dBm, so on this driver the sweep reads about 0.2 dB low, not high. The
+       halve_cs_fingers fault does not bite (DR6). The row is pending on the layout
+       (``driver:spec:p1db``).
    * - DR16
      - serious
      - A driver dividing by two at the P1dB drive passes the decay ratio, because both kick runs
        share the locked oscillation.
      - Before the pulse, every 400 ps period of the undisturbed run must repeat within 1e-3 of the
        node's half swing at three nodes, or the figure is 1.
-     - Not built yet (``beamlay:bench:kick``, ``driver:spec:kick``).
+     - Built in ``beamlay/kick.py``, which compares each sample of the last ten periods before the
+       pulse with the one a period and two periods earlier. ``tests/test_kick.py`` gives a clean drive
+       (under 1e-9), a subharmonic at -60 dBc (2e-3 over one period, under 1e-6 over two), a drift
+       (twice as large over two periods) and a drawn run that divides by two, whose ratio is 1. At
+       fb001e9 the schematic's largest one-period figure was 2.4e-4, at typical. The row is pending
+       on the layout (``driver:spec:kick``).
    * - DR17
      - serious
      - 125 of 500 random points failed DRC (CntB.a1, CntB.b, CntB.b2). Mirrored rows share a gate
@@ -278,8 +289,13 @@ Findings
        over 2.5 GHz, with Rg from ``cascode.gate_resistance()``. In the sizing run of
        ``blocks/driver/sizing.py`` that wrote the committed ``blocks/driver/sizing.json`` that is Wf
        6 um (Nf 48, n 2, 576 um); 8 um was refused because 25 mA overloads its Metal2 drain strip.
-       The timed held drive and kick are not built yet (``beamlay:bench:compression``,
-       ``beamlay:bench:kick``).
+       At fb001e9 ``benches/stack_timing.py`` timed one held drive (40 ns, reltol 1e-4) and one kick
+       run (45.2 ns, reltol 3e-5) at slow_hot with this stack extracted with ``parasitics = "rc"``
+       (192 finger devices, 1,524 resistors) in place of M1 and M2: 65.9 s and 78.5 s, against 1.7 s
+       and 2.7 s on the schematic, with the KLU solver. That is over the plan's 40 s a held drive,
+       and the compression and kick benches would take about 25 minutes of a 2-core sign-off. The
+       extracted stack also cost 2.1 dB of gain at that drive. Both are for the layout
+       (``beamlay:block:driver_layout``).
    * - DR21
      - serious
      - The sizing ignored ROUT and the choke's loss resistance, which sit across OUT, so a drain
@@ -302,8 +318,10 @@ Findings
        lowers RB until that pole is under 4 ns, a fifth under the limit for the extraction's wiring.
        ``test_bias_pole_from_the_step_agrees_with_pole_zero`` holds it within 5 % of ngspice's .pz
        on the committed sizes. In the sizing run of ``blocks/driver/sizing.py`` that wrote the
-       committed ``blocks/driver/sizing.json``: 3.80 ns with RB 890 ohm. The kick row is not built
-       yet (``driver:spec:kick``).
+       committed ``blocks/driver/sizing.json``: 3.80 ns with RB 890 ohm. The kick bench holds its
+       drive for five times this pole before its period check, and at fb001e9 the schematic's
+       worst decay ratio was 0.0061, at slow_hot. The row is pending on the layout
+       (``driver:spec:kick``).
    * - DR23
      - serious
      - A few femtofarads from OUT to the M1 gate break k: 1 fF took k at fast_cold from 1.18 to
@@ -434,6 +452,16 @@ Findings
        before. ``tests/test_mos.py`` draws rows at exactly 20 um of reach (l 8.62) and raises at
        l 8.625 (20.01 um), with the longer offset on the left as drawn and on the right with the
        strap widths swapped, and checks ``farthest()`` with unequal offsets in both orders.
+   * - DR32
+     - serious
+     - At ngspice's default tolerance a held drive's output moved by 0.2 dB with the time step, and
+       a P1dB read there came out 0.27 to 0.33 dB high.
+     - The benches set their own tolerance: reltol 1e-4 for the stepped sweep and the held drives,
+       3e-5 for the kick runs (see DR16), at most 10 ps a step, with the KLU solver.
+     - ``signoff sim signoff/driver.toml compression --schematic --corner slow_hot --at
+       refine=1,2`` at 1ca5447, which halves the step and reltol: P1dB of 6.521 and 6.505 dBm, 0.016
+       dB apart. Scratch runs before the solver and the drives' placement were settled, not kept,
+       gave 6.508 dBm at 2 ps with reltol 1e-6 and 6.547 dBm at 10 ps with reltol 1e-5.
 
 Second reading of the plan
 --------------------------
@@ -467,19 +495,19 @@ must carry it.
        and does not see it either.
      - Before the pulse, the settled undisturbed run must repeat every 2.5 GHz period at all
        three injection nodes within a stated tolerance, or the kick figure fails.
-     - ``beamlay:bench:kick``
+     - Built in ``beamlay/kick.py`` (DR16).
    * - 3
      - Every bench holds VDD with an ideal source, which shorts CVDD, so its value and damping
        are never tested. 10 pF resonates with 0.4 nH at 2.52 GHz and with 1 nH at 1.59 GHz, and
        at Q = 10 the cascode gate sees about 63 ohm at 2.5 GHz instead of a short.
      - A supply inductance range is stated for the VDD pin. Gain, k, delta and kick run across it
        as well as with the ideal source, and CVDD is damped with a series rppd where needed.
-     - Gain, k and delta built in ``benches/sp.spice``, which needed no damping (DR14). The kick
-       is ``beamlay:bench:kick``.
+     - Gain, k and delta built in ``benches/sp.spice``, which needed no damping (DR14), and the kick
+       in ``beamlay/kick.py``, at 0 and 1 nH.
    * - 4
      - The sweep raises the drive every 3 ns, but a 5 ns bias pole covers only 45 % of a step in
        that time. On 0.5 dB steps the bias lags by one time constant, about 0.8 dB of drive, so
        P1dB reads high when rectification lowers the bias.
      - The fast sweep only locates compression. P1dB and the Vds figures are then taken at held
        drives around the 1 dB point after at least five bias time constants.
-     - ``beamlay:bench:compression``
+     - Built in ``beamlay/compression.py`` (DR15).

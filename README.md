@@ -314,9 +314,10 @@ three nodes and both inductances. Before the pulse, the period check compares ev
 last ten periods at the M1 gate, `mid` and OUT with the sample one period earlier and two periods
 earlier, each over the node's half swing. Where any one-period figure reaches 1e-3, the run's ratio
 is 1. A subharmonic gives a large one-period figure and a small two-period one, and a drift gives a
-two-period figure twice the one-period one. The kick runs use reltol 1e-5, because at 1e-4 the
+two-period figure twice the one-period one. The kick runs use reltol 3e-5, because at 1e-4 the
 simulator's steps vary from period to period and a clean drive repeated only to 8e-4 of its swing at
-typical, against 2e-5 at 1e-5.
+typical (2.4e-4 at 3e-5). Gear integration at 1e-4 repeated as well, but its damping would also
+shorten a residual that rings, so the kick keeps the trapezoidal rule.
 
 The parameter `refine` divides the step and reltol of both benches, which is how the figures are
 shown to have converged, and `compare` turns the kick bench into the comparison of the two ways of
@@ -327,6 +328,55 @@ continuing the undisturbed run (a run of its own, and the last period repeated),
 signoff sim signoff/driver.toml compression --schematic --corner slow_hot --at refine=1,2
 signoff sim signoff/driver.toml kick --schematic --corner slow_hot --at compare=1
 ```
+
+At 1ca5447, `signoff sim signoff/driver.toml compression --schematic` gave these figures of the
+schematic, and at fb001e9 the same command for kick. The stepped sweep's figure is the output power at its own 1 dB
+point, from the line that the bench writes to its log. The largest Vds is M2's at every corner, and
+PAE is taken at the first held drive over P1dB.
+
+| corner | P1dB, held (dBm) | stepped sweep (dBm) | small-signal gain (dB) | Vds M1, M2, M1R, M2R (V) | Vds MP1, MP2 (V) | PAE (%) | kick drive (dBm) | decay ratio, worst |
+|---|---|---|---|---|---|---|---|---|
+| typical | 6.92 | 6.71 | 13.00 | 0.865, 1.167, 0.509, 0.081 | 0.570, 0.663 | 25.9 | -4.79 | 0.0051 (OUT, 0 nH) |
+| slow_hot | 6.52 | 6.32 | 12.74 | 0.865, 1.119, 0.503, 0.085 | 0.590, 0.659 | 24.8 | -4.91 | 0.0061 (M1 gate, 1 nH) |
+| fast_cold | 6.80 | 6.57 | 12.87 | 0.874, 1.181, 0.499, 0.064 | 0.528, 0.682 | 24.9 | -4.80 | 0.0012 (M1 gate, 1 nH) |
+
+The decay ratio at each node (M1 gate, `mid`, OUT) was 0.0026, 0.00097 and 0.0051 at 0 nH and 0.0027,
+0.00093 and 0.0044 at 1 nH at typical, 0.0060, 0.00037 and 0.0020 and then 0.0061, 0.00037 and 0.0020
+at slow_hot, and 0.0012, 0.000092 and 0.00058 and then 0.0012, 0.00012 and 0.00074 at fast_cold. The
+period check's largest one-period figure over the three nodes and both inductances was 2.4e-4 at
+typical, 4.1e-5 at slow_hot and 2.5e-5 at fast_cold, and the largest two-period figure 3.2e-4, 8.7e-5
+and 5.2e-5, so the floor at 10 ps and reltol 3e-5 lies under 3.2e-4. `--at refine=1,2` at slow_hot gave
+P1dB of 6.521 and 6.505 dBm (0.016 dB apart) and the same largest Vds to 0.2 mV, and at fb001e9 `--at compare=1`
+at slow_hot gave a decay ratio of 0.00590 with the continuation from a run of its own and 0.00597
+from the repeated period. The two continuations differed by at most 7.5e-5 of the residual's early
+peak over 20 to 22 ns, so the bench relies on the repeated period and saves the undisturbed run.
+
+`tests/faults/halve_cs_fingers.patch` halves the stack's `nf` in `sizing.json`, which halves M1,
+M2 and, through the unchanged replica, the stack's current. At 1ca5447 the compression bench held the
+patched schematic's P1dB at 7.08, 6.08 and 7.35 dBm (typical, slow_hot, fast_cold), with 2.0 to 2.2
+dB less small-signal gain. The narrower stack still reaches the drain swing that Ropt sets, at 1.8 to
+2.6 dB more drive, so P1dB stays over its 4 dBm row, and the fault has no `[[fault]]` entry. It stays
+in `signoff/pending` with these figures.
+
+The layout will run these benches on an extracted netlist whose M1 and M2 are 192 finger devices.
+The case list holds the sized stack (`cascode_nmos_wf6_nf48_n2_l0p13_i25`, extracted with
+`parasitics = "rc"`, 1,524 resistors), and `benches/stack_timing.py` puts its extracted netlist in
+place of M1 and M2 in the driver's netlist and times one held drive and one kick run at slow_hot, one
+thread each, with nothing else running. At fb001e9:
+
+| netlist | held drive, 40 ns at reltol 1e-4 | kick run, 45.2 ns at reltol 3e-5 |
+|---|---|---|
+| schematic | 1.7 s | 2.7 s |
+| schematic with the extracted stack | 65.9 s | 78.5 s |
+
+A kick run at reltol 1e-5 took 157 s on the same netlist. From these times a corner of the
+compression bench (the 55.6 ns sweep and five held drives) comes to about 7 minutes and one of the
+kick bench (the sweep and six runs) to about 9.5 minutes, against 4 and 5 minutes in the plan's
+budgets, so on 2 cores the two benches alone would take about 25 minutes of the sign-off's 35. The
+same held drive also lost 2.1 dB of gain to the extracted stack (9.64 against 11.73 dB at -5.2 dBm
+in), which the layout and the fixture's match will have to answer for. In scratch runs of this held
+drive, not kept, the default solver took 148 s against 58 s with KLU while other runs shared the
+machine, and the output power and every Vds agreed to 0.1 mV and 0.001 dB.
 
 Both commands exit with 1 and print no figure when ngspice fails or a table is missing, empty,
 garbled or ends early, when the drives never compress by 1 dB up to +4 dBm or the lowest is already
