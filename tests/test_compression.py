@@ -257,3 +257,42 @@ def test_a_bad_refine_fails(monkeypatch, text, message):
     monkeypatch.setenv("SIGNOFF_REFINE", text)
     with pytest.raises(CompressionError, match=message):
         compression.refined(10e-12, 1e-4)
+
+
+# held drives placed around the sweep's point
+
+def placed(monkeypatch, gain, sweep=-6.0):
+    """compression() with the sweep at sweep dBm and each held drive's gain from gain(dBm)."""
+    monkeypatch.setattr(compression, "locate", lambda *arguments: (sweep, sweep + 11.0))
+    drives = []
+
+    def fake(folder, header, netlist, dbm, reltol, step):
+        drives.append(dbm)
+        return {"pin_dbm": dbm, "pout_dbm": dbm + gain(dbm), "gain_db": gain(dbm), "choke_ma": 15.0,
+                "vdd_ma": 0.2, "pdc_mw": 18.24, "vds_v": {"m1": 0.8, "m2": 1.0 + 0.01 * dbm}}
+
+    monkeypatch.setattr(compression, "held", fake)
+    return compression.compression("unused", "header", "netlist", report=lambda text: None), drives
+
+
+def test_the_held_drives_are_placed_around_the_sweep(monkeypatch):
+    figures, drives = placed(monkeypatch, piecewise, sweep=-5.7)
+    assert drives == [-30.0] + [pytest.approx(-5.7 + offset) for offset in compression.OFFSETS_DB]
+    assert figures["p1db_in_dbm"] == pytest.approx(-5.5)
+    assert figures["p1db_dbm"] == pytest.approx(-5.5 + 12 - 1)
+    # Vds and PAE at -5.2 dBm, the first drive over the point
+    assert figures["vds_max_v"] == pytest.approx(1.0 - 0.052)
+    assert figures["pae_pin_dbm"] == pytest.approx(-5.2)
+
+
+def test_drives_are_added_on_a_side_short_of_two(monkeypatch):
+    # the sweep reads 1 dB high, so all four drives lie at or over the point and three go under them
+    figures, drives = placed(monkeypatch, piecewise, sweep=-4.5)
+    assert drives[5:] == [pytest.approx(-5.5), pytest.approx(-6.0), pytest.approx(-6.5)]
+    assert figures["p1db_in_dbm"] == pytest.approx(-5.5)
+
+
+def test_drives_that_never_reach_two_on_a_side_fail(monkeypatch):
+    # a gain that drops by 2 dB at -5.45 dBm, and a sweep 3.5 dB high, leave every drive over the point
+    with pytest.raises(CompressionError, match="where two on each side are needed"):
+        placed(monkeypatch, lambda dbm: 12.0 if dbm < -5.45 else 10.0, sweep=-2.0)
