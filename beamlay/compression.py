@@ -4,13 +4,11 @@ transient locates. Run by the sign-off as the compression bench's command."""
 import argparse
 import math
 import os
-import shutil
 import string
-import subprocess
 import sys
 from pathlib import Path
 
-from beamlay import rf
+from beamlay import ngspice, rf
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "fixture.spice"
@@ -124,26 +122,16 @@ def simulate(folder, name, text, table, stop):
     """Runs one deck on one thread in folder and returns its table, which must reach stop."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise CompressionError("PDK_ROOT is not set")
-    if shutil.which("ngspice") is None:
-        raise CompressionError("ngspice is not on PATH")
-    shutil.copy(Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    (folder / f"{name}.spice").write_text(text)
     (folder / table).unlink(missing_ok=True)
-
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=folder, env=environment,
-                          capture_output=True, text=True)
-    log = folder / f"{name}.log"
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise CompressionError(f"ngspice exited with {done.returncode}, see {log}")
+    log = f"{name}.log"
+    try:
+        ngspice.run(folder, f"{name}.spice", text, log=log)
+    except ngspice.NgspiceError as error:
+        raise CompressionError(str(error)) from None
     try:
         return read_wave(folder / table, stop)
     except CompressionError as error:
-        raise CompressionError(f"{error}, see {log}") from None
+        raise CompressionError(f"{error}, see {folder / log}") from None
 
 
 def read_wave(path, stop):

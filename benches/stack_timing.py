@@ -7,14 +7,10 @@ Run after `make` and `signoff extract signoff/driver.toml cascode_nmos_wf6_nf48_
 """
 
 import argparse
-import sys
 import time
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "blocks" / "driver"))
-
-import sizing  # noqa: E402
-from beamlay import compression, kick  # noqa: E402
+from beamlay import compression, kick
+from blocks.driver import sizing
 
 ROOT = compression.ROOT
 STACK = "cascode_nmos_wf6_nf48_n2_l0p13_i25"

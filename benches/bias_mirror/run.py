@@ -5,13 +5,13 @@ import argparse
 import os
 import shutil
 import statistics
-import subprocess
 import sys
 import textwrap
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from beamlay import ngspice
 from blocks.driver import netlist as driver_netlist
 from blocks.driver.sizing import SizingError, parse as parse_results
 
@@ -130,25 +130,15 @@ def simulate(folder, text, label):
     """Runs the deck in folder on the given conditions.spice text, and returns its results."""
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(DECK, folder / DECK.name)
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
     (folder / "conditions.spice").write_text(text)
-
-    # One thread per run, from the deck's num_threads and from OpenMP itself.
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    log = folder / "ngspice.log"
-    log.unlink(missing_ok=True)
     try:
-        done = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{label}: ngspice took longer than {TIMEOUT} s") from None
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise BenchError(f"{label}: ngspice exited with {done.returncode}, see {log}")
+        stdout = ngspice.run(folder, DECK.name, timeout=TIMEOUT)
+    except ngspice.NgspiceError as error:
+        raise BenchError(f"{label}: {error}") from None
     try:
-        return parse(done.stdout)
+        return parse(stdout)
     except BenchError as error:
-        raise BenchError(f"{label}: {error}, see {log}") from None
+        raise BenchError(f"{label}: {error}, see {folder / 'ngspice.log'}") from None
 
 
 def run_corner(corner, sizing, netlist, out, counts=None):

@@ -5,7 +5,6 @@ import argparse
 import json
 import math
 import os
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -17,7 +16,7 @@ ROOT = HERE.parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from beamlay import cascode, decap, mirror, rcnet, rf  # noqa: E402
+from beamlay import cascode, decap, mirror, ngspice, rcnet, rf  # noqa: E402
 from blocks.driver import netlist as schematic  # noqa: E402
 
 SIZING = HERE / "sizing.json"
@@ -179,28 +178,15 @@ def simulate(folder, deck, names=(), tables=()):
     """Runs deck in folder on one thread, and returns its results and each table it wrote."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise SizingError("PDK_ROOT is not set")
-    if shutil.which("ngspice") is None:
-        raise SizingError("ngspice is not on PATH")
-    shutil.copy(Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    (folder / "deck.spice").write_text(deck)
     for table in tables:
         (folder / table).unlink(missing_ok=True)
-
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    try:
+        stdout = ngspice.run(folder, "deck.spice", deck, timeout=TIMEOUT)
+    except ngspice.NgspiceError as error:
+        raise SizingError(str(error)) from None
     log = folder / "ngspice.log"
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise SizingError(f"ngspice took longer than {TIMEOUT} s in {folder}") from None
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise SizingError(f"ngspice exited with {done.returncode}, see {log}")
-    try:
-        return parse(done.stdout, names), {table: read_table(folder / table) for table in tables}
+        return parse(stdout, names), {table: read_table(folder / table) for table in tables}
     except SizingError as error:
         raise SizingError(f"{error}, see {log}") from None
 

@@ -148,7 +148,9 @@ estimate of 8,700 um2 (finding DR30). At 6e0c4f5,
 measured 77,970 um2 of MIM in the cases, 86,670 um2 with the driver's decoupling.
 
 `beamlay/tech.py` reads the kit's technology parameters and layer map, and `beamlay/route.py` holds
-the via arrays, via stacks, straps and pins that blocks are wired with.
+the via arrays, via stacks, straps and pins that blocks are wired with. `beamlay/ngspice.py` runs one
+deck on one thread in a folder of its own with the kit's `.spiceinit` beside it, for the sizing
+script, the bias mirror's bench and the compression and kick benches.
 
 ## Blocks
 
