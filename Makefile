@@ -4,7 +4,7 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 BLOCKS := bias_mirror
 
-.PHONY: all cases blocks $(BLOCKS) driver touchstone sizing datasheets study test unit rings signoff clean
+.PHONY: all cases blocks $(BLOCKS) driver touchstone sizing sizing_study datasheets study test unit rings signoff clean
 
 all: cases blocks driver touchstone
 
@@ -28,6 +28,12 @@ touchstone: driver
 # rewrites blocks/driver/sizing.json, which is committed, from the driver's targets
 sizing:
 	$(PYTHON) blocks/driver/sizing.py
+
+# rewrites doc/driver_sizing.md, its two figures and doc/driver_sizing.json, which are committed, from the
+# trade-off study's runs on the schematic; it needs matplotlib (pip install .[study]) and takes about
+# 10 minutes on 8 workers
+sizing_study:
+	$(PYTHON) blocks/driver/study.py --workers $(or $(WORKERS),2)
 
 # rewrites the generated tables in doc/, which are committed
 datasheets: blocks

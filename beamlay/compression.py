@@ -341,15 +341,19 @@ def environment(name):
 
 
 def main(argv=None):
+    global FIXTURE_VALUES
     parser = argparse.ArgumentParser(prog="python -m beamlay.compression",
                                      description="Print the compression figures of the driver as 'name = number'.")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="the run's folder (default $SIGNOFF_DIR)")
     parser.add_argument("--step", type=float, default=STEP, help="largest time step in s")
     parser.add_argument("--reltol", type=float, default=RELTOL)
+    parser.add_argument("--fixture", type=Path, help=f"the fixture's values (default {FIXTURE_VALUES.relative_to(ROOT)})")
     args = parser.parse_args(argv)
     if not args.dir:
         parser.error("no --dir and no SIGNOFF_DIR")
 
+    if args.fixture:
+        FIXTURE_VALUES = args.fixture
     try:
         step, reltol = refined(args.step, args.reltol)
         figures = compression(args.dir, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),

@@ -1,7 +1,7 @@
 """Times one held drive and one kick run at slow_hot on the driver's schematic, and on the same netlist
 with its stack replaced by the extracted case cell, as the layout's benches will run it.
 
-Run after `make` and `signoff extract signoff/driver.toml cascode_nmos_wf6_nf48_n2_l0p13_i25`:
+Run after `make` and `signoff extract signoff/driver.toml cascode_nmos_wf6_nf45_n2_l0p13_i25`:
 
     PYTHONPATH=. python3 benches/stack_timing.py
 """
@@ -13,7 +13,7 @@ from beamlay import compression, kick
 from blocks.driver import sizing
 
 ROOT = compression.ROOT
-STACK = "cascode_nmos_wf6_nf48_n2_l0p13_i25"
+STACK = "cascode_nmos_wf6_nf45_n2_l0p13_i25"
 DRIVER = ROOT / "build" / "netlists" / "driver.spice"
 EXTRACTED = ROOT / "build" / "extracted" / f"{STACK}.spice"
 RUNS = ROOT / "build" / "stack_timing"

@@ -103,6 +103,22 @@ def test_fingers_stay_within_the_model():
     assert sizing.fingers(64 * 4 + 1, 4.0) == (33, 2)
 
 
+def test_a_forced_finger_width_is_taken_whatever_its_corner_or_refused():
+    unit = {"cgg_ff_um": 1.5, "cgd_ff_um": 0.4, "gm_ms_um": 0.2, "gds_ms_um": 0.01}
+    widest, _ = sizing.finger_choice(540, unit, 25.0)
+    assert widest["wf"] == 6.0
+    narrow, _ = sizing.finger_choice(540, unit, 25.0, forced=1.0)
+    assert (narrow["wf"], narrow["nf"], narrow["n"]) == (1.0, 60, 9)
+    with pytest.raises(sizing.StepError, match="step 5: a finger width of 8 um is refused"):
+        sizing.finger_choice(540, unit, 25.0, forced=8.0)
+    with pytest.raises(sizing.StepError, match="step 5: a finger width of 5 um is not one of"):
+        sizing.finger_choice(540, unit, 25.0, forced=5.0)
+
+
+def test_default_target_is_the_row_and_the_margin():
+    assert sizing.default_target(ROWS) == ROWS["p1db"]["min"] + sizing.P1DB_MARGIN_DB
+
+
 def test_a_stack_past_the_model_fails_at_step_5():
     with pytest.raises(sizing.StepError, match="step 5: nf = 65"):
         sizing.check_stack({"wf": 4.0, "nf": 65, "n": 1})
@@ -137,11 +153,35 @@ def test_capacitor_side_gives_the_capacitance():
 
 # step 7
 
+# ngspice's pz reaches its iteration limit (201 trials) on the sizing at the 7 dBm target and prints no
+# pole, while it found the poles of the sizing at 5.5 dBm; the .ac corner below stands in for it.
+@pytest.mark.xfail(reason="listed miss: ngspice's pole-zero analysis gives up on the committed driver", strict=False)
 def test_bias_pole_from_the_step_agrees_with_pole_zero(driver_netlist, tmp_path):
     corner = CORNERS["slow_hot"]
     stepped = sizing.step_pole(corner, driver_netlist, tmp_path / "step")
     analysed = sizing.pz_pole(corner, driver_netlist, tmp_path / "pz")
     assert stepped == pytest.approx(analysed, rel=0.05)
+    assert stepped < sizing.POLE_LIMIT_NS
+
+
+def gate_impedance_deck(corner, cell):
+    """Impedance at the M1 gate from 1 MHz to 10 GHz, in the step deck's bias."""
+    return "\n".join([
+        sizing.header(corner), f".include {cell}", "XDUT IN OUT VDD IREF 0 driver",
+        f"VOUT OUT 0 {sizing.VDD}", f"VDD VDD 0 {sizing.VDD}", f"IREF IREF 0 {sizing.IREF_UA:g}u", "RIN IN 0 50",
+        "IKICK 0 xdut.g1 dc 0 ac 1", ".control", "set num_threads=1", "set wr_singlescale", "ac dec 100 1e6 1e10",
+        "let z = v(xdut.g1)", "wrdata z.txt real(z) imag(z)", "echo result done 1", ".endc", ".end", ""])
+
+
+def test_bias_pole_from_the_step_agrees_with_the_gate_impedance(driver_netlist, tmp_path):
+    """The slowest pole seen at the M1 gate sets where its impedance falls 3 dB under its low-frequency
+    value, so 1 / (2 pi f) there is the step's time constant where that pole dominates."""
+    corner = CORNERS["slow_hot"]
+    stepped = sizing.step_pole(corner, driver_netlist, tmp_path / "step")
+    _, tables = sizing.simulate(tmp_path / "ac", gate_impedance_deck(corner, driver_netlist), ["done"], ["z.txt"])
+    rows = [(row[0], abs(complex(row[1], row[2]))) for row in tables["z.txt"]]
+    corner_hz = next(frequency for frequency, z in rows if z < rows[0][1] / math.sqrt(2))
+    assert stepped == pytest.approx(1e9 / (2 * math.pi * corner_hz), rel=0.05)
     assert stepped < sizing.POLE_LIMIT_NS
 
 
@@ -191,6 +231,53 @@ def test_input_design_takes_the_worst_frequency_in_both_orders(order):
     worst = max(sizing.input_reflection(z, f, found["shunt"], found["feed"]) for f, z in band)
     assert found["worst_db"] == pytest.approx(worst)
     assert found["worst_db"] < -15
+
+
+def band_of(impedances, transfers):
+    frequencies = [2.4e9 + 0.01e9 * index for index in range(len(impedances))]
+    return list(zip(frequencies, impedances)), transfers
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_input_design_takes_the_flattest_network_under_the_ceiling_in_both_orders(order):
+    # a cell whose gain from IN falls 0.4 dB over the band, and whose input is a capacitor of 16 ohm loss
+    impedances = [complex(16, -163 * 2.5 / (2.4 + 0.01 * index)) for index in range(21)]
+    transfers = [10 ** ((1.5 - 0.02 * index) / 20) for index in range(21)]
+    band, onward = band_of(impedances, transfers)
+    band, onward = band[::order], onward[::order]
+    found = sizing.input_design(band, onward, -15.0)
+    worst = max(sizing.input_reflection(z, f, found["shunt"], found["feed"]) for f, z in band)
+    gains = [sizing.input_gain_db(z, f, found["shunt"], found["feed"], a) for (f, z), a in zip(band, onward)]
+    assert found["worst_db"] == pytest.approx(worst) and worst <= -15.0 + 1e-6
+    assert found["flatness_db"] == pytest.approx((max(gains) - min(gains)) / 2)
+
+    # the best match alone is less flat
+    matched = sizing.input_design(band)
+    assert matched["worst_db"] < found["worst_db"]
+    flat = sizing.flatness([sizing.input_gain_db(z, f, matched["shunt"], matched["feed"], a)
+                            for (f, z), a in zip(band, onward)])
+    assert flat > found["flatness_db"] + 0.01
+
+
+def test_input_gain_of_a_matched_network_is_the_transfer():
+    # a 50 ohm input behind no network takes the whole available power: |S21| = 2 |V(IN)| |A| / 1 V = |A|
+    gain = sizing.input_gain_db(complex(50, 0), 2.5e9, 1e-21, 1e-21, 10 ** (6 / 20))
+    assert gain == pytest.approx(6.0, abs=0.01)
+
+
+def test_predicted_flatness_agrees_with_the_sp_bench(driver_netlist, tmp_path):
+    """The input network's |S21| from the impedance and transfer runs against the sp bench through the
+    committed fixture at typical."""
+    sizes = json.loads(sizing.SIZING.read_text())
+    fixture, typical = sizes["fixture"], CORNERS["typical"]
+    loaded = sizing.output_lines(fixture["choke_nh"] * 1e-9, fixture["blocking_pf"] * 1e-12)
+    inward = sizing.impedances(typical, driver_netlist, loaded + ["LIN IN 0 1"], "IN", tmp_path / "z")
+    onward = sizing.transfers(typical, driver_netlist, loaded, tmp_path / "a")
+    gains = [sizing.input_gain_db(z, f, fixture["shunt_pf"] * 1e-12, fixture["feed_nh"] * 1e-9, a)
+             for (f, z), (_, a) in zip(inward, onward)]
+    _, gain, flat = sizing.fixture_sp(typical, driver_netlist, fixture, tmp_path / "sp")
+    assert gains[10] == pytest.approx(gain, abs=0.02)
+    assert sizing.flatness(gains) == pytest.approx(flat, abs=0.01)
 
 
 def test_output_design_gives_r_net_at_out():

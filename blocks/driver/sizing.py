@@ -33,7 +33,9 @@ FREQUENCY = 2.5e9
 BAND = (2.4e9, 2.6e9)
 PORT = 50.0
 VDD = 1.2
-P1DB_MARGIN_DB = 1.5
+# The trade-off study of the sizing raised the margin from 1.5 dB, so that the schematic's held P1dB at slow_hot
+# reaches 7.5 dBm and the layout keeps 2 dB of it over its own 5.5 dBm budget.
+P1DB_MARGIN_DB = 3.0
 VDS_MARGIN = 0.1
 SATURATION_MARGIN = 0.1
 POLE_LIMIT_NS = 5.0
@@ -41,6 +43,9 @@ POLE_LIMIT_NS = 5.0
 # because extraction adds wiring capacitance to the M1 gate (DR22)
 POLE_TARGET_NS = 4.0
 S11_TARGET_DB = -15.0
+# The input network takes the flattest |S21| whose worst S11 stays this far under the target, so that the
+# sp bench's figure, which differs from the design's in the second decimal, still meets it.
+S11_GUARD_DB = 0.1
 IQ_TARGET_MA = 8.0
 IREF_UA = 50.0
 Q = 5.0
@@ -76,6 +81,9 @@ RESISTORS = {"RB": 1500.0, "RSTAB": 200.0, "RG": 680.0, "ROUT": 250.0}
 CAPACITORS = {"CIN": 1.0, "CSTAB": 2.0, "CGR": 2.0, "CG": 6.0, "CVDD": 2.0}
 
 PASSES = 10
+FIRST_WIDTH = 500.0
+FIRST_CHOKE = 5e-9
+FIRST_LOSS_DB = 0.6
 TIMEOUT = 120
 WORKERS = 2
 
@@ -420,9 +428,9 @@ def fingers(width, wf):
     return math.ceil(total / n), n
 
 
-def finger_choice(width, unit, current):
+def finger_choice(width, unit, current, forced=None):
     """Step 5: the widest finger whose gate corner, 1 / (2 pi Rg Cgg), stays GATE_CORNER_RATIO
-    times over the carrier, with fmax for each."""
+    times over the carrier, with fmax for each, or the forced finger width whatever its corner."""
     options = []
     for wf in FINGER_WIDTHS:
         nf, n = fingers(width, wf)
@@ -442,6 +450,14 @@ def finger_choice(width, unit, current):
             "corner_ghz": 1 / (2 * math.pi * gate * cgg) / 1e9, "ft_ghz": ft / 1e9,
             "fmax_ghz": ft / (2 * math.sqrt(gate * (gds + 2 * math.pi * ft * cgd))) / 1e9,
         })
+    if forced is not None:
+        found = [option for option in options if option["wf"] == forced]
+        if not found:
+            raise StepError(5, f"a finger width of {forced:g} um is not one of "
+                               f"{', '.join(f'{wf:g}' for wf in FINGER_WIDTHS)} um")
+        if "refused" in found[0]:
+            raise StepError(5, f"a finger width of {forced:g} um is refused: {found[0]['refused']}")
+        return found[0], options
     fit = [option for option in options if option.get("corner_ghz", 0) >= GATE_CORNER_RATIO * FREQUENCY / 1e9]
     if not fit:
         raise StepError(5, f"no finger width of {', '.join(f'{wf:g}' for wf in FINGER_WIDTHS)} um keeps the "
@@ -714,22 +730,69 @@ def input_reflection(impedance, frequency, shunt, feed):
     return reflection_db(1 / inductor(feed, frequency) + at_in)
 
 
-def input_design(band):
-    """Step 8, input side: the shunt capacitor at IN and the series inductor from the port with the lowest
-    worst reflection over the band, by a grid search that narrows around its best point."""
+def input_gain_db(impedance, frequency, shunt, feed, transfer):
+    """|S21| in dB through the input network, from the port's source to IN, then transfer from IN to the
+    output port."""
+    at_in = 1 / (1 / impedance + capacitor(shunt, frequency))
+    return 20 * math.log10(abs(2 * transfer * at_in / (PORT + 1 / inductor(feed, frequency) + at_in)))
+
+
+def flatness(gains):
+    return (max(gains) - min(gains)) / 2
+
+
+def input_design(band, transfers=None, ceiling_db=None):
+    """Step 8, input side: the shunt capacitor at IN and the series inductor from the port, by a grid
+    search that narrows around its best point. Without transfers it takes the lowest worst reflection over
+    the band. With the transfer from IN to the output port at each frequency of the band, it takes the
+    flattest |S21| among the networks whose worst reflection stays under ceiling_db."""
     def worst(shunt, feed):
         return max(input_reflection(impedance, frequency, shunt, feed) for frequency, impedance in band)
 
+    def score(shunt, feed):
+        reflection = worst(shunt, feed)
+        if transfers is None:
+            return (reflection,)
+        gains = [input_gain_db(impedance, frequency, shunt, feed, transfer)
+                 for (frequency, impedance), transfer in zip(band, transfers)]
+        return max(reflection - ceiling_db, 0.0), flatness(gains)
+
     shunts = [10 ** (-15 + 3 * index / 60) for index in range(61)]      # 1 fF to 1 pF
     feeds = [10 ** (-10 + 2.5 * index / 60) for index in range(61)]     # 0.1 nH to 32 nH
-    best = min((worst(shunt, feed), shunt, feed) for shunt in shunts for feed in feeds)
+    best = min((score(shunt, feed), shunt, feed) for shunt in shunts for feed in feeds)
     span = 10 ** (3 / 60)
     for _ in range(30):
         _, shunt, feed = best
-        best = min((worst(shunt * a, feed * b), shunt * a, feed * b)
+        best = min((score(shunt * a, feed * b), shunt * a, feed * b)
                    for a in (1 / span, 1, span) for b in (1 / span, 1, span))
         span = math.sqrt(span)
-    return {"shunt": best[1], "feed": best[2], "worst_db": best[0]}
+    _, shunt, feed = best
+    found = {"shunt": shunt, "feed": feed, "worst_db": worst(shunt, feed)}
+    if transfers is not None:
+        found["flatness_db"] = flatness([input_gain_db(impedance, frequency, shunt, feed, transfer)
+                                         for (frequency, impedance), transfer in zip(band, transfers)])
+    return found
+
+
+def output_lines(choke, blocking):
+    """The fixture's output side with an ideal feed: the choke at Q and the series capacitor at Q to a 50 ohm
+    port on node P."""
+    w = omega()
+    return [f"VFEED FEED 0 {VDD}", f"LCHOKE FEED OUT {choke:g}", f"RCHOKE FEED OUT {Q * w * choke:g}",
+            f"CBLOCK OUT B {blocking:g}", f"RBLOCK B P {1 / (Q * w * blocking):g}", "RPORT P 0 50"]
+
+
+def transfer_deck(corner, cell, fixture_lines):
+    """Voltage at the output port over the band for 1 V at IN, the output on its network."""
+    return "\n".join([header(corner), f".include {cell}", "XDUT IN OUT VDD IREF 0 driver",
+                      f"VDD VDD 0 {VDD}", f"IREF IREF 0 {IREF_UA:g}u", *fixture_lines, "VIN IN 0 dc 0 ac 1",
+                      ".control", "set num_threads=1", "set wr_singlescale", f"ac lin 21 {BAND[0]:g} {BAND[1]:g}",
+                      "let a = v(p)", "wrdata a.txt real(a) imag(a)", "echo result done 1", ".endc", ".end", ""])
+
+
+def transfers(corner, cell, fixture_lines, folder):
+    _, tables = simulate(folder, transfer_deck(corner, cell, fixture_lines), ["done"], ["a.txt"])
+    return [(row[0], complex(row[1], row[2])) for row in tables["a.txt"]]
 
 
 def fixture_text(folder, fixture):
@@ -750,12 +813,12 @@ def bench_deck(corner, cell, bench, folder, fixture):
 
 
 def fixture_sp(corner, cell, fixture, folder):
-    """The worst |S11| over the band and |S21| at the carrier in dB, through the fixture at 0 nH, from the
-    sp bench itself."""
+    """The worst |S11| over the band, |S21| at the carrier and the flatness of |S21| over the band in dB,
+    through the fixture at 0 nH, from the sp bench itself."""
     simulate(folder, bench_deck(corner, cell, SP_BENCH, folder, fixture))
     try:
         band = rf.read_sp(Path(folder) / "fixture_band_0")
-        return rf.s11_max_db(band, BAND)[0], rf.gain_db(band, FREQUENCY)
+        return rf.s11_max_db(band, BAND)[0], rf.gain_db(band, FREQUENCY), rf.flatness_db(band, BAND)
     except rf.RfError as error:
         raise SizingError(f"the sp bench in {folder}: {error}") from None
 
@@ -777,7 +840,7 @@ def one_pass(corners, rows, state, folder):
     folder = Path(folder)
 
     # 1. targets
-    target = rows["p1db"]["min"] + P1DB_MARGIN_DB
+    target = state["target"]
     r_out = RESISTORS["ROUT"] * state["rppd"]["slow_hot"]
     steps[1] = {"p1db_dbm": target, "loss_db": state["loss_db"], "rout_ohm": r_out,
                 "rout_by_corner_ohm": {name: RESISTORS["ROUT"] * ratio for name, ratio in state["rppd"].items()},
@@ -800,12 +863,17 @@ def one_pass(corners, rows, state, folder):
     # 5. fingers
     bias, _, _ = typical_stack.bias(IQ_TARGET_MA * 1e-3 / steps[4]["width_um"])
     unit = unit_admittances(typical, state["wf"], bias, VDD / 2, folder / "admittance")
-    chosen, options = finger_choice(steps[4]["width_um"], unit, STACK_CURRENT_MA)
+    chosen, options = finger_choice(steps[4]["width_um"], unit, STACK_CURRENT_MA, state["finger_width"])
     steps[5] = {"unit": unit, "options": options, "chosen": chosen, "current_ma": STACK_CURRENT_MA}
     check_stack(chosen)
 
     # 6. bias
-    ratio = chosen["nf"] * chosen["n"] / REPLICA_FINGERS
+    replica_fingers = state["replica_fingers"]
+    try:
+        cascode.check("nmos", chosen["wf"], replica_fingers, 1, LENGTH, LENGTH)
+    except ValueError as error:
+        raise StepError(6, f"a replica of {replica_fingers} fingers cannot be drawn: {error}") from None
+    ratio = chosen["nf"] * chosen["n"] / replica_fingers
     replica_ua = IQ_TARGET_MA * 1e3 / ratio
     m, k = mirror_ratio(replica_ua / IREF_UA)
     try:
@@ -821,7 +889,7 @@ def one_pass(corners, rows, state, folder):
         "generator": GENERATOR,
         "stack": {"kind": "nmos", "wf": chosen["wf"], "nf": chosen["nf"], "n": chosen["n"],
                   "l1": LENGTH, "l2": LENGTH, "current": STACK_CURRENT_MA},
-        "replica": {"kind": "nmos", "wf": chosen["wf"], "nf": REPLICA_FINGERS, "n": 1, "l1": LENGTH, "l2": LENGTH},
+        "replica": {"kind": "nmos", "wf": chosen["wf"], "nf": replica_fingers, "n": 1, "l1": LENGTH, "l2": LENGTH},
         "mirror": {**MIRROR_UNIT, "m": m, "k": k, "iref_ua": IREF_UA, "vout_v": MIRROR_VOUT},
         "resistors": {name: {key: size[key] for key in ("ohm", "w", "l")} for name, size in resistors.items()},
         "capacitors": capacitors,
@@ -855,26 +923,31 @@ def one_pass(corners, rows, state, folder):
     outward = impedances(typical, cell, ideal_output, "OUT", folder / "z_out")
     at_carrier = min(outward, key=lambda row: abs(row[0] - FREQUENCY))[1]
     output = output_design(1 / at_carrier, steps[3]["r_net"])
-    w = omega()
-    loaded = [f"VFEED FEED 0 {VDD}", f"LCHOKE FEED OUT {output['choke']:g}",
-              f"RCHOKE FEED OUT {Q * w * output['choke']:g}", f"CBLOCK OUT B {output['blocking']:g}",
-              f"RBLOCK B P {1 / (Q * w * output['blocking']):g}", "RPORT P 0 50", "LIN IN 0 1"]
-    inward = impedances(typical, cell, loaded, "IN", folder / "z_in")
-    matched = input_design(inward)
+    loaded = output_lines(output["choke"], output["blocking"])
+    inward = impedances(typical, cell, loaded + ["LIN IN 0 1"], "IN", folder / "z_in")
+    onward = transfers(typical, cell, loaded, folder / "transfer")
+    if [round(frequency) for frequency, _ in onward] != [round(frequency) for frequency, _ in inward]:
+        raise StepError(8, "the impedance and the transfer runs gave different frequencies")
+    matched = input_design(inward, [transfer for _, transfer in onward], S11_TARGET_DB - S11_GUARD_DB)
     fixture = {"frequency_ghz": FREQUENCY / 1e9, "q": Q, "supply_q": SUPPLY_Q, "port_ohm": PORT,
                "iref_ua": IREF_UA, "choke_nh": round(output["choke"] * 1e9, 4),
                "blocking_pf": round(output["blocking"] * 1e12, 4), "shunt_pf": round(matched["shunt"] * 1e12, 4),
                "feed_nh": round(matched["feed"] * 1e9, 4)}
-    worst, gain = fixture_sp(typical, cell, fixture, folder / "fixture_sp")
+    worst, gain, flat = fixture_sp(typical, cell, fixture, folder / "fixture_sp")
     if worst > S11_TARGET_DB:
         raise StepError(8, f"S11 reaches {worst:.2f} dB in band at typical through the fixture, over "
                            f"{S11_TARGET_DB:g} dB")
     steps[8] = {"out_admittance_ms": (1e3 / at_carrier), "in_impedance_ohm": min(
         inward, key=lambda row: abs(row[0] - FREQUENCY))[1], "fixture": fixture, "s11_max_db": worst,
-        "predicted_s11_db": matched["worst_db"],
-        "gain_db": gain}
+        "predicted_s11_db": matched["worst_db"], "predicted_flatness_db": matched["flatness_db"],
+        "gain_db": gain, "flatness_db": flat}
     sizes["fixture"] = fixture
     return sizes, steps
+
+
+def default_target(rows):
+    """The P1dB target in dBm at slow_hot: the row's minimum and the margin."""
+    return rows["p1db"]["min"] + P1DB_MARGIN_DB
 
 
 def lowered(rb, pole_ns):
@@ -884,9 +957,16 @@ def lowered(rb, pole_ns):
     return math.floor(rb * 0.95 * POLE_TARGET_NS / pole_ns / 10) * 10.0
 
 
-def converge(corners, rows, folder, passes=PASSES):
-    state = {"rppd": corner_ratios(corners, Path(folder) / "rppd"), "loss_db": 0.0, "r_choke": math.inf,
-             "wf": 4.0, "width": 100.0, "gate_swing": 0.0, "rb": RESISTORS["RB"]}
+def converge(corners, rows, folder, passes=PASSES, target=None, finger_width=None, replica_fingers=REPLICA_FINGERS):
+    """Sizes at the P1dB target in dBm at slow_hot (the row's minimum with P1DB_MARGIN_DB over it unless
+    given), at the widest finger that step 5 allows unless finger_width is given."""
+    # The first pass starts from a width, a choke and an output loss near the sized ones, because a narrow
+    # and lossless start biases the stack high, halves the swing and puts R_net under the port, which
+    # step 8 refuses.
+    state = {"rppd": corner_ratios(corners, Path(folder) / "rppd"), "loss_db": FIRST_LOSS_DB,
+             "r_choke": choke_loss(FIRST_CHOKE), "wf": finger_width or 4.0, "width": FIRST_WIDTH, "gate_swing": 0.0, "rb": RESISTORS["RB"],
+             "target": default_target(rows) if target is None else target,
+             "finger_width": finger_width, "replica_fingers": replica_fingers}
     previous = None
     for index in range(1, passes + 1):
         sizes, steps = one_pass(corners, rows, state, Path(folder) / f"pass_{index}")
@@ -953,7 +1033,8 @@ def report(steps):
     say(8, f"choke {fixture['choke_nh']:g} nH, series {fixture['blocking_pf']:g} pF to the port; "
            f"{fixture['feed_nh']:g} nH from the port, {fixture['shunt_pf']:g} pF at IN")
     say(8, f"S11 at most {eight['s11_max_db']:.2f} dB in band ({eight['predicted_s11_db']:.2f} dB predicted), "
-           f"|S21| {eight['gain_db']:.2f} dB at {FREQUENCY / 1e9:g} GHz, at typical")
+           f"|S21| {eight['gain_db']:.2f} dB at {FREQUENCY / 1e9:g} GHz, flatness {eight['flatness_db']:.3f} dB "
+           f"({eight['predicted_flatness_db']:.3f} dB predicted), at typical")
 
 
 def figures(steps):
@@ -964,11 +1045,14 @@ def figures(steps):
         "r_net_ohm": round(steps[3]["r_net"], 3),
         "peak_ma": round(steps[3]["peak_ma"], 3),
         "width_um": round(steps[4]["width_um"], 2),
+        "gate_corner_ghz": round(steps[5]["chosen"]["corner_ghz"], 3),
+        "fmax_ghz": round(steps[5]["chosen"]["fmax_ghz"], 3),
         "iq_ma": {name: round(value, 4) for name, value in steps[6]["iq_ma"].items()},
         "doubled_iq_ma": {name: round(value, 4) for name, value in steps[6]["doubled_iq_ma"].items()},
         "pole_ns": round(steps[7]["pole_ns"], 3),
         "s11_max_db": round(steps[8]["s11_max_db"], 3),
         "gain_db": round(steps[8]["gain_db"], 3),
+        "flatness_db": round(steps[8]["flatness_db"], 3),
     }
 
 
@@ -976,10 +1060,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=SIZING, type=Path, help="sizing file to write")
     parser.add_argument("--runs", default=RUNS, type=Path, help="folder for the ngspice runs")
+    parser.add_argument("--target", type=float, help="P1dB target in dBm at slow_hot (default: the row's "
+                                                      f"minimum and {P1DB_MARGIN_DB:g} dB)")
+    parser.add_argument("--finger-width", type=float, help="finger width in um, in place of step 5's choice")
+    parser.add_argument("--replica-fingers", type=int, default=REPLICA_FINGERS)
     args = parser.parse_args(argv)
     try:
         corners, rows = load_limits()
-        sizes, steps = converge(corners, rows, args.runs)
+        sizes, steps = converge(corners, rows, args.runs, target=args.target, finger_width=args.finger_width,
+                                replica_fingers=args.replica_fingers)
     except SizingError as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1

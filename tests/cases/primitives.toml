@@ -42,7 +42,7 @@ cascode = [
     { kind = "nmos", wf = 4.0, nf = 32, n = 3, l1 = 0.13, l2 = 0.13, current = 25.0 },
     { kind = "nmos", wf = 2.0, nf = 32, n = 6, l1 = 0.13, l2 = 0.13, current = 25.0 },
     # the stack as the sizing script chose it, at its design current
-    { kind = "nmos", wf = 6.0, nf = 48, n = 2, l1 = 0.13, l2 = 0.13, current = 25.0 },
+    { kind = "nmos", wf = 6.0, nf = 45, n = 2, l1 = 0.13, l2 = 0.13, current = 25.0 },
 ]
 
 
