@@ -215,29 +215,23 @@ def fresh(tmp_path_factory):
     return study.fresh(tmp_path_factory.mktemp("study"))
 
 
-def row_of(lines, first):
-    found = [line for line in lines if line.startswith(f"| {first} |")]
-    assert len(found) == 1, first
-    return found[0]
-
-
 def test_each_table_holds_a_fresh_run_at_the_committed_sizes(fresh):
     point, finger, replica_row, flat = fresh
     results = committed_results()
-    lines = generated_part().splitlines()
-    assert row_of(lines, f"{point['target_dbm']:.1f}") == study.table(study.TARGET_HEADINGS, [study.target_cells(point)])[2]
-    assert row_of(lines, f"{finger['wf']:g}") == study.table(study.FINGER_HEADINGS, [study.finger_cells(finger)])[2]
     base = study.base_replica(results)
     if base["fingers"] == replica_row["fingers"]:
         base = replica_row
-    assert row_of(lines, str(replica_row["fingers"])) == \
-        study.table(study.REPLICA_HEADINGS, [study.replica_cells(replica_row, base)])[2]
-    for name, figures in point["corners"].items():
-        assert row_of(lines, name) == study.table(study.CORNER_HEADINGS, [study.corner_cells(name, figures)])[2]
-    rows = [cells for row in flat for cells in study.flatness_cells(row)]
-    parts = [cells for row in flat for cells in study.parts_cells(row)]
-    found = study.table(study.FLATNESS_HEADINGS, rows)[2:] + study.table(study.PARTS_HEADINGS, parts)[2:]
-    assert all(line in lines for line in found)
+    expected = [
+        study.table(study.TARGET_HEADINGS, [study.target_cells(point)])[2],
+        study.table(study.FINGER_HEADINGS, [study.finger_cells(finger)])[2],
+        study.table(study.REPLICA_HEADINGS, [study.replica_cells(replica_row, base)])[2],
+        *study.table(study.CORNER_HEADINGS, [study.corner_cells(name, figures)
+                                             for name, figures in point["corners"].items()])[2:],
+        *study.table(study.FLATNESS_HEADINGS, [cells for row in flat for cells in study.flatness_cells(row)])[2:],
+        *study.table(study.PARTS_HEADINGS, [cells for row in flat for cells in study.parts_cells(row)])[2:],
+    ]
+    lines = generated_part().splitlines()
+    assert [line for line in expected if line not in lines] == []
 
 
 def kit_mismatch():

@@ -626,7 +626,7 @@ def generated(results):
               "Each row is one run of the sizing script at the target, its held P1dB, gain, PAE and flatness at "
               "slow_hot, its lowest cell-plane k over the three corners and 0, 0.4 and 1 nH, its worst Vds at P1dB "
               "and the largest average current through the choke at that drive, over the three corners, and its "
-              "Iq at typical. Misses names each figure under what the study asks "
+              "Iq at typical. Misses names each figure that falls short of what the study asks "
               f"of the chosen sizing. The chosen target is {chosen}, and the figures that bind it: {binding}.", ""]
     lines += table(TARGET_HEADINGS, [target_cells(point) for point in results["targets"]]) + [""]
     lines += ["![P1dB and gain at slow_hot against the target](driver_sizing_target.svg)", ""]
@@ -679,6 +679,7 @@ def plot(results, paths=PLOTS):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     plt.rcParams["svg.hashsalt"] = "driver_sizing"
+    plt.rcParams["svg.fonttype"] = "none"
 
     figure, left = plt.subplots(figsize=(6, 3.5))
     targets = [point["target_dbm"] for point in results["targets"]]
@@ -726,8 +727,16 @@ def main(argv=None):
     parser.add_argument("--runs", default=RUNS, type=Path, help="folder for the runs")
     parser.add_argument("--workers", default=WORKERS, type=int)
     parser.add_argument("--no-doc", action="store_true", help="leave the document, its figures and results alone")
+    parser.add_argument("--render", action="store_true",
+                        help=f"rewrite the document and its figures from {RESULTS.relative_to(ROOT)} without running")
     args = parser.parse_args(argv)
     try:
+        if args.render:
+            results = json.loads(RESULTS.read_text())
+            write_doc(DOC, generated(results))
+            plot(results)
+            print(f"wrote {DOC} and the figures from {RESULTS}")
+            return 0
         results = {"commit": commit(), **run(args.runs, args.workers)}
         print("\n".join(generated(results).splitlines()[1:-1]))
         check_committed(results, schematic.load(sizing.SIZING))
@@ -736,7 +745,7 @@ def main(argv=None):
             write_doc(DOC, generated(results))
             plot(results)
             print(f"wrote {DOC}, {RESULTS} and the figures")
-    except (StudyError, sizing.SizingError, schematic.SizingError, OSError) as error:
+    except (StudyError, sizing.SizingError, schematic.SizingError, OSError, ValueError, KeyError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
     return 0

@@ -108,7 +108,8 @@ as the i-th from the top, so the centroids coincide in y as well as in x. The sm
 spread over the rows as evenly as it can be, and the larger one fills them. At the bias mirror's
 unit (PMOS, wf 4, nf 2, l 1, at most 12 units a row) 3:10 is drawn as rows of 1:4, 1:2 and 1:4 and
 3:20 as 1:6, 1:8 and 1:6, each row with its IN unit at the centre, and 20:3 is the same with IN and
-OUT swapped. Every row's IN bus joins the gate strap, and the OUT buses meet on one Metal3 strap. A
+OUT swapped. The block's own 2:7 fits one row, and its doubled 2:14 is drawn as rows of 1:4, 0:6 and
+1:4. Every row's IN bus joins the gate strap, and the OUT buses meet on one Metal3 strap. A
 count that is odd needs the centre unit of the middle row, so a ratio whose two counts are both odd
 (1:5, say) has no common-centroid arrangement and raises `ValueError` naming `m` and `k`. So does a
 unit too wide for a row of its own between two dummies, naming `l` and `nf`.
@@ -156,14 +157,14 @@ script, the bias mirror's bench and the compression and kick benches.
 
 | block | folder | what it is | ports |
 |---|---|---|---|
-| bias mirror | `blocks/bias_mirror/` | PMOS mirror of 3:10 units in a p+ guard ring, turning 50 uA drawn out of IN into 166.7 uA out of OUT | VDD IN OUT VSS |
+| bias mirror | `blocks/bias_mirror/` | PMOS mirror of 2:7 units in a p+ guard ring, turning 50 uA drawn out of IN into 175 uA out of OUT | VDD IN OUT VSS |
 | driver | `blocks/driver/` | class-AB cascode driver for LTE band 7 at 2.5 GHz, schematic only so far | IN OUT VDD IREF VSS |
 
 A block draws its layout in `layout.py` from library calls only, and has an xschem schematic whose
 netlist, written in batch mode, is the reference for LVS. `make` builds both into `build/`.
 
 Both blocks take their sizes from `blocks/driver/sizing.json`, which `blocks/driver/sizing.py`
-writes from the driver's targets (`make sizing`, about 45 s). The schematics hold no sizes of their
+writes from the driver's targets (`make sizing`, about 30 s). The schematics hold no sizes of their
 own. Each device reads them at netlist time through `tcleval()` from a Tcl array (`sizing(stack.wf)`
 and the like), so one run of the sizing script moves every view. `blocks/driver/netlist.py` checks
 the file against the kit's device ranges and the primitives' limits, runs xschem, and checks that
@@ -177,8 +178,10 @@ carries `.subckt bias_mirror`. It also writes the fixture's values as `.param` l
 
 The script follows the eight steps of the plan and prints the numbers of each. It runs ngspice on
 one thread a run, two runs at a time, in `build/sizing/`, and repeats the steps until the sizes
-settle (six passes today). The targets are P1dB of 5.5 dBm at slow_hot (the row's 4 dBm and 1.5 dB),
-a peak Vds 0.1 V under the row, about 8 mA in the stack, 50 uA of reference and Q = 5 matching.
+settle (four passes today). The targets are P1dB of 7 dBm at slow_hot (the row's 4 dBm and 3 dB),
+a peak Vds 0.1 V under the row, about 8 mA in the stack, 50 uA of reference and Q = 5 matching. The
+first pass starts from 500 um, a 5 nH choke and 0.6 dB of output loss, near the sized values, because
+a narrow, lossless start biases the stack high and puts R_net under the port at targets over 6 dBm.
 
 1. The power at the port, the output network's loss at Q = 5, and ROUT at each corner's rppd.
 2. The swing: the smaller of VDD less the knee of the stack at full drive (80 % of its current at
@@ -198,22 +201,47 @@ a peak Vds 0.1 V under the row, about 8 mA in the stack, 50 uA of reference and 
    the M1 gate. RB is lowered until that pole is under 4 ns.
 8. The fixture's matching at typical: a choke that cancels the cell's output susceptance with a
    series capacitor that presents R_net, and a series inductor and shunt capacitor at IN chosen for
-   the lowest worst S11 over 2.4 to 2.6 GHz, checked through the fixture by the sp bench.
+   the flattest |S21| over 2.4 to 2.6 GHz among those whose worst S11 stays 0.1 dB under -15 dB,
+   from the impedance of IN and an .ac run of the transfer from IN to the output port, checked
+   through the fixture by the sp bench.
 
 The script exits with a message naming the step when a target cannot be met, when an ngspice run
-fails or prints no value, and when a size falls outside the model's or a primitive's limits. The
-last run gave these sizes against the plan's:
+fails or prints no value, and when a size falls outside the model's or a primitive's limits.
+`--target`, `--finger-width` and `--replica-fingers` size the driver at another P1dB target, finger
+width or replica size, which is how the sizing study runs it. The last run gave these sizes against
+the plan's:
 
 | part | plan | sizing script |
 |---|---|---|
-| stack | Wf 4 um, Nf 32, n 3 (384 um) | Wf 6 um, Nf 48, n 2 (576 um) |
-| replica | two 4 um fingers, 1/48 | two 6 um fingers, 1/48 |
-| mirror | 3:10 | 3:10 |
-| RB | about 1.5 kohm | 890 ohm |
+| stack | Wf 4 um, Nf 32, n 3 (384 um) | Wf 6 um, Nf 45, n 2 (540 um) |
+| replica | two 4 um fingers, 1/48 | two 6 um fingers, 1/45 |
+| mirror | 3:10 | 2:7 |
+| RB | about 1.5 kohm | 1060 ohm |
 | ROUT, RG, RSTAB | 250, 680, 200 ohm | the same, chosen |
 | CIN, CSTAB, CGR, CG, CVDD | 1, 2, 2, 6, 2 pF | the same, chosen |
-| Ropt | about 36 ohm | 54.6 ohm |
-| choke | | 4.73 nH |
+| Ropt | about 36 ohm | 45.7 ohm |
+| choke | | 5.59 nH |
+
+### Sizing study
+
+`blocks/driver/study.py` (`make sizing_study`) is the trade-off study behind the target, the
+finger width, the replica's size and the input match, and `doc/driver_sizing.md` gives its tables
+and reasons. It runs the sizing script at P1dB targets from 5.5 to 7.5 dBm, at every finger width
+the script allows at the chosen target, and the chosen sizing with a replica of 2, 4 and 8 fingers.
+Each point goes through the project's sp, compression and quiescent benches at the three corners,
+run outside the sign-off on its own netlist and fixture, and each replica through 240 mismatch
+samples of the quiescent bench at typical (the sign-off's seeds 1 to 40, and 1001 to 1200). The
+study writes the generated part of the document, its two SVG figures (matplotlib, `pip install
+.[study]`) and `doc/driver_sizing.json`, which holds every figure. It refuses to write them when
+the committed `sizing.json` is not the sizing it chose, and `--render` rewrites the document from
+the JSON without running. The study refuses a target that is not over the row, a finger width the
+script does not list and a replica the cascode or the mirror cannot draw, naming the parameter, and
+shows a finger width that a step of the sizing refuses with the step's reason.
+
+`tests/test_driver_study.py` gives each pick (the target, the finger width and the replica) unequal
+values in both orders and a case just past each limit, holds the sigma of Iq over the 200 samples to
+a Pelgrom estimate from the kit's mismatch parameters and the run's gm/Id, and reruns the benches at
+the committed sizes to hold their rows of every table equal to the document.
 
 ### Testbench fixture and benches
 
@@ -410,8 +438,8 @@ driver in its own tools adds its matching and supply wiring to these files.
 
 The testbench of the bias mirror, `benches/bias_mirror/run.py`, runs ngspice at the three corners
 of the specification and rewrites the generated tables of its datasheet, `doc/bias_mirror.rst`
-(`make datasheets`). Besides the block's own 3:10, it runs a copy of the block's netlist at the
-doubled ratio, 3:20, and 40 seeded mismatch samples of 3:10 at the typical corner. A unit test
+(`make datasheets`). Besides the block's own 2:7, it runs a copy of the block's netlist at the
+doubled ratio, 2:14, and 40 seeded mismatch samples of 2:7 at the typical corner. A unit test
 fails when the committed tables differ from a fresh run.
 
 ## Checks
