@@ -272,3 +272,51 @@ def test_sigma_of_iq_agrees_with_a_hand_estimate(fresh):
     band = 2 * 3 / math.sqrt(2 * (len(study.SCORE_SEEDS) - 1))
     assert band < 0.5
     assert 1 - band < row["score_sigma_ma"] / by_hand < 1 + band
+
+
+# failed runs write nothing
+
+def test_a_bench_that_fails_gives_no_figure(tmp_path):
+    broken = tmp_path / "broken.spice"
+    broken.write_text(".subckt driver IN OUT VDD IREF VSS\nXM1 OUT IN VSS VSS nosuchmodel\n.ends driver\n")
+    sizes = schematic.load(sizing.SIZING)
+    with pytest.raises(study.StudyError):
+        study.quiescent(tmp_path / "run", broken, sizes["fixture"], study.mismatch_header(1))
+
+
+def test_a_study_whose_run_fails_leaves_the_document_alone(monkeypatch, tmp_path, capsys):
+    def failing(runs, workers):
+        raise study.StudyError("compression at slow_hot failed: no value for p1db_dbm")
+
+    doc, results = tmp_path / "driver_sizing.md", tmp_path / "driver_sizing.json"
+    doc.write_text(f"# Sizing\n\n{study.BEGIN}\nold\n{study.END}\n")
+    monkeypatch.setattr(study, "run", failing)
+    monkeypatch.setattr(study, "DOC", doc)
+    monkeypatch.setattr(study, "RESULTS", results)
+    assert study.main(["--runs", str(tmp_path / "runs")]) == 1
+    assert "no value for p1db_dbm" in capsys.readouterr().err
+    assert doc.read_text() == f"# Sizing\n\n{study.BEGIN}\nold\n{study.END}\n"
+    assert not results.exists()
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"targets": []}'])
+def test_rendering_from_garbled_results_fails(monkeypatch, tmp_path, text):
+    doc, results = tmp_path / "driver_sizing.md", tmp_path / "driver_sizing.json"
+    doc.write_text(f"# Sizing\n\n{study.BEGIN}\nold\n{study.END}\n")
+    results.write_text(text)
+    monkeypatch.setattr(study, "DOC", doc)
+    monkeypatch.setattr(study, "RESULTS", results)
+    assert study.main(["--render"]) == 1
+    assert "old" in doc.read_text()
+
+
+def test_results_of_another_sizing_are_refused():
+    sizes = schematic.load(sizing.SIZING)
+    other = json.loads(json.dumps(sizes))
+    other["stack"]["nf"] += 1
+    with pytest.raises(study.StudyError, match="not the sizing at the chosen target"):
+        study.check_committed(committed_results(), other)
+    results = committed_results()
+    results["chosen_replica"] = 4
+    with pytest.raises(study.StudyError, match="replica of 4 fingers"):
+        study.check_committed(results, sizes)

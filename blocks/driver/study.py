@@ -530,7 +530,7 @@ def fresh(runs, workers=WORKERS):
 
 def check_committed(results, sizes):
     """The committed sizes must be those the study chose, or its tables describe another driver."""
-    point = next(point for point in results["targets"] if point["target_dbm"] == results["chosen_target_dbm"])
+    point = chosen_point(results)
     if point["sizes"] != sizes:
         raise StudyError(f"the committed {sizing.SIZING.name} is not the sizing at the chosen target of "
                          f"{results['chosen_target_dbm']:g} dBm; set the sizing script's target to it and run make sizing")
@@ -608,7 +608,10 @@ def parts_cells(row):
 
 
 def chosen_point(results):
-    return next(point for point in results["targets"] if point["target_dbm"] == results["chosen_target_dbm"])
+    found = [point for point in results["targets"] if point["target_dbm"] == results["chosen_target_dbm"]]
+    if len(found) != 1:
+        raise StudyError(f"the results hold {len(found)} points at the chosen target")
+    return found[0]
 
 
 def base_replica(results):
@@ -728,7 +731,7 @@ def main(argv=None):
     parser.add_argument("--workers", default=WORKERS, type=int)
     parser.add_argument("--no-doc", action="store_true", help="leave the document, its figures and results alone")
     parser.add_argument("--render", action="store_true",
-                        help=f"rewrite the document and its figures from {RESULTS.relative_to(ROOT)} without running")
+                        help="rewrite the document and its figures from the committed results without running")
     args = parser.parse_args(argv)
     try:
         if args.render:

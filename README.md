@@ -286,20 +286,22 @@ divide into the 1 ps step exactly. The transducer gain is 2 |V(RFOUT)| / |Vs| bo
 the transient. The post step refuses a waveform whose last 5 periods differ from the 5 before them
 by more than 0.02 dB, because such a run has not settled.
 
-At 46ce99d, `signoff sim signoff/driver.toml sp --schematic` and the same command for smallsignal
+At 9d51482, `signoff sim signoff/driver.toml sp --schematic` and the same command for smallsignal
 gave these figures of the schematic. k and |delta| are the worst over 0, 0.4 and 1 nH, which differ
 by at most 0.001, and the other figures are through the fixture at 0 nH.
 
 | corner | \|S21\| (dB) | S11 max (dB) | flatness (dB) | k, cell | k, fixture | \|delta\|, cell | \|delta\|, fixture | .ac against transient (dB) |
 |---|---|---|---|---|---|---|---|---|
-| typical | 13.02 | -18.11 | 0.506 | 1.310 | 3.95 | 0.672 | 0.984 | 0.003 |
-| slow_hot | 12.77 | -16.09 | 0.556 | 1.241 | 3.75 | 0.679 | 0.983 | 0.002 |
-| fast_cold | 12.89 | -15.45 | 0.433 | 1.438 | 4.28 | 0.666 | 0.986 | 0.002 |
+| typical | 13.48 | -15.11 | 0.451 | 1.295 | 3.17 | 0.666 | 0.984 | 0.004 |
+| slow_hot | 13.20 | -16.42 | 0.495 | 1.222 | 3.00 | 0.674 | 0.983 | 0.003 |
+| fast_cold | 13.35 | -13.22 | 0.383 | 1.425 | 3.42 | 0.659 | 0.985 | 0.003 |
 
-Flatness misses its 0.5 dB stretch row at typical and slow_hot, which the sizing study is to mend.
-On the fixture plane |delta| peaks at 0.1 GHz, where both DC-blocked ports reflect nearly all their
-power (DR34). With `coupling_ff` at 1 and 2 fF, k on the cell plane fell to 1.40 and 1.36 at
-fast_cold and to 1.20 and 1.17 at slow_hot.
+Flatness meets its 0.5 dB stretch row at every corner since step 8 of the sizing takes the flattest
+input match (`doc/driver_sizing.md`), with 0.005 dB to spare at slow_hot. At 46ce99d, with the
+sizing at 5.5 dBm and the lowest-S11 match, it was 0.506, 0.556 and 0.433 dB. On the fixture plane
+|delta| peaks at 0.1 GHz, where both DC-blocked ports reflect nearly all their power (DR34). With
+`coupling_ff` at 1 and 2 fF, k on the cell plane fell to 1.38 and 1.34 at fast_cold and to 1.18 and
+1.14 at slow_hot, and with 2 fF flatness at slow_hot rose to 0.505 dB.
 
 ### Compression and kick benches
 
@@ -359,53 +361,57 @@ signoff sim signoff/driver.toml compression --schematic --corner slow_hot --at r
 signoff sim signoff/driver.toml kick --schematic --corner slow_hot --at compare=1
 ```
 
-At 1ca5447, `signoff sim signoff/driver.toml compression --schematic` gave these figures of the
-schematic, and at fb001e9 the same command for kick. The stepped sweep's figure is the output power at its own 1 dB
+At 9d51482, `signoff sim signoff/driver.toml compression --schematic` and the same command for kick
+gave these figures of the schematic. The stepped sweep's figure is the output power at its own 1 dB
 point, from the line that the bench writes to its log. The largest Vds is M2's at every corner, and
 PAE is taken at the first held drive over P1dB.
 
 | corner | P1dB, held (dBm) | stepped sweep (dBm) | small-signal gain (dB) | Vds M1, M2, M1R, M2R (V) | Vds MP1, MP2 (V) | PAE (%) | kick drive (dBm) | decay ratio, worst |
 |---|---|---|---|---|---|---|---|---|
-| typical | 6.92 | 6.71 | 13.00 | 0.865, 1.167, 0.509, 0.081 | 0.570, 0.663 | 25.9 | -4.79 | 0.0051 (OUT, 0 nH) |
-| slow_hot | 6.52 | 6.32 | 12.74 | 0.865, 1.119, 0.503, 0.085 | 0.590, 0.659 | 24.8 | -4.91 | 0.0061 (M1 gate, 1 nH) |
-| fast_cold | 6.80 | 6.57 | 12.87 | 0.874, 1.181, 0.499, 0.064 | 0.528, 0.682 | 24.9 | -4.80 | 0.0012 (M1 gate, 1 nH) |
+| typical | 8.59 | 8.40 | 13.46 | 0.893, 1.210, 0.510, 0.087 | 0.623, 0.660 | 32.9 | -3.56 | 0.0063 (OUT, 0 nH) |
+| slow_hot | 8.00 | 7.79 | 13.17 | 0.889, 1.153, 0.504, 0.090 | 0.653, 0.655 | 30.8 | -3.89 | 0.0074 (M1 gate, 0 nH) |
+| fast_cold | 8.64 | 8.42 | 13.34 | 0.905, 1.228, 0.501, 0.070 | 0.574, 0.679 | 32.4 | -3.41 | 0.0062 (OUT, 1 nH) |
 
-The decay ratio at each node (M1 gate, `mid`, OUT) was 0.0026, 0.00097 and 0.0051 at 0 nH and 0.0027,
-0.00093 and 0.0044 at 1 nH at typical, 0.0060, 0.00037 and 0.0020 and then 0.0061, 0.00037 and 0.0020
-at slow_hot, and 0.0012, 0.000092 and 0.00058 and then 0.0012, 0.00012 and 0.00074 at fast_cold. The
-period check's largest one-period figure over the three nodes and both inductances was 2.4e-4 at
-typical, 4.1e-5 at slow_hot and 2.5e-5 at fast_cold, and the largest two-period figure 3.2e-4, 8.7e-5
-and 5.2e-5, so the floor at 10 ps and reltol 3e-5 lies under 3.2e-4. `--at refine=1,2` at slow_hot gave
-P1dB of 6.521 and 6.505 dBm (0.016 dB apart) and the same largest Vds to 0.2 mV, and at fb001e9 `--at compare=1`
+The decay ratio at each node (M1 gate, `mid`, OUT) was 0.0033, 0.00021 and 0.0063 at 0 nH and 0.0033,
+0.00021 and 0.0019 at 1 nH at typical, 0.0074, 0.00064 and 0.0032 and then 0.0074, 0.00051 and 0.0037
+at slow_hot, and 0.0015, 0.000094 and 0.00085 and then 0.0015, 0.00080 and 0.0062 at fast_cold. The
+period check's largest one-period figure over the three nodes and both inductances was 3.3e-5 at
+typical, 1.2e-4 at slow_hot and 3.0e-4 at fast_cold, and the largest two-period figure 6.9e-5, 1.1e-4
+and 3.4e-4, so the floor at 10 ps and reltol 3e-5 lies under 3.4e-4. `--at refine=1,2` at slow_hot gave
+P1dB of 7.998 and 7.985 dBm (0.013 dB apart) and the same largest Vds to 0.5 mV. At fb001e9, on the
+sizing at 5.5 dBm, `--at compare=1`
 at slow_hot gave a decay ratio of 0.00590 with the continuation from a run of its own and 0.00597
 from the repeated period. The two continuations differed by at most 7.5e-5 of the residual's early
 peak over 20 to 22 ns, so the bench relies on the repeated period and saves the undisturbed run.
 
-`tests/faults/halve_cs_fingers.patch` halves the stack's `nf` in `sizing.json`, which halves M1,
-M2 and, through the unchanged replica, the stack's current. At 1ca5447 the compression bench held the
-patched schematic's P1dB at 7.08, 6.08 and 7.35 dBm (typical, slow_hot, fast_cold), with 2.0 to 2.2
-dB less small-signal gain. The narrower stack still reaches the drain swing that Ropt sets, at 1.8 to
-2.6 dB more drive, so P1dB stays over its 4 dBm row, and the fault has no `[[fault]]` entry. It stays
-in `signoff/pending` with these figures.
+`tests/faults/halve_cs_fingers.patch` halves the stack's `nf` in `sizing.json` (45 to 22), which
+halves M1, M2 and, through the unchanged replica, the stack's current. At 579a168 the compression
+bench held the patched schematic's P1dB at 8.19, 6.90 and 8.57 dBm (typical, slow_hot, fast_cold),
+1.1 dB under the unpatched driver at slow_hot, with 2.6 to 2.8 dB less small-signal gain. The
+narrower stack still reaches the drain swing that Ropt sets, at 1.7 to 2.5 dB more drive, so P1dB
+stays over its 4 dBm row, and the fault has no `[[fault]]` entry. It stays in `signoff/pending` with
+these figures.
 
-The layout will run these benches on an extracted netlist whose M1 and M2 are 192 finger devices.
-The case list holds the sized stack (`cascode_nmos_wf6_nf48_n2_l0p13_i25`, extracted with
-`parasitics = "rc"`, 1,524 resistors), and `benches/stack_timing.py` puts its extracted netlist in
+The layout will run these benches on an extracted netlist whose M1 and M2 are 180 finger devices.
+The case list holds the sized stack (`cascode_nmos_wf6_nf45_n2_l0p13_i25`, extracted with
+`parasitics = "rc"`, 1,404 resistors), and `benches/stack_timing.py` puts its extracted netlist in
 place of M1 and M2 in the driver's netlist and times one held drive and one kick run at slow_hot, one
-thread each, with nothing else running. At fb001e9:
+thread each, with nothing else running. At 9d51482, and at fb001e9 for the stack of the earlier
+sizing (Wf 6 um, Nf 48, n 2, 192 finger devices):
 
 | netlist | held drive, 40 ns at reltol 1e-4 | kick run, 45.2 ns at reltol 3e-5 |
 |---|---|---|
-| schematic | 1.7 s | 2.7 s |
-| schematic with the extracted stack | 65.9 s | 78.5 s |
+| schematic | 1.6 s | 3.0 s |
+| schematic with the extracted stack | 57.6 s | 84.4 s |
+| the same, earlier sizing | 65.9 s | 78.5 s |
 
-A kick run at reltol 1e-5 took 157 s on the same netlist. From these times a corner of the
+A kick run at reltol 1e-5 took 157 s on the earlier sizing's netlist. From these times a corner of the
 compression bench (the 55.6 ns sweep and five held drives) comes to about 7 minutes and one of the
 kick bench (the sweep and six runs) to about 9.5 minutes, against 4 and 5 minutes in the plan's
 budgets, so on 2 cores the two benches alone would take about 25 minutes of the sign-off's 35. The
 same held drive also lost 2.1 dB of gain to the extracted stack (9.64 against 11.73 dB at -5.2 dBm
-in), which the layout and the fixture's match will have to answer for. In scratch runs of this held
-drive, not kept, the default solver took 148 s against 58 s with KLU while other runs shared the
+in on the earlier sizing, 10.43 against 12.51 dB at 9d51482), which the layout and the fixture's
+match will have to answer for. In scratch runs of this held drive on the earlier sizing, not kept, the default solver took 148 s against 58 s with KLU while other runs shared the
 machine, and the output power and every Vds agreed to 0.1 mV and 0.001 dB.
 
 Both commands exit with 1 and print no figure when ngspice fails or a table is missing, empty,
