@@ -2,9 +2,9 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-BLOCKS := bias_mirror
+BLOCKS := bias_mirror driver
 
-.PHONY: all cases blocks $(BLOCKS) driver touchstone sizing sizing_study datasheets study test unit rings signoff clean
+.PHONY: all cases blocks $(BLOCKS) touchstone sizing sizing_study datasheets study test unit rings signoff clean
 
 all: cases blocks driver touchstone
 
@@ -17,9 +17,9 @@ bias_mirror:
 	$(PYTHON) blocks/bias_mirror/layout.py --out build
 	blocks/bias_mirror/netlist.sh build/netlists/bias_mirror.spice
 
-# The driver has a netlist but no layout yet, so it stays out of BLOCKS, which feeds the ring check.
 driver:
 	$(PYTHON) blocks/driver/netlist.py --out build/netlists/driver.spice --fixture build/netlists/driver_fixture.spice
+	$(PYTHON) blocks/driver/layout.py --out build
 
 # S-parameters of the driver at its own pins, one .s2p a corner, in build/touchstone
 touchstone: driver

@@ -138,6 +138,15 @@ def pin(cell, metal, box, name):
     return box
 
 
+def label(cell, metal, box, name):
+    """A net name on a metal, with no pin: the shape and a text at its centre."""
+    rect(cell, metal, box)
+    layout = cell.layout()
+    centre = db.Point(box.left + snap_down(box.width() // 2), box.bottom + snap_down(box.height() // 2))
+    cell.shapes(layout.layer(*tech.layer(metal + ".text"))).insert(db.Text(name, db.Trans(centre)))
+    return box
+
+
 def ports(cell):
     """Ports of a cell by name: {name: (metal, box)}, read back from its pin shapes."""
     layout = cell.layout()
@@ -157,9 +166,31 @@ def ports(cell):
     return found
 
 
-def place(top, cell, x=0.0, y=0.0):
-    """An instance of cell in top, its origin moved to (x, y) in um."""
-    return top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(y))))
+def box(left, bottom, right, top):
+    """A db.Box from its edges in um."""
+    return db.Box(um(left), um(bottom), um(right), um(top))
+
+
+def place(top, cell, x=0.0, y=0.0, rotation=0):
+    """An instance of cell in top, turned counterclockwise by rotation degrees (0, 90, 180 or 270)
+    about its origin, which then moves to (x, y) in um."""
+    if rotation not in (0, 90, 180, 270):
+        raise ValueError(f"place: rotation must be 0, 90, 180 or 270, not {rotation!r}")
+    return top.insert(db.CellInstArray(cell.cell_index(), db.Trans(rotation // 90, False, um(x), um(y))))
+
+
+def wire(cell, metal, points, width):
+    """A Manhattan path through points (x, y) in um, width um wide, each segment reaching half the
+    width past its ends so that corners are filled."""
+    half = um(width) // 2
+    drawn = []
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        if x1 != x2 and y1 != y2:
+            raise ValueError(f"wire: ({x1}, {y1}) to ({x2}, {y2}) is not horizontal or vertical")
+        left, right = sorted((um(x1), um(x2)))
+        bottom, top = sorted((um(y1), um(y2)))
+        drawn.append(rect(cell, metal, db.Box(left - half, bottom - half, right + half, top + half)))
+    return drawn
 
 
 def expose(top, instance, names=None, rename=None):

@@ -165,3 +165,66 @@ def test_drain_to_input_gate_wiring_of_the_stack_stays_under_a_femtofarad(new_la
     (netlist,) = extract({cell.name: (layout, cascode.spice("nmos", 4.0, 32, 3, current=25.0))}, "rc").values()
     assert coupling(netlist, "D", "G1") < 1e-15
     assert coupling(netlist, "G1", "MID") < 5e-15
+
+
+# dummy gates
+
+def gate_nets(cell):
+    """Port of the net of every gate, row by row from the bottom and left to right; None for a net
+    without a port."""
+    target = cell.layout()
+    connected = db.LayoutToNetlist(db.RecursiveShapeIterator(target, cell, []))
+    stack = ["GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4"]
+    layers = {name: connected.make_layer(target.layer(*tech.layer(name)), name) for name in stack}
+    for name in stack:
+        connected.connect(layers[name])
+    for lower, upper in zip(stack, stack[1:]):
+        connected.connect(layers[lower], layers[upper])
+    connected.extract_netlist()
+
+    ports = {connected.probe_net(layers[metal], box.center()).cluster_id: name
+             for name, (metal, box) in route.ports(cell).items() if metal in layers}
+    rows = {}
+    for gate in (region(cell, "GatPoly") & region(cell, "Activ")).merged().each():
+        net = connected.probe_net(layers["GatPoly"], gate.bbox().center())
+        rows.setdefault(gate.bbox().bottom, []).append((gate.bbox().left, ports.get(net.cluster_id)))
+    return [[name for _, name in sorted(rows[y])] for y in sorted(rows)]
+
+
+@pytest.mark.parametrize("wf, nf, n", [(6.0, 2, 1), (2.0, 16, 2)])
+def test_dummies_add_a_source_gate_at_each_row_end_and_change_nothing_else(new_layout, wf, nf, n):
+    plain = gate_nets(cascode.cascode(new_layout(), "nmos", wf, nf, n))
+    dummied = gate_nets(cascode.cascode(new_layout(), "nmos", wf, nf, n, dummies=True))
+    assert all(row[0] == row[-1] == "S" for row in dummied)
+    assert [row[1:-1] for row in dummied] == plain
+    real = [net for row in dummied for net in row[1:-1]]
+    assert real.count("G1") == real.count("G2") == nf * n
+
+
+def test_dummies_need_an_even_finger_count(new_layout):
+    target = new_layout()
+    with pytest.raises(ValueError, match="nf = 3"):
+        cascode.cascode(target, "nmos", 2.0, 3, 1, dummies=True)
+    assert target.cells() == 0
+    with pytest.raises(ValueError, match="nf = 3"):
+        cascode.gate_resistance("nmos", 2.0, 3, 1, dummies=True)
+
+
+def test_dummies_name_the_cell_and_leave_the_devices(new_layout):
+    plain = cascode.spice("nmos", 6.0, 2, 1, 0.13, 0.13)
+    dummied = cascode.spice("nmos", 6.0, 2, 1, 0.13, 0.13, dummies=True)
+    assert dummied.split()[1] == "cascode_nmos_wf6_nf2_n1_l0p13_dummies"
+    assert dummied.splitlines()[1:3] == plain.splitlines()[1:3]
+    assert cascode.spice("nmos", 6.0, 2, 1, 0.13, 0.2, 25.0, dummies=True).split()[1] == \
+        "cascode_nmos_wf6_nf2_n1_l0p13_0p2_dummies_i25"
+    assert cascode.cascode(new_layout(), "nmos", 6.0, 2, 1, dummies=True).name == dummied.split()[1]
+
+
+def test_dummies_lengthen_only_the_gate_bars():
+    # only the bars differ: each also passes the dummy by its strap, 0.38 + 0.13 um on 2.42 - 0.38 + 1.05 um
+    plain = cascode.gate_resistance("nmos", 6.0, 2, 1, 0.13, 0.13)
+    dummied = cascode.gate_resistance("nmos", 6.0, 2, 1, 0.13, 0.13, dummies=True)
+    for gate in ("G1", "G2"):
+        assert dummied[gate].poly == plain[gate].poly
+        assert dummied[gate].contacts == plain[gate].contacts
+        assert dummied[gate].metal == pytest.approx(plain[gate].metal * (3.09 + 0.51) / 3.09)

@@ -1,3 +1,4 @@
+import importlib.util
 import tomllib
 from pathlib import Path
 
@@ -9,8 +10,6 @@ from tests.cases import build
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# MIM of the driver's own decoupling in um2, which is not drawn yet (finding DR30)
-DRIVER_DECOUPLING = 8700.0
 
 
 def blocks():
@@ -100,7 +99,16 @@ def mim_area(cell):
     return db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("MIM")))).merged().area() * tech.DBU ** 2
 
 
-def test_the_cases_and_the_driver_decoupling_stay_under_the_chip_budget():
+def driver_mim():
+    """MIM of the drawn driver in um2 (finding DR30)."""
+    spec = importlib.util.spec_from_file_location("driver_layout", ROOT / "blocks" / "driver" / "layout.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    layout = tech.new_layout()
+    return mim_area(module.driver(layout, module.load()))
+
+
+def test_the_cases_and_the_driver_stay_under_the_chip_budget():
     # the sign-off checks every cell as one layout, so MIM.gR binds the sum
     cases = {}
     for kind, params in build.load():
@@ -108,8 +116,11 @@ def test_the_cases_and_the_driver_decoupling_stay_under_the_chip_budget():
         cell = build.BUILDERS[kind][0](layout, **params)
         cases[cell.name] = mim_area(cell)
     assert cases["decap_w72p9_l72p9_r1_c1"] == pytest.approx(72.9 * 72.9)
-    total = sum(cases.values()) + DRIVER_DECOUPLING
+    driver = driver_mim()
+    # CG 6, CVDD 2, CGR 2, CSTAB 2 and CIN 1 pF, about 8,700 um2 of plate
+    assert 8000 < driver < 9500
+    total = sum(cases.values()) + driver
     limit = tech.deck_rule("Mim.gR")
-    print(f"MIM of the cases {sum(cases.values()):,.0f} um2, with the driver's decoupling {total:,.0f} um2, "
+    print(f"MIM of the cases {sum(cases.values()):,.0f} um2, with the driver's {driver:,.0f} um2 {total:,.0f} um2, "
           f"against {limit:,.0f} um2 of MIM.gR")
     assert total < limit, f"{total:,.0f} um2 of MIM is over the {limit:,.0f} um2 of MIM.gR"

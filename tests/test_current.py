@@ -44,7 +44,7 @@ def net_shapes(cell):
         l2n.connect(layers[lower], layers[upper])
     l2n.connect(poly)
     l2n.connect(poly, layers["Cont"])
-    for metal in ["Metal1", "Metal2", "Metal3", "Metal4", "TopMetal1"]:
+    for metal in ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]:
         l2n.connect(layers[metal], l2n.make_text_layer(layout.layer(*tech.layer(metal + ".text")), metal + "_text"))
     l2n.extract_netlist()
     circuit = l2n.netlist().circuit_by_name(cell.name)
@@ -285,3 +285,11 @@ def test_a_table_missing_a_layer_of_the_path_fails_at_import(tmp_path):
     run = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, timeout=60)
     assert run.returncode != 0
     assert "Via2" in run.stderr
+
+
+def test_a_label_on_metal5_names_its_net(new_layout):
+    cell = new_layout().create_cell("labelled")
+    route.pin(cell, "Metal5", db.Box(0, 0, 2000, 2000), "D")
+    route.via_stack(cell, db.Box(0, 0, 2000, 2000), "Metal4", "Metal5")
+    shapes = net_shapes(cell)["D"]
+    assert not shapes["Metal5"].is_empty() and not shapes["Metal4"].is_empty()

@@ -77,8 +77,11 @@ STACK_CURRENT_MA = 25.0
 # pins, RB and CGR to keep RF out of the replica, RG and CG to feed and hold the cascode gate,
 # RSTAB and CSTAB for the gate network, CIN to block DC and CVDD for the mirror's supply. Step 7
 # checks the poles they make.
-RESISTORS = {"RB": 1500.0, "RSTAB": 200.0, "RG": 680.0, "ROUT": 250.0}
-CAPACITORS = {"CIN": 1.0, "CSTAB": 2.0, "CGR": 2.0, "CG": 6.0, "CVDD": 2.0}
+# ROUT and CSTAB were lowered from 250 ohm and 2 pF after extraction: the drawn cell's wiring resistance in
+# the cascode gate and the sources took k on the cell plane under 1 at slow_hot, and these values bring it
+# back over 1.1 with the gain still over its row.
+RESISTORS = {"RB": 1500.0, "RSTAB": 200.0, "RG": 680.0, "ROUT": 200.0}
+CAPACITORS = {"CIN": 1.0, "CSTAB": 1.5, "CGR": 2.0, "CG": 6.0, "CVDD": 2.0}
 
 PASSES = 10
 FIRST_WIDTH = 500.0

@@ -43,6 +43,9 @@ cascode = [
     { kind = "nmos", wf = 2.0, nf = 32, n = 6, l1 = 0.13, l2 = 0.13, current = 25.0 },
     # the stack as the sizing script chose it, at its design current
     { kind = "nmos", wf = 6.0, nf = 45, n = 2, l1 = 0.13, l2 = 0.13, current = 25.0 },
+    # dummy gates at the row ends: the driver's replica, and a wider stack
+    { kind = "nmos", wf = 6.0, nf = 2, n = 1, l1 = 0.13, l2 = 0.13, dummies = true },
+    { kind = "nmos", wf = 2.0, nf = 16, n = 2, l1 = 0.13, l2 = 0.13, dummies = true },
 ]
 
 

@@ -1,0 +1,194 @@
+import ast
+import importlib.util
+import json
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from beamlay import cascode, rings, route, tech
+from tests.test_current import net_shapes
+
+BLOCK = Path(__file__).resolve().parent.parent / "blocks" / "driver"
+
+# calls that would put shapes or instances into a cell without a library function
+DRAWING = {"shapes", "insert", "insert_cell", "copy_tree", "move_tree", "fill_region", "flatten"}
+
+# the stack's average current at P1dB is drawn for, and TopMetal1's density, section 2.15 of the
+# SG13G2 Process Specification
+STACK_MA = 25.0
+TOP_METAL_MA_UM = 15.0
+
+
+def load_block():
+    spec = importlib.util.spec_from_file_location("driver_layout", BLOCK / "layout.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def source_findings(text):
+    """Imports other than beamlay, the bias mirror block and the standard library, and calls that draw by
+    themselves."""
+    findings = []
+    for node in ast.walk(ast.parse(text)):
+        if isinstance(node, ast.Import):
+            names = [alias.name for alias in node.names]
+        elif isinstance(node, ast.ImportFrom):
+            names = [node.module or ""]
+        else:
+            names = []
+        for name in names:
+            if name.split(".")[0] != "beamlay" and name != "blocks.bias_mirror.layout" and \
+                    name.split(".")[0] not in sys.stdlib_module_names:
+                findings.append(f"imports {name}")
+        if isinstance(node, ast.Call) and isinstance(node.func, ast.Attribute) and node.func.attr in DRAWING:
+            findings.append(f"calls {node.func.attr} on line {node.lineno}")
+    return findings
+
+
+def test_layout_script_draws_nothing_itself():
+    assert source_findings((BLOCK / "layout.py").read_text()) == []
+
+
+@pytest.mark.parametrize("text, finding", [
+    ("import klayout.db as db\n", "imports klayout.db"),
+    ("from blocks.driver import sizing\n", "imports blocks.driver"),
+    ("top.insert(instance)\n", "calls insert on line 1"),
+])
+def test_source_check_finds_own_drawing(text, finding):
+    assert finding in source_findings(text)
+
+
+@pytest.fixture(scope="module")
+def block_gds(tmp_path_factory):
+    out = tmp_path_factory.mktemp("driver")
+    assert load_block().main(["--out", str(out)]) == 0
+    return out / "gds" / "driver.gds"
+
+
+@pytest.fixture(scope="module")
+def top(block_gds):
+    layout = db.Layout()
+    layout.read(str(block_gds))
+    cell = layout.top_cell()
+    cell.layout_keep = layout
+    return cell
+
+
+def test_ring_check_passes_on_the_block(block_gds):
+    assert rings.main([str(block_gds)]) == 0
+
+
+def test_ports_lie_at_the_cell_edge_on_their_metal(top):
+    found = route.ports(top)
+    assert sorted(found) == ["IN", "IREF", "OUT", "VDD", "VSS"]
+    edge = top.bbox()
+    sides = {"IN": "left", "OUT": "right", "VDD": "top", "IREF": "top", "VSS": "bottom"}
+    for name, side in sides.items():
+        metal, box = found[name]
+        assert metal == ("Metal2" if name == "IREF" else "TopMetal1"), name
+        assert getattr(box, side) == getattr(edge, side), name
+
+
+def labels(cell):
+    """{text: metal} of every label in the top cell that has no pin shape."""
+    layout = cell.layout()
+    found = {}
+    for metal in tech.METALS:
+        index = layout.find_layer(*tech.layer(metal + ".text"))
+        if index is None:
+            continue
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                found[shape.text.string] = metal
+    return {name: metal for name, metal in found.items() if name not in route.ports(cell)}
+
+
+def test_inner_nets_carry_the_schematic_names(top):
+    assert labels(top) == {"mid": "Metal3", "g1": "Metal1", "g2": "Metal1", "gr": "Metal1", "midr": "Metal3"}
+
+
+def test_the_stack_and_the_mirror_are_the_sizes(top):
+    sizes = json.loads((BLOCK / "sizing.json").read_text())
+    stack = sizes["stack"]
+    names = {instance.cell.name for instance in top.each_inst()}
+    assert cascode.default_name("nmos", stack["wf"], stack["nf"], stack["n"], stack["l1"], stack["l2"],
+                                stack["current"]) in names
+    assert "bias_mirror" in names
+    mirror = sizes["mirror"]
+    inner = {instance.cell.name for instance in next(i for i in top.each_inst()
+                                                      if i.cell.name == "bias_mirror").cell.each_inst()}
+    assert any(name.endswith(f"_m{mirror['m']}_k{mirror['k']}") for name in inner)
+
+
+@pytest.fixture(scope="module")
+def nets(top):
+    return net_shapes(top)
+
+
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+
+
+def test_no_m1_gate_metal_runs_under_or_beside_drain_metal(nets):
+    # DR23: no g1 metal crosses any OUT metal in plan, and on each metal the two keep 1 um apart, which is
+    # less than the 1.41 um between the stack's own gate strap and its nearest drain strip
+    gate = db.Region()
+    drain = db.Region()
+    for metal in METALS:
+        gate += nets["g1"][metal]
+        drain += nets["OUT"][metal]
+        if not nets["g1"][metal].is_empty() and not nets["OUT"][metal].is_empty():
+            assert nets["g1"][metal].separation_check(nets["OUT"][metal], tech.to_dbu(1.0)).is_empty(), metal
+    assert (gate.merged() & drain.merged()).is_empty()
+
+
+@pytest.mark.parametrize("net", ["OUT", "VSS"])
+def test_out_and_vss_wires_carry_the_stack_current(top, nets, net):
+    """The top cell's own TopMetal1 on OUT and VSS, from the stack's straps to the pins, is nowhere narrower
+    than the stack's 25 mA needs."""
+    layout = top.layout()
+    own = db.Region(top.shapes(layout.layer(*tech.layer("TopMetal1"))))
+    wiring = (own & nets[net]["TopMetal1"]).merged()
+    assert not wiring.is_empty()
+    narrowest = tech.to_dbu(STACK_MA / TOP_METAL_MA_UM)
+    assert wiring.width_check(narrowest).is_empty()
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read it"),
+    ("", "cannot read it"),
+    ("{", "cannot read it"),
+    ("[]", "not a JSON object"),
+])
+def test_a_missing_or_garbled_sizing_file_writes_no_gds(tmp_path, capsys, text, message):
+    path = tmp_path / "sizing.json"
+    if text is not None:
+        path.write_text(text)
+    assert load_block().main(["--out", str(tmp_path / "out"), "--sizing", str(path)]) == 1
+    error = capsys.readouterr().err
+    assert message in error and str(path) in error
+    assert not (tmp_path / "out" / "gds" / "driver.gds").exists()
+
+
+@pytest.mark.parametrize("section, field", [("stack", "nf"), ("mirror", "k"), ("resistors", "ROUT"),
+                                            ("capacitors", "CG")])
+def test_a_missing_field_is_named(tmp_path, capsys, section, field):
+    sizes = json.loads((BLOCK / "sizing.json").read_text())
+    del sizes[section][field]
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(sizes))
+    assert load_block().main(["--out", str(tmp_path / "out"), "--sizing", str(path)]) == 1
+    assert f"{section}.{field}" in capsys.readouterr().err
+    assert not (tmp_path / "out" / "gds" / "driver.gds").exists()
+
+
+def test_a_size_that_a_primitive_refuses_writes_no_gds(tmp_path, capsys):
+    sizes = json.loads((BLOCK / "sizing.json").read_text())
+    sizes["stack"]["nf"] = 65
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(sizes))
+    assert load_block().main(["--out", str(tmp_path / "out"), "--sizing", str(path)]) == 1
+    assert "nf" in capsys.readouterr().err
+    assert not (tmp_path / "out" / "gds" / "driver.gds").exists()
