@@ -35,7 +35,7 @@ PORT = 50.0
 VDD = 1.2
 # The trade-off study of the sizing raised the margin from 1.5 dB, so that the schematic's held P1dB at slow_hot
 # reaches 7.5 dBm and the layout keeps 2 dB of it over its own 5.5 dBm budget.
-P1DB_MARGIN_DB = 3.0
+P1DB_MARGIN_DB = 2.5
 VDS_MARGIN = 0.1
 SATURATION_MARGIN = 0.1
 POLE_LIMIT_NS = 5.0
