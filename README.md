@@ -4,7 +4,7 @@ beamlay is a Python library of layout primitives for the 1.2 V devices of IHP SG
 sg13_lv_pmos, rppd and cap_cmim), drawn with klayout.db, and the blocks we build from them. Each
 primitive is one function in a file named after it. It draws its own device view, labels a pin for
 every port, and has a `spice()` function that writes the matching subcircuit from the same
-parameters. The first block will be a class-AB cascode driver for LTE band 7 at 2.5 GHz.
+parameters. The first block is a class-AB cascode driver for LTE band 7 at 2.5 GHz.
 
 ## Set-up and tests
 
@@ -158,7 +158,7 @@ script, the bias mirror's bench and the compression and kick benches.
 | block | folder | what it is | ports |
 |---|---|---|---|
 | bias mirror | `blocks/bias_mirror/` | PMOS mirror of 2:7 units in a p+ guard ring, turning 50 uA drawn out of IN into 175 uA out of OUT | VDD IN OUT VSS |
-| driver | `blocks/driver/` | class-AB cascode driver for LTE band 7 at 2.5 GHz, schematic only so far | IN OUT VDD IREF VSS |
+| driver | `blocks/driver/` | class-AB cascode driver for LTE band 7 at 2.5 GHz, laid out whole from library calls | IN OUT VDD IREF VSS |
 
 A block draws its layout in `layout.py` from library calls only, and has an xschem schematic whose
 netlist, written in batch mode, is the reference for LVS. `make` builds both into `build/`.
@@ -243,6 +243,41 @@ values in both orders and a case just past each limit, holds the sigma of Iq ove
 a Pelgrom estimate from the kit's mismatch parameters and the run's gm/Id, and reruns the benches at
 the committed sizes to hold their rows of every table equal to the document.
 
+### Layout of the driver
+
+`blocks/driver/layout.py` (part of `make driver`) draws `build/gds/driver.gds` from library calls and
+the helpers of `beamlay/route.py`, with every size read from `sizing.json`. The stack is one cascode
+drawn for 25 mA. The replica, a cascode of two fingers of the stack's Wf with a dummy gate at each
+row end, stands above the stack's source end with its gates running the same way, inside the same
+p+ guard ring. Left of the ring are RSTAB with CSTAB across it (one `rcnet`, turned so that both its
+ends face the ring) and CIN, with RB upright between them and the ring. The `bias_mirror` block, CGR
+and CVDD sit above the ring, and ROUT, RG and CG to its right. Every MIM array is one unit, under the
+plate of rule Mim.g.
+
+| net | how it is drawn |
+|---|---|
+| IN | TopMetal1 from the left edge to CIN's plate |
+| gin | CIN's Metal5 plate to the RC network's TopMetal1 plate, through a landing between them |
+| g1 | the RC network's far end on 1.6 um of Metal2 and Metal3 into a Metal2 strap that doubles the stack's gate strap on its source side; RB lands on the same strap |
+| OUT | 3 um of TopMetal1 from the drain strap to the right edge; ROUT's end climbs to it |
+| g2 | the cascode gate strap, fed at both ends past the drain's via stack from a Metal2 block that CG's plate reaches, with ROUT, RG and the replica's cascode gate on a trunk |
+| VSS | 3.6 um of TopMetal1 from the source strap to the bottom edge; the ring, the replica's source, the MIM arrays and the mirror on Metal1 and a Metal5 bus |
+| VDD, IREF | the top edge, on CVDD's plate (TopMetal1) and on Metal2 from the end of the mirror's input bus |
+
+`mid`, `g1`, `g2`, `gr` and `midr` carry text labels (no pins) in the top cell, on a copy of the
+port shape they name, so the benches can probe them on the extracted netlist and under a fault.
+No g1 metal crosses or comes within 1 um of OUT metal, which `tests/test_driver_layout.py` checks
+with KLayout's connectivity, and the top cell's own TopMetal1 on OUT and VSS is nowhere narrower than
+25 mA needs at 15 mA/um. `make rings` runs the ring check on the driver too.
+
+The first drawn cell had k on the cell plane of 0.52 at slow_hot, far under the schematic's 1.22. In
+scratch runs (not kept) on its extracted netlist, shorting the wiring resistors of one net at a time,
+those of `g2` alone took k to 1.25 and those of VSS to 1.14, while those of OUT, `mid` and g1 did not
+help (g1's lowered it). A resistance between the cascode gate and its decoupling lets the stack
+oscillate, so the gate strap is now fed at both ends from a wide block, which took k to 0.87. ROUT
+then went from 250 to 200 ohm and CSTAB from 2 to 1.5 pF in the sizing script, which took k to 1.18
+at slow_hot and cost the schematic 0.6 dB of gain (the sizing study was run again with them).
+
 ### Testbench fixture and benches
 
 Every bench of the driver instantiates `fixture` from `benches/fixture.spice`: 50 ohm ports (port
@@ -251,8 +286,8 @@ port, a series inductor from the input port and a shunt capacitor at IN, the 50 
 the supply inductance at the VDD pin (`lsupply`, 0 by default, at Q = 10). Every inductor is an
 ideal L with 5 |X(2.5 GHz)| in parallel and every capacitor an ideal C with |X(2.5 GHz)| / 5 in
 series. The VDD pin's feed is a subcircuit of its own, `vdd_feed`, which the sp bench also uses at
-the cell's own pins. Until the layout exists, the driver is listed with `layout = ""`, so the
-sign-off judges every row on the schematic.
+the cell's own pins. The driver is listed with `parasitics = "rc"`, so the sign-off judges every
+row on its layout, extracted with wiring resistance, and `--schematic` runs a bench on the schematic.
 
 | bench | deck | analysis | figures |
 |---|---|---|---|
