@@ -16,8 +16,10 @@ let source = v(rfin) - 50 * i(v.xfix.vport1)
 let out = v(rfout)
 wrdata ac source out
 
-* 50 RF periods, the last 10 read; the step divides the 400 ps period
-tran 1p 20n 14n 1p
+* 50 RF periods, the last 10 read; the step divides the 400 ps period, and at this tolerance a 5 ps step
+* reads the gain as closely as 1 ps did at ngspice's default
+.options reltol=1e-4 klu
+tran 5p 20n 14n 5p
 linearize
 let source = v(rfin) - 50 * i(v.xfix.vport1)
 let out = v(rfout)

@@ -17,9 +17,9 @@ The coupling figures below come from ``signoff extract`` with ``parasitics = "rc
 cascode wf 4, nf 32, n 3, read with ``python -m beamlay.extracted``. Before the repair it was drawn
 at b47a2c5 for the 0.8 um wiring of that time; after it, at d97161b for 25 mA.
 
-Most findings concern the driver, its sizing script and its benches, which are not built yet. For
-those the table states the fix that the part must carry and names the row of ``signoff/pending``
-that stays open until it is built. Nothing in this table was covered by a run unless the run is
+Most findings concern the driver, its sizing script and its benches. Where a part was not built
+when a finding was written, the table states the fix that the part must carry and names the row of
+``signoff/pending`` that stays open until it is built. Nothing in this table was covered by a run unless the run is
 named.
 
 Findings
@@ -45,7 +45,7 @@ Findings
        over its saturation voltage at any corner. In the sizing run that wrote the committed
        ``blocks/driver/sizing.json`` the margins were 0.41 to 0.46 V for M1 and 0.30 to 0.34 V for
        M1R, with the middle node at 0.595 to 0.613 V. The quiescent bench prints the middle node
-       (``mid_v``). The p1db row is not built yet (``driver:spec:p1db``).
+       (``mid_v``), and the p1db row is judged on the extracted driver.
    * - DR2
      - serious
      - A width sized for the quiescent current caps the fundamental current near Iq, so 128 um
@@ -86,7 +86,7 @@ Findings
        ``signoff run signoff/driver.toml``. The unit tests
        ``test_middle_strips_are_contacted_and_joined_on_one_band`` and
        ``test_cascode_extracts_two_devices_on_one_middle_net`` (the kit's LVS deck finds one MID
-       net). LVS of the driver is not built yet (``beamlay:block:driver_layout``).
+       net). LVS of the driver passes in ``signoff run signoff/driver.toml``.
    * - DR6
      - serious
      - Halving Nf of M1 alone cannot be drawn in a stack that shares its diffusion.
@@ -344,7 +344,11 @@ Findings
        choice of 4 um fingers avoids. The k row on the extracted driver is pending
        (``driver:spec:k``). On the sized schematic at 46ce99d, ``signoff sim signoff/driver.toml
        sp --schematic --at coupling_ff=0,1,2`` took k on the cell plane from 1.44 to 1.40 (1 fF)
-       and 1.36 (2 fF) at fast_cold, and from 1.24 to 1.20 and 1.17 at slow_hot, the lowest corner. In exploratory extractions, not kept in the project, a G1 bar widened to
+       and 1.36 (2 fF) at fast_cold, and from 1.24 to 1.20 and 1.17 at slow_hot, the lowest corner.
+       The drawn driver at 0217b0f has 1.33 fF from OUT to g1 in its extraction, of which the stack
+       cell alone gives 1.23 fF, and ``tests/test_driver_layout.py`` holds every g1 metal 1 um or more
+       from OUT metal with none crossing it. k on the extracted driver is 1.31 at fast_cold and 1.15
+       at slow_hot. In exploratory extractions, not kept in the project, a G1 bar widened to
        1 um cut its Metal1 from 2.38 to 0.62 ohm but raised D to G1 to 1.07 fF, and one doubled on
        Metal2 raised it to 1.6 fF, so the bar stays narrow. A row whose drains were contacted over
        their top 0.8 um only, with its G1 bar 1 um further out, still kept 0.23 fF a row, which lies
@@ -353,9 +357,9 @@ Findings
      - serious
      - Inner nets are probed, and a planted fault reaches only nets labelled in the top cell.
      - Text labels on ``mid``, the M1 gate, the cascode gate and the replica gate of the top cell.
-     - The schematic names these nets ``mid``, ``g1``, ``g2`` and ``gr``, and the quiescent bench
-       probes ``mid``. The labels belong to the layout, which is not built yet
-       (``beamlay:block:driver_layout``).
+     - ``blocks/driver/layout.py`` labels ``mid``, ``g1``, ``g2``, ``gr`` and ``midr`` in the top
+       cell on a copy of the port shape each names, and ``tests/test_driver_layout.py`` checks the
+       names and layers. The compression and kick benches probe them on the extracted driver.
    * - DR25
      - minor
      - The guard ring took any clearance to what it encloses, and 0.0, 0.1 and 0.2 um built
@@ -383,8 +387,10 @@ Findings
        wf 2 nf 62 n 2 l 0.5, pmos wf 2 nf 2 n 1 with one gate end and pmos wf 1 nf 4 n 3 l 0.25.
        ``test_dummies_extract_with_every_terminal_on_the_source`` runs the kit's LVS extraction on
        two of them and finds every dummy on S, S, S and B. The mirror (``beamlay/mirror.py``) ends
-       its row in the same dummies, and its seven cases pass DRC and LVS. The replica that will
-       use the option is not built yet (``beamlay:block:driver_layout``).
+       its row in the same dummies, and its seven cases pass DRC and LVS. The cascode takes the same
+       option (``cascode(..., dummies=True)``), and the driver's replica uses it. DRC and LVS of the
+       replica as drawn (cascode nmos wf 6 nf 2 n 1 with dummies) and of cascode nmos wf 2 nf 16 n 2
+       with dummies pass.
    * - DR27
      - minor
      - RG CG is tight against 5 ns: 680 ohm and 6 pF give 4.1 ns, about 4.9 ns at wcs.
@@ -469,12 +475,13 @@ Findings
      - The sizing aimed at 5.5 dBm at slow_hot and chose Ropt 54.6 ohm, so the schematic's held
        P1dB there was 6.52 dBm and the layout had 1 dB left of its 5.5 dBm budget.
      - The sizing trade-off study (``blocks/driver/study.py``, ``doc/driver_sizing.md``) ran the
-       sizing script at targets of 5.5 to 7.5 dBm, and the script now aims at 7.0 dBm, the lowest
+       sizing script at targets of 5.5 to 7.5 dBm, and the script now aims at 6.5 dBm, the lowest
        target whose held P1dB at slow_hot reached 7.5 dBm with gain, k, Vds and Iq in. Ropt is
-       45.7 ohm and the stack Wf 6 um, Nf 45, n 2. The first pass of the script starts near the
-       sized values, because a lossless start refused targets over 6 dBm at step 8.
-     - The study's run at 5fec1e3: 8.00 dBm at slow_hot (8.59 typical, 8.64 fast_cold). The
-       layout's side-by-side figures are not run yet (pending rows of the driver's layout).
+       46.5 ohm and the stack Wf 6 um, Nf 45, n 2. The first pass of the script starts near the
+       sized values, because a lossless start refused targets over 6 dBm at step 8. ROUT went to
+       200 ohm and CSTAB to 1.5 pF with the layout, for k.
+     - The study's run at 0217b0f: 7.54 dBm at slow_hot (8.13 typical, 8.18 fast_cold). The README
+       gives the extracted driver's figures beside the schematic's.
    * - DR35
      - minor
      - Iq spreads more than the 40 fixed samples show, mostly through the replica's two fingers.
@@ -482,18 +489,20 @@ Findings
        others. Two fingers stay, because their 40 samples all stay under 9.5 mA at the least
        current. Larger replicas narrow the spread less than their area promises, because each
        instance's length offset and the mirror do not shrink with them.
-     - The study's run at 5fec1e3: sigma 0.308 mA over the 40 and 0.395 mA over the 200, largest
+     - The study's run at 0217b0f: sigma 0.308 mA over the 40 and 0.395 mA over the 200, largest
        9.33 and 10.03 mA. ``tests/test_driver_study.py`` holds the 200 samples' sigma within 30 %
-       of a Pelgrom estimate (0.375 mA). The extracted netlist's own mismatch is not run yet.
+       of a Pelgrom estimate (0.375 mA). The README gives the extracted driver's 40 samples.
    * - DR36
      - minor
      - Flatness missed its 0.5 dB stretch row at typical and slow_hot.
      - The input network, not the cell or the output network, sets the slope (the gain from IN to
-       the output port varies by 0.035 dB over the band). Step 8 of the sizing script now takes
+       the output port varies by 0.04 dB over the band). Step 8 of the sizing script now takes
        the flattest |S21| among input networks whose worst S11 at typical stays under -15.1 dB.
-     - The sp bench in the study's run at 5fec1e3: 0.451, 0.495 and 0.383 dB (typical, slow_hot,
-       fast_cold), against 0.510, 0.551 and 0.446 dB with the lowest-S11 network, and S11 at fast_cold -13.2 dB against -15.7 dB.
-       ``tests/test_driver_sizing.py`` holds the design's flatness within 0.01 dB of the sp bench.
+     - The sp bench in the study's run at 0217b0f: 0.418, 0.477 and 0.336 dB (typical, slow_hot,
+       fast_cold), against 0.486, 0.525 and 0.434 dB with the lowest-S11 network, and S11 at
+       fast_cold -12.8 dB against -16.8 dB. ``tests/test_driver_sizing.py`` holds the design's
+       flatness within 0.01 dB of the sp bench. On the extracted driver it is 0.53 to 0.70 dB, over
+       the stretch row.
 
 Second reading of the plan
 --------------------------

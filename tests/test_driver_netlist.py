@@ -375,7 +375,7 @@ def test_gui_opens_the_schematic_with_the_sizes(monkeypatch):
     assert options["env"]["XSCHEM_USER_LIBRARY_PATH"] == str(ROOT / "blocks")
 
 
-def test_driver_is_built_by_make_but_not_signed_off():
+def test_driver_is_built_by_make_and_its_layout_ring_checked():
     makefile = (ROOT / "Makefile").read_text().splitlines()
-    assert "BLOCKS := bias_mirror" in makefile
+    assert "driver" in next(line for line in makefile if line.startswith("BLOCKS :=")).split()
     assert "driver" in next(line for line in makefile if line.startswith("all:")).split()

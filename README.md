@@ -278,6 +278,43 @@ oscillate, so the gate strap is now fed at both ends from a wide block, which to
 then went from 250 to 200 ohm and CSTAB from 2 to 1.5 pF in the sizing script, which took k to 1.18
 at slow_hot and cost the schematic 0.6 dB of gain (the sizing study was run again with them).
 
+At 0217b0f, `signoff sim signoff/driver.toml BENCH` gave these figures of the extracted driver, and
+the same with `--schematic` those of the schematic. k is the worse of both planes and every supply
+inductance, and the other sp figures are through the fixture at 0 nH. The fixture's match is step 8's,
+chosen on the schematic at typical; it was not chosen again on the extracted cell. A scratch run on the
+first drawn cell, not kept, chose it there and lost gain by it (9.27 against 9.77 dB at fast_cold).
+
+| row | typical, schematic | typical, extracted | slow_hot, schematic | slow_hot, extracted | fast_cold, schematic | fast_cold, extracted |
+|---|---|---|---|---|---|---|
+| gain (dB) | 12.84 | 10.76 | 12.65 | 10.32 | 12.60 | 10.79 |
+| S11 max (dB) | -15.11 | -13.83 | -17.12 | -11.96 | -12.76 | -16.99 |
+| k, worse plane | 1.667 | 1.195 | 1.555 | 1.154 | 1.679 | 1.312 |
+| |delta| max | 0.984 | 0.985 | 0.983 | 0.984 | 0.986 | 0.986 |
+| flatness (dB) | 0.418 | 0.629 | 0.477 | 0.701 | 0.336 | 0.532 |
+| .ac against transient (dB) | 0.0034 | 0.0068 | 0.0026 | 0.0081 | 0.0026 | 0.0061 |
+| P1dB (dBm) | 8.13 | 7.40 | 7.54 | 6.90 | 8.18 | 7.39 |
+| worst Vds at P1dB (V) | 1.207 | 1.091 | 1.147 | 1.039 | 1.231 | 1.108 |
+| PAE (%) | 29.4 | 26.2 | 27.8 | 24.6 | 28.8 | 25.8 |
+| decay ratio | 0.0033 | - | 0.0075 | - | 0.0044 | - |
+| Iq (mA) | 8.645 | 8.416 | 8.652 | 8.445 | 8.754 | 8.505 |
+
+The extracted driver loses 1.8 to 2.3 dB of gain, of which the stack's own extraction takes most
+(the held drive of `benches/stack_timing.py` lost 2.1 dB with the extracted stack alone). P1dB
+falls by 0.6 to 0.8 dB and stays 1.4 dB over the layout's 5.5 dBm budget at slow_hot. Flatness
+misses its stretch row after extraction. The drawn cell's area is 19,575 um2 of the 20,000 um2
+stretch row, and its MIM 8,312 um2, which `tests/test_cases.py` adds to the case list's MIM under
+rule MIM.gR (86,282 um2 of 174,800 um2). `signoff extract` with `parasitics = "rc"` gives 1.33 fF from
+OUT to g1, over the 1 fF the plan asked for; the stack cell alone gives 1.23 fF of it, between its
+drain strips and the gate bars of its own rows, so the driver's wiring adds 0.1 fF.
+
+Over the 40 mismatch samples at typical, Iq has a sigma of 0.271 mA on the extracted netlist (largest
+8.94 mA, sample 14) and 0.308 mA on the schematic (largest 9.33 mA, sample 20). The extracted
+netlist lists each of the stack's 180 fingers as a device, and the kit draws a threshold, a current
+factor and a width and a length offset for each, so the stack's share of the spread averages over
+its fingers. On the schematic the stack is one instance with `m = 2`, which draws one length offset
+for all 540 um of it. On silicon every finger's edges vary on their own, so the extracted figure is
+the one that describes the silicon, as far as the kit's mismatch model describes local variation.
+
 ### Testbench fixture and benches
 
 Every bench of the driver instantiates `fixture` from `benches/fixture.spice`: 50 ohm ports (port
@@ -293,7 +330,7 @@ row on its layout, extracted with wiring resistance, and `--schematic` runs a be
 |---|---|---|---|
 | quiescent | `benches/quiescent.spice` | operating point | `iq_ma`, every DC current of the bench's 1.2 V sources (the choke's and the VDD pin's, so the mirror's reference branch is in), and `mid_v`, the middle node |
 | sp | `benches/sp.spice` | .sp from 0.1 to 10 GHz at 40 points a decade and from 2.4 to 2.6 GHz in 10 MHz steps, on two planes, at 0, 0.4 and 1 nH at the VDD pin | `gain_db`, `s11_max_db`, `flatness_db`, `k_min`, `delta_max` |
-| smallsignal | `benches/smallsignal.spice` | .ac at 2.5 GHz, and a -30 dBm transient of 20 ns at 1 ps | `gain_ac_db`, `gain_tran_db`, `gain_error_db` |
+| smallsignal | `benches/smallsignal.spice` | .ac at 2.5 GHz, and a -30 dBm transient of 20 ns at 5 ps and reltol 1e-4 | `gain_ac_db`, `gain_tran_db`, `gain_error_db` |
 | compression | `beamlay/compression.py` with `benches/stepped.spice` and `benches/held.spice` | a stepped-drive transient, then held drives of 40 ns at 10 ps, at 0 nH | `p1db_dbm`, `vds_max_v` and each device's `vds_m1_v` and the like, `pae_pct`, and `small_signal_gain_db`, `p1db_in_dbm` and the drive, powers and currents of the PAE |
 | kick | `beamlay/kick.py` with `benches/stepped.spice` and `benches/kick.spice` | the stepped sweep, then a held drive with a 1 ns, 1 mA pulse into the M1 gate, `mid` and OUT in turn, at 0 and 1 nH | `decay_ratio`, the ratio of each node and inductance, and the period check's figures |
 
@@ -317,7 +354,7 @@ signoff sim signoff/driver.toml sp --schematic --at coupling_ff=0,1,2
 The smallsignal bench drives port 1 with a 20 mV sine, which is -30 dBm available from 50 ohm. Its
 post step, `python -m beamlay.rf smallsignal`, takes the source's open-circuit voltage as
 `v(rfin) - 50 i(vport1)` and the fundamental at RFOUT from a DFT over the last 10 periods, which
-divide into the 1 ps step exactly. The transducer gain is 2 |V(RFOUT)| / |Vs| both from .ac and from
+divide into the 5 ps step exactly. The transducer gain is 2 |V(RFOUT)| / |Vs| both from .ac and from
 the transient. The post step refuses a waveform whose last 5 periods differ from the 5 before them
 by more than 0.02 dB, because such a run has not settled.
 
@@ -424,8 +461,12 @@ halves M1, M2 and, through the unchanged replica, the stack's current. At 579a16
 bench held the patched schematic's P1dB at 8.19, 6.90 and 8.57 dBm (typical, slow_hot, fast_cold),
 1.1 dB under the unpatched driver at slow_hot, with 2.6 to 2.8 dB less small-signal gain. The
 narrower stack still reaches the drain swing that Ropt sets, at 1.7 to 2.5 dB more drive, so P1dB
-stays over its 4 dBm row, and the fault has no `[[fault]]` entry. It stays in `signoff/pending` with
-these figures.
+stays over its 4 dBm row, and the fault has no `[[fault]]` entry. Now that the driver is drawn, the
+patched `make driver` stops: the halved stack would put 1.14 mA on each diffusion strip at its 25 mA,
+against the 0.6 mA that a Metal2 drain strip carries, and the cascode refuses it, so the fault cannot
+be built on the layout either. It stays in `signoff/pending` with these figures.
+`tests/faults/double_mirror_ratio.patch` is judged on the extracted driver: at 0217b0f its Iq came to
+15.90, 15.96 and 15.98 mA, over the 12 mA row, with the mirror drawn in three rows.
 
 The layout will run these benches on an extracted netlist whose M1 and M2 are 180 finger devices.
 The case list holds the sized stack (`cascode_nmos_wf6_nf45_n2_l0p13_i25`, extracted with
