@@ -295,8 +295,13 @@ first drawn cell, not kept, chose it there and lost gain by it (9.27 against 9.7
 | P1dB (dBm) | 8.13 | 7.40 | 7.54 | 6.90 | 8.18 | 7.39 |
 | worst Vds at P1dB (V) | 1.207 | 1.091 | 1.147 | 1.039 | 1.231 | 1.108 |
 | PAE (%) | 29.4 | 26.2 | 27.8 | 24.6 | 28.8 | 25.8 |
-| decay ratio | 0.0033 | - | 0.0075 | - | 0.0044 | - |
+| decay ratio | 0.0033 | 0.0083 | 0.0075 | 0.0095 | 0.0044 | 0.0117 |
 | Iq (mA) | 8.645 | 8.416 | 8.652 | 8.445 | 8.754 | 8.505 |
+
+The kick's worst node on the extracted driver is OUT at every corner. Its period check's largest
+one-period figure is 7.4e-4 at typical, 6.7e-4 at slow_hot and 5.0e-4 at fast_cold (two periods
+apart 4.6e-4 to 4.9e-4), against at most 3.4e-4 on the schematic, so the numerical floor of the
+extracted cell at reltol 3e-5 leaves less than a factor of 1.4 under the 1e-3 that fails a run.
 
 The extracted driver loses 1.8 to 2.3 dB of gain, of which the stack's own extraction takes most
 (the held drive of `benches/stack_timing.py` lost 2.1 dB with the extracted stack alone). P1dB
@@ -358,22 +363,21 @@ divide into the 5 ps step exactly. The transducer gain is 2 |V(RFOUT)| / |Vs| bo
 the transient. The post step refuses a waveform whose last 5 periods differ from the 5 before them
 by more than 0.02 dB, because such a run has not settled.
 
-At 9d51482, `signoff sim signoff/driver.toml sp --schematic` and the same command for smallsignal
-gave these figures of the schematic. k and |delta| are the worst over 0, 0.4 and 1 nH, which differ
-by at most 0.001, and the other figures are through the fixture at 0 nH.
+At 0217b0f, `signoff sim signoff/driver.toml sp --schematic` and the same command for smallsignal
+gave these figures of the schematic. k and |delta| are the worst over 0, 0.4 and 1 nH, and the other
+figures are through the fixture at 0 nH. The layout's section above gives the extracted cell's.
 
 | corner | \|S21\| (dB) | S11 max (dB) | flatness (dB) | k, cell | k, fixture | \|delta\|, cell | \|delta\|, fixture | .ac against transient (dB) |
 |---|---|---|---|---|---|---|---|---|
-| typical | 13.48 | -15.11 | 0.451 | 1.295 | 3.17 | 0.666 | 0.984 | 0.004 |
-| slow_hot | 13.20 | -16.42 | 0.495 | 1.222 | 3.00 | 0.674 | 0.983 | 0.003 |
-| fast_cold | 13.35 | -13.22 | 0.383 | 1.425 | 3.42 | 0.659 | 0.985 | 0.003 |
+| typical | 12.84 | -15.11 | 0.418 | 1.667 | 4.13 | 0.638 | 0.984 | 0.003 |
+| slow_hot | 12.65 | -17.12 | 0.477 | 1.555 | 3.89 | 0.648 | 0.983 | 0.003 |
+| fast_cold | 12.60 | -12.76 | 0.336 | 1.679 | 4.47 | 0.628 | 0.986 | 0.003 |
 
-Flatness meets its 0.5 dB stretch row at every corner since step 8 of the sizing takes the flattest
-input match (`doc/driver_sizing.md`), with 0.005 dB to spare at slow_hot. At 46ce99d, with the
-sizing at 5.5 dBm and the lowest-S11 match, it was 0.506, 0.556 and 0.433 dB. On the fixture plane
-|delta| peaks at 0.1 GHz, where both DC-blocked ports reflect nearly all their power (DR34). With
-`coupling_ff` at 1 and 2 fF, k on the cell plane fell to 1.38 and 1.34 at fast_cold and to 1.18 and
-1.14 at slow_hot, and with 2 fF flatness at slow_hot rose to 0.505 dB.
+Flatness meets its 0.5 dB stretch row on the schematic at every corner since step 8 of the sizing
+takes the flattest input match (`doc/driver_sizing.md`). At 46ce99d, with the sizing at 5.5 dBm and
+the lowest-S11 match, it was 0.506, 0.556 and 0.433 dB. On the fixture plane |delta| peaks at
+0.1 GHz, where both DC-blocked ports reflect nearly all their power (DR34). With `coupling_ff` at 1
+and 2 fF, k on the cell plane fell to 1.67 and 1.66 at fast_cold and to 1.51 and 1.46 at slow_hot.
 
 ### Compression and kick benches
 
@@ -433,27 +437,26 @@ signoff sim signoff/driver.toml compression --schematic --corner slow_hot --at r
 signoff sim signoff/driver.toml kick --schematic --corner slow_hot --at compare=1
 ```
 
-At 9d51482, `signoff sim signoff/driver.toml compression --schematic` and the same command for kick
+At 0217b0f, `signoff sim signoff/driver.toml compression --schematic` and the same command for kick
 gave these figures of the schematic. The stepped sweep's figure is the output power at its own 1 dB
 point, from the line that the bench writes to its log. The largest Vds is M2's at every corner, and
 PAE is taken at the first held drive over P1dB.
 
 | corner | P1dB, held (dBm) | stepped sweep (dBm) | small-signal gain (dB) | Vds M1, M2, M1R, M2R (V) | Vds MP1, MP2 (V) | PAE (%) | kick drive (dBm) | decay ratio, worst |
 |---|---|---|---|---|---|---|---|---|
-| typical | 8.59 | 8.40 | 13.46 | 0.893, 1.210, 0.510, 0.087 | 0.623, 0.660 | 32.9 | -3.56 | 0.0063 (OUT, 0 nH) |
-| slow_hot | 8.00 | 7.79 | 13.17 | 0.889, 1.153, 0.504, 0.090 | 0.653, 0.655 | 30.8 | -3.89 | 0.0074 (M1 gate, 0 nH) |
-| fast_cold | 8.64 | 8.42 | 13.34 | 0.905, 1.228, 0.501, 0.070 | 0.574, 0.679 | 32.4 | -3.41 | 0.0062 (OUT, 1 nH) |
+| typical | 8.13 | 7.93 | 12.82 | 0.895, 1.207, 0.511, 0.090 | 0.623, 0.659 | 29.4 | -3.39 | 0.0033 (M1 gate, 0 nH) |
+| slow_hot | 7.54 | 7.33 | 12.63 | 0.889, 1.147, 0.505, 0.092 | 0.653, 0.654 | 27.8 | -3.80 | 0.0075 (M1 gate, 0 nH) |
+| fast_cold | 8.18 | 7.94 | 12.58 | 0.908, 1.231, 0.501, 0.074 | 0.574, 0.679 | 28.8 | -3.14 | 0.0044 (OUT, 0 nH) |
 
-The decay ratio at each node (M1 gate, `mid`, OUT) was 0.0033, 0.00021 and 0.0063 at 0 nH and 0.0033,
-0.00021 and 0.0019 at 1 nH at typical, 0.0074, 0.00064 and 0.0032 and then 0.0074, 0.00051 and 0.0037
-at slow_hot, and 0.0015, 0.000094 and 0.00085 and then 0.0015, 0.00080 and 0.0062 at fast_cold. The
-period check's largest one-period figure over the three nodes and both inductances was 3.3e-5 at
-typical, 1.2e-4 at slow_hot and 3.0e-4 at fast_cold, and the largest two-period figure 6.9e-5, 1.1e-4
-and 3.4e-4, so the floor at 10 ps and reltol 3e-5 lies under 3.4e-4. `--at refine=1,2` at slow_hot gave
-P1dB of 7.998 and 7.985 dBm (0.013 dB apart) and the same largest Vds to 0.5 mV. At fb001e9, on the
-sizing at 5.5 dBm, `--at compare=1`
-at slow_hot gave a decay ratio of 0.00590 with the continuation from a run of its own and 0.00597
-from the repeated period. The two continuations differed by at most 7.5e-5 of the residual's early
+The decay ratio at each node (M1 gate, `mid`, OUT) was 0.0033, 0.00022 and 0.0019 at 0 nH and 0.0033,
+0.00021 and 0.0019 at 1 nH at typical, 0.0075, 0.00043 and 0.0034 and then 0.0075, 0.00043 and 0.0035
+at slow_hot, and 0.0015, 0.0013 and 0.0044 and then 0.0015, 0.00014 and 0.0014 at fast_cold. The
+period check's largest one-period figure over the three nodes and both inductances was 3.4e-5 at
+typical, 5.2e-5 at slow_hot and 3.4e-4 at fast_cold, and the largest two-period figure 7.2e-5, 1.1e-4
+and 3.1e-4. `--at refine=1,2` at slow_hot gave P1dB of 7.537 and 7.524 dBm (0.013 dB apart) and the
+largest Vds to 2 mV. At fb001e9, on the sizing at 5.5 dBm, `--at compare=1` at slow_hot gave a
+decay ratio of 0.00590 with the continuation from a run of its own and 0.00597 from the repeated
+period. The two continuations differed by at most 7.5e-5 of the residual's early
 peak over 20 to 22 ns, so the bench relies on the repeated period and saves the undisturbed run.
 
 `tests/faults/halve_cs_fingers.patch` halves the stack's `nf` in `sizing.json` (45 to 22), which
