@@ -490,8 +490,16 @@ kick bench (the sweep and six runs) to about 9.5 minutes, against 4 and 5 minute
 budgets, so on 2 cores the two benches alone would take about 25 minutes of the sign-off's 35. The
 same held drive also lost 2.1 dB of gain to the extracted stack (9.64 against 11.73 dB at -5.2 dBm
 in on the earlier sizing, 10.43 against 12.51 dB at 9d51482), which the layout and the fixture's
-match will have to answer for. In scratch runs of this held drive on the earlier sizing, not kept, the default solver took 148 s against 58 s with KLU while other runs shared the
-machine, and the output power and every Vds agreed to 0.1 mV and 0.001 dB.
+match will have to answer for. In scratch runs of this held drive on the earlier sizing, not kept,
+the default solver took 148 s against 58 s with KLU while other runs shared the machine, and the
+output power and every Vds agreed to 0.1 mV and 0.001 dB.
+
+On the whole extracted driver the benches take longer still. `.ci/run` on a clean clone of c39bfce,
+held to two cores with `taskset -c 0,1`, took 53.5 minutes: 6.9 minutes of unit tests and 45.5
+minutes for the specification's benches, which is over the plan's 35 minutes for the sign-off but
+inside the 60 minutes of CI. On 8 cores, run one at a time, the compression bench took 15 minutes of
+wall time for its three corners (26.5 minutes of processor time) and the kick bench 23 minutes (48
+minutes).
 
 Both commands exit with 1 and print no figure when ngspice fails or a table is missing, empty,
 garbled or ends early, when the drives never compress by 1 dB up to +4 dBm or the lowest is already
