@@ -497,7 +497,7 @@ output power and every Vds agreed to 0.1 mV and 0.001 dB.
 On the whole extracted driver the benches take longer still. `.ci/run` on a clean clone of c39bfce,
 held to two cores with `taskset -c 0,1`, took 53.5 minutes: 6.9 minutes of unit tests and 45.5
 minutes for the specification's benches, which is over the plan's 35 minutes for the sign-off but
-inside the 60 minutes of CI. On 8 cores, run one at a time, the compression bench took 15 minutes of
+inside the 60 minutes of CI. On 8 cores shared with other runs, the compression bench took 15 minutes of
 wall time for its three corners (26.5 minutes of processor time) and the kick bench 23 minutes (48
 minutes).
 
