@@ -9,10 +9,7 @@ from beamlay.route import um
 def check(kind, wf, nf, n, l1, l2, dummies=False):
     mos.check(kind, wf, nf, n, l1)
     mos.check_length("l2", l2, tech.quantity("nmos_minL"), tech.quantity("nmos_maxL"))
-    if not isinstance(dummies, bool):
-        raise ValueError(f"dummies must be True or False, not {dummies!r}")
-    if dummies and nf % 2:
-        raise ValueError(f"dummies need an even nf, so that both ends of every row are sources; nf = {nf}")
+    mos.check_dummies(nf, dummies)
 
 
 def default_name(kind, wf, nf, n, l1, l2, current=mos.SMALL_CURRENT, dummies=False):

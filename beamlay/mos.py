@@ -734,12 +734,16 @@ def finish(cell, kind, plan, drawn, gate_sides, wiring):
     return gates
 
 
-def check_options(nf, ends, dummies):
-    check_count("ends", ends, 1, 2)
+def check_dummies(nf, dummies):
     if not isinstance(dummies, bool):
         raise ValueError(f"dummies must be True or False, not {dummies!r}")
     if dummies and nf % 2:
         raise ValueError(f"dummies need an even nf, so that both ends of every row are sources; nf = {nf}")
+
+
+def check_options(nf, ends, dummies):
+    check_count("ends", ends, 1, 2)
+    check_dummies(nf, dummies)
 
 
 def current_name(current):

@@ -20,8 +20,9 @@ def load_block():
     return module
 
 
-def source_findings(text):
-    """Imports other than beamlay and the standard library, and calls that draw by themselves."""
+def source_findings(text, allowed=()):
+    """Imports other than beamlay, the standard library and the modules allowed, and calls that draw by
+    themselves."""
     findings = []
     for node in ast.walk(ast.parse(text)):
         if isinstance(node, ast.Import):
@@ -32,7 +33,7 @@ def source_findings(text):
             names = []
         for name in names:
             root = name.split(".")[0]
-            if root != "beamlay" and root not in sys.stdlib_module_names:
+            if root != "beamlay" and root not in sys.stdlib_module_names and name not in allowed:
                 findings.append(f"imports {name}")
         if isinstance(node, ast.Call) and isinstance(node.func, ast.Attribute) and node.func.attr in DRAWING:
             findings.append(f"calls {node.func.attr} on line {node.lineno}")

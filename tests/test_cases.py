@@ -105,7 +105,7 @@ def driver_mim():
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     layout = tech.new_layout()
-    return mim_area(module.driver(layout, module.load()))
+    return mim_area(module.driver(layout, module.schematic.load()))
 
 
 def test_the_cases_and_the_driver_stay_under_the_chip_budget():

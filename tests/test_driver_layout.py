@@ -1,19 +1,15 @@
-import ast
 import importlib.util
 import json
-import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from beamlay import cascode, rings, route, tech
+from tests import test_bias_mirror_layout as bias_mirror_layout
 from tests.test_current import net_shapes
 
 BLOCK = Path(__file__).resolve().parent.parent / "blocks" / "driver"
-
-# calls that would put shapes or instances into a cell without a library function
-DRAWING = {"shapes", "insert", "insert_cell", "copy_tree", "move_tree", "fill_region", "flatten"}
 
 # the stack's average current at P1dB is drawn for, and TopMetal1's density, section 2.15 of the
 # SG13G2 Process Specification
@@ -28,24 +24,12 @@ def load_block():
     return module
 
 
+# the driver places the bias mirror block and reads its sizes through the netlist step's checks
+ALLOWED = ("blocks.bias_mirror.layout", "blocks.driver.netlist")
+
+
 def source_findings(text):
-    """Imports other than beamlay, the bias mirror block and the standard library, and calls that draw by
-    themselves."""
-    findings = []
-    for node in ast.walk(ast.parse(text)):
-        if isinstance(node, ast.Import):
-            names = [alias.name for alias in node.names]
-        elif isinstance(node, ast.ImportFrom):
-            names = [node.module or ""]
-        else:
-            names = []
-        for name in names:
-            if name.split(".")[0] != "beamlay" and name != "blocks.bias_mirror.layout" and \
-                    name.split(".")[0] not in sys.stdlib_module_names:
-                findings.append(f"imports {name}")
-        if isinstance(node, ast.Call) and isinstance(node.func, ast.Attribute) and node.func.attr in DRAWING:
-            findings.append(f"calls {node.func.attr} on line {node.lineno}")
-    return findings
+    return bias_mirror_layout.source_findings(text, ALLOWED)
 
 
 def test_layout_script_draws_nothing_itself():
@@ -158,9 +142,9 @@ def test_out_and_vss_wires_carry_the_stack_current(top, nets, net):
 
 @pytest.mark.parametrize("text, message", [
     (None, "cannot read it"),
-    ("", "cannot read it"),
-    ("{", "cannot read it"),
-    ("[]", "not a JSON object"),
+    ("", "is empty"),
+    ("{", "is not valid JSON"),
+    ("[]", "not an object"),
 ])
 def test_a_missing_or_garbled_sizing_file_writes_no_gds(tmp_path, capsys, text, message):
     path = tmp_path / "sizing.json"
@@ -180,7 +164,7 @@ def test_a_missing_field_is_named(tmp_path, capsys, section, field):
     path = tmp_path / "sizing.json"
     path.write_text(json.dumps(sizes))
     assert load_block().main(["--out", str(tmp_path / "out"), "--sizing", str(path)]) == 1
-    assert f"{section}.{field}" in capsys.readouterr().err
+    assert f"{section} has no key '{field}'" in capsys.readouterr().err
     assert not (tmp_path / "out" / "gds" / "driver.gds").exists()
 
 

@@ -1,24 +1,19 @@
 """Layout of driver: the band 7 cascode driver, drawn whole from library calls at the sizes of sizing.json."""
 
 import argparse
-import json
 import sys
 from pathlib import Path
 
 from beamlay import cascode, decap, guard, rcnet, route, tech
 from blocks.bias_mirror.layout import bias_mirror
-
-HERE = Path(__file__).resolve().parent
-
-SIZING = HERE / "sizing.json"
+import blocks.driver.netlist as schematic
 
 # spaces between the parts, in um
 GAP = 5.0
 TIE = 3.0
 WIRE = 0.5
 WIDE = 2.0
-FEED = 2.0
-# heights of the wires from RSTAB and RB to the M1 gate strap over the stack's bottom edge
+# height of the feed from RSTAB to the M1 gate strap over the stack's bottom edge
 GATE_FEED = 4.0
 RC_GAP = 3.0
 ROW_GAP = 9.0
@@ -29,31 +24,6 @@ CG_TAP = 0.1
 
 class LayoutError(Exception):
     pass
-
-
-def load(path=SIZING):
-    """The sizes, with every field the layout reads, or a message naming the file and the field."""
-    path = Path(path)
-    try:
-        sizes = json.loads(path.read_text())
-    except (OSError, ValueError) as error:
-        raise LayoutError(f"{path}: cannot read it: {error}") from None
-    if not isinstance(sizes, dict):
-        raise LayoutError(f"{path}: not a JSON object")
-    fields = {"stack": ("kind", "wf", "nf", "n", "l1", "l2", "current"),
-              "replica": ("kind", "wf", "nf", "n", "l1", "l2"),
-              "mirror": ("kind", "wf", "nf", "l", "m", "k")}
-    for section, names in fields.items():
-        for name in names:
-            if not isinstance(sizes.get(section), dict) or name not in sizes[section]:
-                raise LayoutError(f"{path}: no field {section}.{name}")
-    for group, names in (("resistors", ("RB", "RSTAB", "RG", "ROUT")),
-                         ("capacitors", ("CIN", "CSTAB", "CGR", "CG", "CVDD"))):
-        for name in names:
-            part = sizes.get(group, {}).get(name) if isinstance(sizes.get(group), dict) else None
-            if not isinstance(part, dict) or not all(key in part for key in ("w", "l")):
-                raise LayoutError(f"{path}: no field {group}.{name}.w or .l")
-    return sizes
 
 
 def edges(instance):
@@ -146,14 +116,12 @@ def driver(layout, sizes):
     pin_vss = route.box(dbu(source.left) - 2.0, ring_bottom, dbu(source.right), dbu(source.bottom) + 2.0)
     route.rect(top, "TopMetal1", pin_vss)
 
-    # The M1 gate strap is doubled on Metal2 and Metal3 beside it, so that the feed reaches every row's
-    # gate bar through a fraction of an ohm.
+    # The M1 gate strap is doubled on Metal2 beside it, so that the feed reaches every row's gate bar
+    # through a fraction of an ohm.
     _, gate_strap = port(stack, "G1")
-    _, middle = port(stack, "MID")
     strap = (dbu(gate_strap.left) - 1.1, dbu(gate_strap.bottom), dbu(gate_strap.right), dbu(gate_strap.top))
     route.rect(top, "Metal2", route.box(*strap))
     route.cuts(top, "Via1", gate_strap, enclosure=(tech.rule("V1.c1"), tech.rule("V1.c")))
-    strap3 = (strap[0], strap[1], dbu(middle.left) - 0.3, strap[3])
 
     # the g1 side: RSTAB with CSTAB across it, turned so that both its ends face the ring, and CIN
     net = rcnet.rcnet(layout, resistors["RSTAB"]["w"], resistors["RSTAB"]["l"],
@@ -168,9 +136,7 @@ def driver(layout, sizes):
     blocking = decap.decap(layout, capacitors["CIN"]["w"], capacitors["CIN"]["l"], 1, 1)
     network_left = edges(network)[0]
     cin = route.place(top, blocking, network_left - GAP - blocking.dbbox().right, feed_y)
-    _, net_plus = port(network, "A")
     _, cin_plus = port(cin, "PLUS")
-    _, cin_minus = port(cin, "MINUS")
     span = (max(dbu(cin_plus.bottom), edges(network)[1]) + 2.0, min(dbu(cin_plus.top), edges(network)[3]) - 2.0)
     landing = (edges(cin)[2] + 1.2, span[0], network_left - 1.2, span[1])
     route.rect(top, "TopMetal1", route.box(landing[0], span[0], network_left + 2.0, span[1]))
@@ -257,7 +223,6 @@ def driver(layout, sizes):
     for end in gate_ends:
         gate_via(top, end)
         route.rect(top, "Metal2", route.box(end[0], end[1], block_left + 0.1, end[3]))
-    gate2_y = (gate_ends[0][1] + gate_ends[0][3]) / 2
     _, replica_cascode = port(replica, "G2")
     replica_y = center(replica_cascode)[1]
     gate_via(top, (dbu(replica_cascode.right) - 1.0, dbu(replica_cascode.bottom), dbu(replica_cascode.right),
@@ -341,13 +306,13 @@ def driver(layout, sizes):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build")
-    parser.add_argument("--sizing", default=SIZING, type=Path)
+    parser.add_argument("--sizing", default=schematic.SIZING, type=Path)
     args = parser.parse_args(argv)
     try:
-        sizes = load(args.sizing)
+        sizes = schematic.load(args.sizing)
         layout = tech.new_layout()
         cell = driver(layout, sizes)
-    except (LayoutError, ValueError) as error:
+    except (schematic.SizingError, LayoutError, ValueError) as error:
         print(f"driver layout: {error}", file=sys.stderr)
         return 1
     gds = Path(args.out) / "gds"

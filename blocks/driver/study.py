@@ -13,14 +13,12 @@ import sys
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
-import klayout.db as db
-
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from beamlay import cascode, mirror, mos, ngspice, rf  # noqa: E402
+from beamlay import cascode, mirror, mos, ngspice, rf, tech  # noqa: E402
 from blocks.driver import netlist as schematic  # noqa: E402
 from blocks.driver import sizing  # noqa: E402
 
@@ -314,22 +312,22 @@ def size(folder, corners, rows, target, finger_width=None, replica_fingers=sizin
     return sizes, steps[5]["options"]
 
 
-def drawn_area(stack, current=None):
-    """Area in um2 of the bounding box of the stack as cascode() draws it."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = cascode.cascode(layout, stack["kind"], stack["wf"], stack["nf"], stack["n"], stack["l1"], stack["l2"],
-                           current if current is not None else stack.get("current", 1.0))
-    box = cell.bbox()
-    return box.width() * box.height() * layout.dbu ** 2
+def bounding_area(draw, *arguments):
+    """Area in um2 of the bounding box of the cell that draw(layout, *arguments) makes."""
+    layout = tech.new_layout()
+    box = draw(layout, *arguments).dbbox()
+    return box.width() * box.height()
+
+
+def drawn_area(stack, current):
+    """Area of the stack as cascode() draws it for current mA."""
+    return bounding_area(cascode.cascode, stack["kind"], stack["wf"], stack["nf"], stack["n"], stack["l1"],
+                         stack["l2"], current)
 
 
 def mirror_area(section):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = mirror.mirror(layout, section["kind"], section["wf"], section["nf"], section["l"], section["m"], section["k"])
-    box = cell.bbox()
-    return box.width() * box.height() * layout.dbu ** 2
+    return bounding_area(mirror.mirror, section["kind"], section["wf"], section["nf"], section["l"], section["m"],
+                         section["k"])
 
 
 def target_point(folder, corners, rows, target):
@@ -358,7 +356,7 @@ def finger_point(folder, corners, rows, target, wf, replica_fingers):
     own = option_of(options, wf)
     return {"wf": wf, "nf": stack["nf"], "n": stack["n"], "replica_fingers": replica_fingers, "sizes": sizes,
             "gate_ohm": gate, "corner_ghz": own["corner_ghz"], "fmax_ghz": own["fmax_ghz"],
-            "devices": 2 * stack["nf"] * stack["n"], "area_um2": drawn_area(stack), **evaluate(folder, sizes, corners)}
+            "devices": 2 * stack["nf"] * stack["n"], "area_um2": drawn_area(stack, stack["current"]), **evaluate(folder, sizes, corners)}
 
 
 def flatness_rows(folder, sizes, corners):
@@ -477,7 +475,7 @@ def chosen_finger(point):
     return {"wf": stack["wf"], "nf": stack["nf"], "n": stack["n"], "replica_fingers": point["sizes"]["replica"]["nf"],
             "gate_ohm": gate,
             "corner_ghz": found["gate_corner_ghz"], "fmax_ghz": found["fmax_ghz"], "devices": 2 * stack["nf"] * stack["n"],
-            "area_um2": drawn_area(stack), **{key: point[key] for key in FINGER_KEYS if key in point}}
+            "area_um2": drawn_area(stack, stack["current"]), **{key: point[key] for key in FINGER_KEYS if key in point}}
 
 
 def run(runs, workers):
