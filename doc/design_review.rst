@@ -159,14 +159,16 @@ Findings
      - With bias fed through lossless elements the bare stack had k of 0.29 to 0.33 at its own pins,
        while the loss of the Q = 5 fixture made the ports read k above 1.
      - k and \|delta\| are taken on both planes and the worse is reported, and the cell carries ROUT
-       (250 ohm) from OUT to the cascode gate.
-     - ROUT is drawn in ``blocks/driver/driver.sch`` and sized by the sizing script (w 3.5 um for
+       (250 ohm, 200 ohm since the layout) from OUT to the cascode gate.
+     - ROUT is drawn in ``blocks/driver/driver.sch`` and sized by the sizing script (w 4 um for
        its RF current). ``benches/sp.spice`` runs the driver through the fixture and at its own
        pins with ideal bias feeds, and ``beamlay/rf.py`` reports the worse plane. At 46ce99d
        ``signoff sim signoff/driver.toml sp --schematic`` gave k 1.24 to 1.44 on the cell plane
-       and 3.75 to 4.28 through the fixture, and \|delta\| 0.67 to 0.68 on the cell plane. The
-       k and delta rows are met on the schematic and wait for the layout (``driver:spec:k``,
-       ``driver:spec:delta``). ``tests/test_rf.py`` holds k and \|delta\| against scikit-rf.
+       and 3.75 to 4.28 through the fixture, and \|delta\| 0.67 to 0.68 on the cell plane. The k
+       and delta rows are judged on the extracted driver. At e86ac48 ``signoff sim
+       signoff/driver.toml sp`` gave k 1.154 to 1.328 on its cell plane and 3.22 to 3.87 through
+       the fixture, and \|delta\| 0.553 to 0.566 on the cell plane, over the three corners and the
+       three supply inductances. ``tests/test_rf.py`` holds k and \|delta\| against scikit-rf.
    * - DR14
      - serious
      - With the cascode gate and ROUT returned to VDD, 0.4 nH of supply inductance and 10 pF on chip
@@ -178,7 +180,9 @@ Findings
        ``benches/fixture.spice`` feeds the VDD pin through 0, 0.4 or 1 nH at Q = 10 (``lsupply``).
        The sp bench runs both planes at each inductance. In the run of DR13, k on the cell plane
        moved by at most 0.001 and the gain by at most 0.001 dB between 0 and 1 nH at every corner,
-       so CVDD needs no damping resistor. The kick bench runs at 0 and 1 nH, and at fb001e9 its
+       so CVDD needs no damping resistor. On the extracted driver at e86ac48 k on the cell plane
+       moved by at most 0.015 over 0, 0.4 and 1 nH (1.313 to 1.328 at fast_cold) and the gain by
+       under 0.001 dB. The kick bench runs at 0 and 1 nH, and at fb001e9 its
        decay ratio differed by at most 0.0007 between them at every corner and node on the schematic.
    * - DR15
      - serious
@@ -341,16 +345,19 @@ Findings
      - ``test_drain_to_input_gate_wiring_of_the_stack_stays_under_a_femtofarad`` extracts the stack
        at 25 mA with ``parasitics = "rc"`` and requires D to G1 under 1 fF; it is 0.98 fF at
        d97161b. The same stack in 2 um fingers (wf 2, nf 32, n 6) has 1.68 fF, which the plan's
-       choice of 4 um fingers avoids. The k row on the extracted driver is pending
-       (``driver:spec:k``). On the sized schematic at 46ce99d, ``signoff sim signoff/driver.toml
-       sp --schematic --at coupling_ff=0,1,2`` took k on the cell plane from 1.44 to 1.40 (1 fF)
-       and 1.36 (2 fF) at fast_cold, and from 1.24 to 1.20 and 1.17 at slow_hot, the lowest corner.
+       choice of 4 um fingers avoids. The k row is judged on the extracted driver. On the sized
+       schematic at 46ce99d, ``signoff sim signoff/driver.toml sp --schematic --at
+       coupling_ff=0,1,2`` took k on the cell plane from 1.44 to 1.40 (1 fF) and 1.36 (2 fF) at
+       fast_cold, and from 1.24 to 1.20 and 1.17 at slow_hot, the lowest corner.
        The drawn driver at 0217b0f has 1.33 fF from OUT to g1 in its extraction, of which the stack
        cell alone gives 1.23 fF, and ``tests/test_driver_layout.py`` holds every g1 metal 1 um or more
        from OUT metal with none crossing it. k on the extracted driver is 1.31 at fast_cold and 1.15
-       at slow_hot. In exploratory extractions, not kept in the project, a G1 bar widened to
-       1 um cut its Metal1 from 2.38 to 0.62 ohm but raised D to G1 to 1.07 fF, and one doubled on
-       Metal2 raised it to 1.6 fF, so the bar stays narrow. A row whose drains were contacted over
+       at slow_hot, and at e86ac48 ``signoff sim signoff/driver.toml sp --at coupling_ff=0,1,2``
+       took it, at 0 nH, from 1.320 to 1.312 and 1.305 at fast_cold and from 1.154 to 1.144 and
+       1.134 at slow_hot, so 2 fF more than the layout draws leaves k over 1.1. In exploratory
+       extractions, not kept in the project, a G1 bar widened to 1 um cut its Metal1 from 2.38 to
+       0.62 ohm but raised D to G1 to 1.07 fF, and one doubled on Metal2 raised it to 1.6 fF, so the
+       bar stays narrow. A row whose drains were contacted over
        their top 0.8 um only, with its G1 bar 1 um further out, still kept 0.23 fF a row, which lies
        along the fingers themselves, each G1 gate two diffusions from a drain.
    * - DR24
@@ -497,7 +504,7 @@ Findings
      - Flatness missed its 0.5 dB stretch row at typical and slow_hot.
      - The input network, not the cell or the output network, sets the slope (the gain from IN to
        the output port varies by 0.04 dB over the band). Step 8 of the sizing script now takes
-       the flattest |S21| among input networks whose worst S11 at typical stays under -15.1 dB.
+       the flattest \|S21\| among input networks whose worst S11 at typical stays under -15.1 dB.
      - The sp bench in the study's run at 0217b0f: 0.418, 0.477 and 0.336 dB (typical, slow_hot,
        fast_cold), against 0.486, 0.525 and 0.434 dB with the lowest-S11 network, and S11 at
        fast_cold -12.8 dB against -16.8 dB. ``tests/test_driver_sizing.py`` holds the design's

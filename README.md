@@ -279,8 +279,9 @@ then went from 250 to 200 ohm and CSTAB from 2 to 1.5 pF in the sizing script, w
 at slow_hot and cost the schematic 0.6 dB of gain (the sizing study was run again with them).
 
 At 0217b0f, `signoff sim signoff/driver.toml BENCH` gave these figures of the extracted driver, and
-the same with `--schematic` those of the schematic. k is the worse of both planes and every supply
-inductance, and the other sp figures are through the fixture at 0 nH. The fixture's match is step 8's,
+the same with `--schematic` those of the schematic. The rows of the sp and smallsignal benches are
+from the same commands at e86ac48. k is the worse of both planes and every supply inductance, and
+the other sp figures are through the fixture at 0 nH. The fixture's match is step 8's,
 chosen on the schematic at typical; it was not chosen again on the extracted cell. A scratch run on the
 first drawn cell, not kept, chose it there and lost gain by it (9.27 against 9.77 dB at fast_cold).
 
@@ -288,10 +289,10 @@ first drawn cell, not kept, chose it there and lost gain by it (9.27 against 9.7
 |---|---|---|---|---|---|---|
 | gain (dB) | 12.84 | 10.76 | 12.65 | 10.32 | 12.60 | 10.79 |
 | S11 max (dB) | -15.11 | -13.83 | -17.12 | -11.96 | -12.76 | -16.99 |
-| k, worse plane | 1.667 | 1.195 | 1.555 | 1.154 | 1.679 | 1.312 |
+| k, worse plane | 1.667 | 1.195 | 1.555 | 1.154 | 1.679 | 1.313 |
 | |delta| max | 0.984 | 0.985 | 0.983 | 0.984 | 0.986 | 0.986 |
 | flatness (dB) | 0.418 | 0.629 | 0.477 | 0.701 | 0.336 | 0.532 |
-| .ac against transient (dB) | 0.0034 | 0.0068 | 0.0026 | 0.0081 | 0.0026 | 0.0061 |
+| .ac against transient (dB) | 0.0004 | 0.0068 | 0.0014 | 0.0081 | 0.0004 | 0.0061 |
 | P1dB (dBm) | 8.13 | 7.40 | 7.54 | 6.90 | 8.18 | 7.39 |
 | worst Vds at P1dB (V) | 1.207 | 1.091 | 1.147 | 1.039 | 1.231 | 1.108 |
 | PAE (%) | 29.4 | 26.2 | 27.8 | 24.6 | 28.8 | 25.8 |
@@ -363,21 +364,24 @@ divide into the 5 ps step exactly. The transducer gain is 2 |V(RFOUT)| / |Vs| bo
 the transient. The post step refuses a waveform whose last 5 periods differ from the 5 before them
 by more than 0.02 dB, because such a run has not settled.
 
-At 0217b0f, `signoff sim signoff/driver.toml sp --schematic` and the same command for smallsignal
+At e86ac48, `signoff sim signoff/driver.toml sp --schematic` and the same command for smallsignal
 gave these figures of the schematic. k and |delta| are the worst over 0, 0.4 and 1 nH, and the other
 figures are through the fixture at 0 nH. The layout's section above gives the extracted cell's.
 
 | corner | \|S21\| (dB) | S11 max (dB) | flatness (dB) | k, cell | k, fixture | \|delta\|, cell | \|delta\|, fixture | .ac against transient (dB) |
 |---|---|---|---|---|---|---|---|---|
-| typical | 12.84 | -15.11 | 0.418 | 1.667 | 4.13 | 0.638 | 0.984 | 0.003 |
-| slow_hot | 12.65 | -17.12 | 0.477 | 1.555 | 3.89 | 0.648 | 0.983 | 0.003 |
-| fast_cold | 12.60 | -12.76 | 0.336 | 1.679 | 4.47 | 0.628 | 0.986 | 0.003 |
+| typical | 12.84 | -15.11 | 0.418 | 1.667 | 4.13 | 0.638 | 0.984 | 0.0004 |
+| slow_hot | 12.65 | -17.12 | 0.477 | 1.555 | 3.89 | 0.648 | 0.983 | 0.0014 |
+| fast_cold | 12.60 | -12.76 | 0.336 | 1.679 | 4.47 | 0.628 | 0.986 | 0.0004 |
 
 Flatness meets its 0.5 dB stretch row on the schematic at every corner since step 8 of the sizing
 takes the flattest input match (`doc/driver_sizing.md`). At 46ce99d, with the sizing at 5.5 dBm and
 the lowest-S11 match, it was 0.506, 0.556 and 0.433 dB. On the fixture plane |delta| peaks at
 0.1 GHz, where both DC-blocked ports reflect nearly all their power (DR34). With `coupling_ff` at 1
 and 2 fF, k on the cell plane fell to 1.67 and 1.66 at fast_cold and to 1.51 and 1.46 at slow_hot.
+The extracted driver already holds 1.33 fF from OUT to g1, and the same command without
+`--schematic` took its k from 1.154 to 1.144 and 1.134 at slow_hot, its lowest corner, and from
+1.320 to 1.312 and 1.305 at fast_cold (e86ac48, at 0 nH).
 
 ### Compression and kick benches
 
