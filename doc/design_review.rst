@@ -357,9 +357,9 @@ Findings
        1.134 at slow_hot, so 2 fF more than the layout draws leaves k over 1.1. In exploratory
        extractions, not kept in the project, a G1 bar widened to 1 um cut its Metal1 from 2.38 to
        0.62 ohm but raised D to G1 to 1.07 fF, and one doubled on Metal2 raised it to 1.6 fF, so the
-       bar stays narrow. A row whose drains were contacted over
-       their top 0.8 um only, with its G1 bar 1 um further out, still kept 0.23 fF a row, which lies
-       along the fingers themselves, each G1 gate two diffusions from a drain.
+       bar stays narrow. A row whose drains were contacted over their top 0.8 um only, with its G1
+       bar 1 um further out, still kept 0.23 fF a row, which lies along the fingers themselves, each
+       G1 gate two diffusions from a drain.
    * - DR24
      - serious
      - Inner nets are probed, and a planted fault reaches only nets labelled in the top cell.

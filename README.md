@@ -379,9 +379,7 @@ takes the flattest input match (`doc/driver_sizing.md`). At 46ce99d, with the si
 the lowest-S11 match, it was 0.506, 0.556 and 0.433 dB. On the fixture plane |delta| peaks at
 0.1 GHz, where both DC-blocked ports reflect nearly all their power (DR34). With `coupling_ff` at 1
 and 2 fF, k on the cell plane fell to 1.67 and 1.66 at fast_cold and to 1.51 and 1.46 at slow_hot.
-The extracted driver already holds 1.33 fF from OUT to g1, and the same command without
-`--schematic` took its k from 1.154 to 1.144 and 1.134 at slow_hot, its lowest corner, and from
-1.320 to 1.312 and 1.305 at fast_cold (e86ac48, at 0 nH).
+The extracted driver's figures are in DR23 of `doc/design_review.rst`.
 
 ### Compression and kick benches
 
