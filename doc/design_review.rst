@@ -43,9 +43,10 @@ Findings
      - Built in ``blocks/driver/driver.sch`` (RG feeds the cascode gate from VDD) and in step 7 of
        ``blocks/driver/sizing.py``, which exits naming the step when M1 or M1R has less than 0.1 V
        over its saturation voltage at any corner. In the sizing run that wrote the committed
-       ``blocks/driver/sizing.json`` the margins were 0.41 to 0.46 V for M1 and 0.30 to 0.34 V for
-       M1R, with the middle node at 0.595 to 0.613 V. The quiescent bench prints the middle node
-       (``mid_v``), and the p1db row is judged on the extracted driver.
+       ``blocks/driver/sizing.json``, which a rerun at 872ea51 wrote again unchanged, the margins
+       were 0.40 to 0.45 V for M1 and 0.30 to 0.33 V for M1R, with the middle node at 0.592 to
+       0.610 V. The quiescent bench prints the middle node (``mid_v``), and the p1db row is judged
+       on the extracted driver.
    * - DR2
      - serious
      - A width sized for the quiescent current caps the fundamental current near Iq, so 128 um
@@ -55,8 +56,9 @@ Findings
      - Built in steps 2 to 4 of ``blocks/driver/sizing.py``: the swing from the knee and the Vds
        budget, Ropt and the peak current from the load line, and the width that carries that peak at
        the trough from a DC sweep at slow_hot. ``tests/test_driver_sizing.py`` holds step 3 against
-       a hand calculation and step 4 against a target that cannot be met. The p1db row is not built
-       yet (``driver:spec:p1db``).
+       a hand calculation and step 4 against a target that cannot be met. The compression bench
+       judges the p1db row on the extracted driver, and in the clean clone's ``.ci/run`` at 872ea51
+       it held 6.90 dBm at slow_hot (7.40 at typical, 7.39 at fast_cold) against the 4 dBm row.
    * - DR3
      - serious
      - A choke with series resistance at Q = 5 drops 0.2 to 0.6 V of DC headroom.
@@ -71,9 +73,10 @@ Findings
        driver.
      - Every pole of the bias path stays under 5 ns at slow_hot (RB of 1 to 2 kohm, CIN near
        1 pF, no divider on the cascode gate).
-     - RB comes out of step 7 of the sizing script (890 ohm), CIN is 1 pF and the cascode gate has
-       no divider. The slowest pole is held under 4 ns at slow_hot, as in DR22. The kick row is not
-       built yet (``driver:spec:kick``).
+     - RB comes out of step 7 of the sizing script (1060 ohm), CIN is 1 pF and the cascode gate has
+       no divider. The slowest pole is held under 4 ns at slow_hot, as in DR22. The kick bench
+       judges the kick row on the extracted driver, and in the clean clone's ``.ci/run`` at 872ea51
+       the worst decay ratio was 0.0100, at fast_cold, against the 0.1 row.
    * - DR5
      - serious
      - Uncontacted middle islands of a stacked cascode each extract as a net of their own and fail
@@ -93,11 +96,13 @@ Findings
      - The cascode takes one ``nf`` for both devices, so the stack has one ``nf`` in
        ``sizing.json`` and the planted patch halves it.
      - The shared ``nf`` is built into ``cascode()``, and ``tests/faults/halve_cs_fingers.patch``
-       halves it. At 1ca5447 the compression bench held P1dB of the patched schematic at 7.08, 6.08
-       and 7.35 dBm at typical, slow_hot and fast_cold, against 6.92, 6.52 and 6.80 dBm unpatched,
-       with 2.0 to 2.2 dB less small-signal gain. The halved stack still reaches the drain swing that
-       Ropt sets, only at 1.8 to 2.6 dB more drive, so P1dB stays over the 4 dBm row and no ``[[fault]]`` entry
-       is added (``beamlay:fault:halve_cs_fingers``).
+       halves it. At 872ea51 the compression bench held P1dB of the patched schematic at 7.72, 6.42
+       and 8.11 dBm at typical, slow_hot and fast_cold, against 8.13, 7.54 and 8.18 dBm unpatched,
+       with 2.5 to 2.7 dB less small-signal gain. The halved stack still reaches the drain swing that
+       Ropt sets, only at 1.6 to 2.4 dB more drive, so P1dB stays over the 4 dBm row and no
+       ``[[fault]]`` entry is added. The patched layout does not build either, because the halved
+       stack would put 1.14 mA on a diffusion strip against the 0.6 mA of its Metal2 drain strip
+       (``beamlay:fault:halve_cs_fingers``).
    * - DR7
      - serious
      - A ring check that only looks for loops in the flattened layout passes a ring opened on one
@@ -115,8 +120,11 @@ Findings
      - Thirty transients a corner on the finger-by-finger extracted netlist take about
        48 minutes before DRC, LVS and extraction.
      - One stepped transient a corner of about 55 ns at 5 ps or less, which relies on DR4.
-     - Not built yet. A timed ``signoff sim`` of the compression bench at slow_hot on two cores
-       will cover it (``beamlay:bench:compression``).
+     - Built as DR15 left it: the compression bench runs one stepped transient a corner (55.6 ns)
+       only to place five held drives of 40 ns at 10 ps, and the kick bench runs the same sweep and
+       six runs of 45.2 ns. In the clean clone's ``.ci/run`` at 872ea51, held to two cores, the
+       specification's benches on the extracted driver took 45.3 minutes of its 53.9. That is over
+       the plan's 35 minutes for the sign-off and inside the 60 of CI, and it is not cut yet.
    * - DR9
      - minor
      - A 1:5 common-centroid mirror has no centre, while the doubled 1:10 could be drawn.
@@ -126,11 +134,11 @@ Findings
        ``arrange()`` lay the units out symmetrically, the odd count taking the centre unit, so a
        ratio whose counts are both odd raises ``ValueError`` before anything is drawn.
        ``tests/test_mirror.py`` checks the centroids and that 1:5, 5:1, 1:1 and 3:7 raise. The
-       sizing script chose 3:10 for the driver, and the ``bias_mirror`` block now takes its ratio
-       from ``blocks/driver/sizing.json``. DRC and LVS pass in ``signoff run`` on the mirror cases
-       and on ``bias_mirror`` at 3:10. The ``double_mirror_ratio`` fault of ``signoff/driver.toml``
-       patches the ratio to 3:20 and is caught by the iq row on the schematic (16.86 to 17.03 mA
-       against the 12 mA row, in a ``signoff sim`` of the patched copy).
+       sizing script chose 2:7 for the driver, and the ``bias_mirror`` block takes its ratio from
+       ``blocks/driver/sizing.json``. DRC and LVS pass in ``signoff run`` on the mirror cases and on
+       ``bias_mirror`` at 2:7. The ``double_mirror_ratio`` fault of ``signoff/driver.toml`` patches
+       the ratio to 2:14 and is caught by the iq row on the extracted driver (15.90 to 15.98 mA
+       against the 12 mA row in the clean clone's ``.ci/run`` at 872ea51).
    * - DR10
      - minor
      - 21 pF of MIM at 1.5 fF/um2 leaves no area margin in 20,000 um2.
@@ -182,8 +190,9 @@ Findings
        moved by at most 0.001 and the gain by at most 0.001 dB between 0 and 1 nH at every corner,
        so CVDD needs no damping resistor. On the extracted driver at e86ac48 k on the cell plane
        moved by at most 0.015 over 0, 0.4 and 1 nH (1.313 to 1.328 at fast_cold) and the gain by
-       under 0.001 dB. The kick bench runs at 0 and 1 nH, and at fb001e9 its
-       decay ratio differed by at most 0.0007 between them at every corner and node on the schematic.
+       under 0.001 dB. The kick bench runs at 0 and 1 nH. At 872ea51 its decay ratio differed
+       between them by at most 0.0030 on the schematic (OUT at fast_cold) and 0.0051 on the
+       extracted driver in the clean clone's ``.ci/run`` (OUT at typical), against the 0.1 row.
    * - DR15
      - serious
      - A stepped sweep read P1dB 0.15 to 0.21 dB high, and RF rectified in the replica gate sagged
@@ -192,11 +201,12 @@ Findings
        the replica gate at AC ground, and the stack is sized for the peak current.
      - CGR (2 pF) is drawn in the schematic. The sizing script sizes the stack from the peak current
        (steps 3 and 4). The compression bench (``beamlay/compression.py``) takes its figures from held
-       drives of 40 ns that its stepped sweep places, and at 1ca5447 it held P1dB at 6.92, 6.52 and
-       6.80 dBm on the schematic at typical, slow_hot and fast_cold. The sweep's own 1 dB point read
-       6.71, 6.32 and 6.57 dBm, so on this driver the sweep reads about 0.2 dB low, not high. The
-       halve_cs_fingers fault does not bite (DR6). The row is pending on the layout
-       (``driver:spec:p1db``).
+       drives of 40 ns that its stepped sweep places. At 872ea51 it held P1dB at 8.13, 7.54 and
+       8.18 dBm on the schematic at typical, slow_hot and fast_cold, where the sweep's own 1 dB
+       point read 7.93, 7.33 and 7.94 dBm, so on this driver the sweep reads 0.20 to 0.24 dB low,
+       not high. On the extracted driver, in the clean clone's ``.ci/run`` at 872ea51, the held
+       figures were 7.40, 6.90 and 7.39 dBm and the sweep's 7.22, 6.71 and 7.18 dBm. The
+       halve_cs_fingers fault does not bite (DR6).
    * - DR16
      - serious
      - A driver dividing by two at the P1dB drive passes the decay ratio, because both kick runs
@@ -207,8 +217,9 @@ Findings
        pulse with the one a period and two periods earlier. ``tests/test_kick.py`` gives a clean drive
        (under 1e-9), a subharmonic at -60 dBc (2e-3 over one period, under 1e-6 over two), a drift
        (twice as large over two periods) and a drawn run that divides by two, whose ratio is 1. At
-       fb001e9 the schematic's largest one-period figure was 2.4e-4, at typical. The row is pending
-       on the layout (``driver:spec:kick``).
+       872ea51 the largest one-period figure was 3.4e-4 on the schematic (``mid`` at fast_cold and
+       0 nH) and 7.3e-4 on the extracted driver in the clean clone's ``.ci/run`` (``mid`` at
+       typical and 1 nH), under the 1e-3 that sets a run's ratio to 1.
    * - DR17
      - serious
      - 125 of 500 random points failed DRC (CntB.a1, CntB.b, CntB.b2). Mirrored rows share a gate
@@ -293,14 +304,13 @@ Findings
      - The sizing script takes the widest finger whose gate corner 1/(2 pi Rg Cgg) stays 20 times
        over 2.5 GHz, with Rg from ``cascode.gate_resistance()``. In the sizing run of
        ``blocks/driver/sizing.py`` that wrote the committed ``blocks/driver/sizing.json`` that is Wf
-       6 um (Nf 48, n 2, 576 um); 8 um was refused because 25 mA overloads its Metal2 drain strip.
-       At fb001e9 ``benches/stack_timing.py`` timed one held drive (40 ns, reltol 1e-4) and one kick
+       6 um (Nf 45, n 2, 540 um); 8 um was refused because 25 mA overloads its Metal2 drain strip.
+       At 872ea51 ``benches/stack_timing.py`` timed one held drive (40 ns, reltol 1e-4) and one kick
        run (45.2 ns, reltol 3e-5) at slow_hot with this stack extracted with ``parasitics = "rc"``
-       (192 finger devices, 1,524 resistors) in place of M1 and M2: 65.9 s and 78.5 s, against 1.7 s
-       and 2.7 s on the schematic, with the KLU solver. That is over the plan's 40 s a held drive,
-       and the compression and kick benches would take about 25 minutes of a 2-core sign-off. The
-       extracted stack also cost 2.1 dB of gain at that drive. Both are for the layout
-       (``beamlay:block:driver_layout``).
+       (180 finger devices, 1,404 resistors) in place of M1 and M2: 64.4 s and 80.9 s, against 1.6 s
+       and 2.7 s on the schematic, with the KLU solver. That is over the plan's 40 s a held drive.
+       The extracted stack also cost 2.1 dB of gain at that drive. On the whole extracted driver
+       the specification's benches took 45.3 minutes on two cores (DR8).
    * - DR21
      - serious
      - The sizing ignored ROUT and the choke's loss resistance, which sit across OUT, so a drain
@@ -323,10 +333,10 @@ Findings
        lowers RB until that pole is under 4 ns, a fifth under the limit for the extraction's wiring.
        ``test_bias_pole_from_the_step_agrees_with_pole_zero`` holds it within 5 % of ngspice's .pz
        on the committed sizes. In the sizing run of ``blocks/driver/sizing.py`` that wrote the
-       committed ``blocks/driver/sizing.json``: 3.80 ns with RB 890 ohm. The kick bench holds its
-       drive for five times this pole before its period check, and at fb001e9 the schematic's
-       worst decay ratio was 0.0061, at slow_hot. The row is pending on the layout
-       (``driver:spec:kick``).
+       committed ``blocks/driver/sizing.json``: 3.81 ns with RB 1060 ohm, and a rerun at 872ea51
+       wrote the same file. The kick bench holds its drive for five times this pole before its
+       period check. At 872ea51 the worst decay ratio was 0.0075 on the schematic, at slow_hot,
+       and 0.0100 on the extracted driver in the clean clone's ``.ci/run``, at fast_cold.
    * - DR23
      - serious
      - A few femtofarads from OUT to the M1 gate break k: 1 fF took k at fast_cold from 1.18 to
@@ -425,8 +435,8 @@ Findings
        checks the centroids at 3:10, 3:20, 10:3, 20:3, 8:24, 4:12 and 1:62 from the arrangement,
        and at 3:10, 3:20, 10:3 and 4:12 from the drawn drain columns, that 3:20 and 20:3 swap IN
        and OUT, and that every drawn row lies within the reach of its taps. The bias mirror's
-       bench at 3:10 and 3:20 is in the datasheet of the block. The fault itself is drawn with the
-       driver (``beamlay:fault:double_mirror_ratio``).
+       bench at the block's 2:7 and at 2:14 is in the datasheet of the block, and the fault is
+       drawn with the driver (DR9).
    * - DR29
      - serious
      - An RC network with a capacitor left the 5 nm grid where ``w`` is an odd multiple of 5 nm,
@@ -473,9 +483,10 @@ Findings
      - The benches set their own tolerance: reltol 1e-4 for the stepped sweep and the held drives,
        3e-5 for the kick runs (see DR16), at most 10 ps a step, with the KLU solver.
      - ``signoff sim signoff/driver.toml compression --schematic --corner slow_hot --at
-       refine=1,2`` at 1ca5447, which halves the step and reltol: P1dB of 6.521 and 6.505 dBm, 0.016
-       dB apart. Scratch runs before the solver and the drives' placement were settled, not kept,
-       gave 6.508 dBm at 2 ps with reltol 1e-6 and 6.547 dBm at 10 ps with reltol 1e-5.
+       refine=1,2``, which halves the step and reltol: P1dB of 7.537 and 7.524 dBm at 872ea51, 0.013
+       dB apart (6.521 and 6.505 dBm at 1ca5447 on the earlier sizing). Scratch runs before the
+       solver and the drives' placement were settled, not kept, gave 6.508 dBm at 2 ps with reltol
+       1e-6 and 6.547 dBm at 10 ps with reltol 1e-5 on that sizing.
 
    * - DR33
      - serious

@@ -278,12 +278,13 @@ oscillate, so the gate strap is now fed at both ends from a wide block, which to
 then went from 250 to 200 ohm and CSTAB from 2 to 1.5 pF in the sizing script, which took k to 1.18
 at slow_hot and cost the schematic 0.6 dB of gain (the sizing study was run again with them).
 
-At 0217b0f, `signoff sim signoff/driver.toml BENCH` gave these figures of the extracted driver, and
-the same with `--schematic` those of the schematic. The rows of the sp and smallsignal benches are
-from the same commands at e86ac48. k is the worse of both planes and every supply inductance, and
-the other sp figures are through the fixture at 0 nH. The fixture's match is step 8's,
-chosen on the schematic at typical; it was not chosen again on the extracted cell. A scratch run on the
-first drawn cell, not kept, chose it there and lost gain by it (9.27 against 9.77 dB at fast_cold).
+The extracted driver's figures are from the clean clone's `.ci/run` at 872ea51, and the schematic's
+from `signoff sim signoff/driver.toml BENCH --schematic` at 872ea51, but for the sp and smallsignal
+rows, which are from the same command at e86ac48. k is the worse of both planes and every supply
+inductance, and the other sp figures are through the fixture at 0 nH. The fixture's match is step
+8's, chosen on the schematic at typical; it was not chosen again on the extracted cell. A scratch
+run on the first drawn cell, not kept, chose it there and lost gain by it (9.27 against 9.77 dB at
+fast_cold).
 
 | row | typical, schematic | typical, extracted | slow_hot, schematic | slow_hot, extracted | fast_cold, schematic | fast_cold, extracted |
 |---|---|---|---|---|---|---|
@@ -296,13 +297,14 @@ first drawn cell, not kept, chose it there and lost gain by it (9.27 against 9.7
 | P1dB (dBm) | 8.13 | 7.40 | 7.54 | 6.90 | 8.18 | 7.39 |
 | worst Vds at P1dB (V) | 1.207 | 1.091 | 1.147 | 1.039 | 1.231 | 1.108 |
 | PAE (%) | 29.4 | 26.2 | 27.8 | 24.6 | 28.8 | 25.8 |
-| decay ratio | 0.0033 | 0.0083 | 0.0075 | 0.0095 | 0.0044 | 0.0117 |
+| decay ratio | 0.0033 | 0.0085 | 0.0075 | 0.0090 | 0.0044 | 0.0100 |
 | Iq (mA) | 8.645 | 8.416 | 8.652 | 8.445 | 8.754 | 8.505 |
 
-The kick's worst node on the extracted driver is OUT at every corner. Its period check's largest
-one-period figure is 7.4e-4 at typical, 6.7e-4 at slow_hot and 5.0e-4 at fast_cold (two periods
-apart 4.6e-4 to 4.9e-4), against at most 3.4e-4 on the schematic, so the numerical floor of the
-extracted cell at reltol 3e-5 leaves less than a factor of 1.4 under the 1e-3 that fails a run.
+The kick's worst on the extracted driver is OUT at 1 nH at typical and fast_cold and the M1 gate at
+0 nH at slow_hot. Its period check's largest one-period figure is 7.3e-4 at typical, 5.8e-4 at
+slow_hot and 5.3e-4 at fast_cold (two periods apart 5.9e-4, 6.6e-4 and 4.6e-4), against at most
+3.4e-4 on the schematic, so the numerical floor of the extracted cell at reltol 3e-5 leaves less
+than a factor of 1.4 under the 1e-3 that fails a run.
 
 The extracted driver loses 1.8 to 2.3 dB of gain, of which the stack's own extraction takes most
 (the held drive of `benches/stack_timing.py` lost 2.1 dB with the extracted stack alone). P1dB
@@ -439,10 +441,10 @@ signoff sim signoff/driver.toml compression --schematic --corner slow_hot --at r
 signoff sim signoff/driver.toml kick --schematic --corner slow_hot --at compare=1
 ```
 
-At 0217b0f, `signoff sim signoff/driver.toml compression --schematic` and the same command for kick
-gave these figures of the schematic. The stepped sweep's figure is the output power at its own 1 dB
-point, from the line that the bench writes to its log. The largest Vds is M2's at every corner, and
-PAE is taken at the first held drive over P1dB.
+At 872ea51, `signoff sim signoff/driver.toml compression --schematic` and the same command for kick
+gave these figures of the schematic, the same as at 0217b0f. The stepped sweep's figure is the
+output power at its own 1 dB point, from the line that the bench writes to its log. The largest Vds
+is M2's at every corner, and PAE is taken at the first held drive over P1dB.
 
 | corner | P1dB, held (dBm) | stepped sweep (dBm) | small-signal gain (dB) | Vds M1, M2, M1R, M2R (V) | Vds MP1, MP2 (V) | PAE (%) | kick drive (dBm) | decay ratio, worst |
 |---|---|---|---|---|---|---|---|---|
@@ -456,34 +458,35 @@ at slow_hot, and 0.0015, 0.0013 and 0.0044 and then 0.0015, 0.00014 and 0.0014 a
 period check's largest one-period figure over the three nodes and both inductances was 3.4e-5 at
 typical, 5.2e-5 at slow_hot and 3.4e-4 at fast_cold, and the largest two-period figure 7.2e-5, 1.1e-4
 and 3.1e-4. `--at refine=1,2` at slow_hot gave P1dB of 7.537 and 7.524 dBm (0.013 dB apart) and the
-largest Vds to 2 mV. At fb001e9, on the sizing at 5.5 dBm, `--at compare=1` at slow_hot gave a
-decay ratio of 0.00590 with the continuation from a run of its own and 0.00597 from the repeated
-period. The two continuations differed by at most 7.5e-5 of the residual's early
-peak over 20 to 22 ns, so the bench relies on the repeated period and saves the undisturbed run.
+largest Vds to 2 mV. At 872ea51, `--at compare=1` at slow_hot gave a decay ratio of 0.00739 with
+the continuation from a run of its own and 0.00751 from the repeated period. The two continuations
+differed by at most 1.2e-4 of the residual's early peak over 20 to 22 ns (7.5e-5 at fb001e9, on the
+sizing at 5.5 dBm), so the bench relies on the repeated period and saves the undisturbed run.
 
 `tests/faults/halve_cs_fingers.patch` halves the stack's `nf` in `sizing.json` (45 to 22), which
-halves M1, M2 and, through the unchanged replica, the stack's current. At 579a168 the compression
-bench held the patched schematic's P1dB at 8.19, 6.90 and 8.57 dBm (typical, slow_hot, fast_cold),
-1.1 dB under the unpatched driver at slow_hot, with 2.6 to 2.8 dB less small-signal gain. The
-narrower stack still reaches the drain swing that Ropt sets, at 1.7 to 2.5 dB more drive, so P1dB
+halves M1, M2 and, through the unchanged replica, the stack's current. At 872ea51 the compression
+bench held the patched schematic's P1dB at 7.72, 6.42 and 8.11 dBm (typical, slow_hot, fast_cold),
+1.1 dB under the unpatched driver at slow_hot, with 2.5 to 2.7 dB less small-signal gain. The
+narrower stack still reaches the drain swing that Ropt sets, at 1.6 to 2.4 dB more drive, so P1dB
 stays over its 4 dBm row, and the fault has no `[[fault]]` entry. Now that the driver is drawn, the
-patched `make driver` stops: the halved stack would put 1.14 mA on each diffusion strip at its 25 mA,
-against the 0.6 mA that a Metal2 drain strip carries, and the cascode refuses it, so the fault cannot
-be built on the layout either. It stays in `signoff/pending` with these figures.
-`tests/faults/double_mirror_ratio.patch` is judged on the extracted driver: at 0217b0f its Iq came to
-15.90, 15.96 and 15.98 mA, over the 12 mA row, with the mirror drawn in three rows.
+patched `make driver` stops: the halved stack would put 1.14 mA on each diffusion strip at its 25
+mA, against the 0.6 mA that a Metal2 drain strip carries, and the cascode refuses it, so the fault
+cannot be built on the layout either. It stays in `signoff/pending` with these figures.
+`tests/faults/double_mirror_ratio.patch` is judged on the extracted driver: in the clean clone's
+`.ci/run` at 872ea51 its Iq came to 15.90 to 15.98 mA, over the 12 mA row, with the mirror drawn in
+three rows.
 
-The layout will run these benches on an extracted netlist whose M1 and M2 are 180 finger devices.
+The layout runs these benches on an extracted netlist whose M1 and M2 are 180 finger devices.
 The case list holds the sized stack (`cascode_nmos_wf6_nf45_n2_l0p13_i25`, extracted with
 `parasitics = "rc"`, 1,404 resistors), and `benches/stack_timing.py` puts its extracted netlist in
 place of M1 and M2 in the driver's netlist and times one held drive and one kick run at slow_hot, one
-thread each, with nothing else running. At 9d51482, and at fb001e9 for the stack of the earlier
+thread each, with nothing else running. At 872ea51, and at fb001e9 for the stack of the earlier
 sizing (Wf 6 um, Nf 48, n 2, 192 finger devices):
 
 | netlist | held drive, 40 ns at reltol 1e-4 | kick run, 45.2 ns at reltol 3e-5 |
 |---|---|---|
-| schematic | 1.6 s | 3.0 s |
-| schematic with the extracted stack | 57.6 s | 84.4 s |
+| schematic | 1.6 s | 2.7 s |
+| schematic with the extracted stack | 64.4 s | 80.9 s |
 | the same, earlier sizing | 65.9 s | 78.5 s |
 
 A kick run at reltol 1e-5 took 157 s on the earlier sizing's netlist. From these times a corner of the
@@ -491,17 +494,17 @@ compression bench (the 55.6 ns sweep and five held drives) comes to about 7 minu
 kick bench (the sweep and six runs) to about 9.5 minutes, against 4 and 5 minutes in the plan's
 budgets, so on 2 cores the two benches alone would take about 25 minutes of the sign-off's 35. The
 same held drive also lost 2.1 dB of gain to the extracted stack (9.64 against 11.73 dB at -5.2 dBm
-in on the earlier sizing, 10.43 against 12.51 dB at 9d51482), which the layout and the fixture's
+in on the earlier sizing, 9.88 against 11.98 dB at 872ea51), which the layout and the fixture's
 match will have to answer for. In scratch runs of this held drive on the earlier sizing, not kept,
 the default solver took 148 s against 58 s with KLU while other runs shared the machine, and the
 output power and every Vds agreed to 0.1 mV and 0.001 dB.
 
-On the whole extracted driver the benches take longer still. `.ci/run` on a clean clone of c39bfce,
-held to two cores with `taskset -c 0,1`, took 53.5 minutes: 6.9 minutes of unit tests and 45.5
-minutes for the specification's benches, which is over the plan's 35 minutes for the sign-off but
-inside the 60 minutes of CI. On 8 cores shared with other runs, the compression bench took 15 minutes of
-wall time for its three corners (26.5 minutes of processor time) and the kick bench 23 minutes (48
-minutes).
+On the whole extracted driver the benches take longer still. `.ci/run` on a clean clone of 872ea51,
+held to two cores with `taskset -c 0,1` and alone on the machine, took 53.9 minutes: 7.5 minutes of
+unit tests and 45.3 minutes for the specification's benches, which is over the plan's 35 minutes for
+the sign-off but inside the 60 minutes of CI. On 8 cores shared with other runs, the compression
+bench took 15 minutes of wall time for its three corners (26.5 minutes of processor time) and the
+kick bench 23 minutes (48 minutes).
 
 Both commands exit with 1 and print no figure when ngspice fails or a table is missing, empty,
 garbled or ends early, when the drives never compress by 1 dB up to +4 dBm or the lowest is already
