@@ -208,8 +208,8 @@ a narrow, lossless start biases the stack high and puts R_net under the port at 
 The script exits with a message naming the step when a target cannot be met, when an ngspice run
 fails or prints no value, and when a size falls outside the model's or a primitive's limits.
 `--target`, `--finger-width` and `--replica-fingers` size the driver at another P1dB target, finger
-width or replica size, which is how the sizing study runs it. The last run gave these sizes against
-the plan's:
+width or replica size, which is how the sizing study runs it. A run at 872ea51, which wrote the
+committed `sizing.json` again unchanged, gave these sizes against the plan's:
 
 | part | plan | sizing script |
 |---|---|---|
@@ -217,10 +217,10 @@ the plan's:
 | replica | two 4 um fingers, 1/48 | two 6 um fingers, 1/45 |
 | mirror | 3:10 | 2:7 |
 | RB | about 1.5 kohm | 1060 ohm |
-| ROUT, RG, RSTAB | 250, 680, 200 ohm | the same, chosen |
-| CIN, CSTAB, CGR, CG, CVDD | 1, 2, 2, 6, 2 pF | the same, chosen |
-| Ropt | about 36 ohm | 45.7 ohm |
-| choke | | 5.59 nH |
+| ROUT, RG, RSTAB | 250, 680, 200 ohm | 200, 680, 200 ohm, chosen |
+| CIN, CSTAB, CGR, CG, CVDD | 1, 2, 2, 6, 2 pF | 1, 1.5, 2, 6, 2 pF, chosen |
+| Ropt | about 36 ohm | 46.5 ohm |
+| choke | | 5.23 nH |
 
 ### Sizing study
 
