@@ -306,6 +306,17 @@ slow_hot and 5.3e-4 at fast_cold (two periods apart 5.9e-4, 6.6e-4 and 4.6e-4), 
 3.4e-4 on the schematic, so the numerical floor of the extracted cell at reltol 3e-5 leaves less
 than a factor of 1.4 under the 1e-3 that fails a run.
 
+`signoff extract` does not give the same wiring network twice. Three extractions of the driver at
+82c6982 gave three netlists with the same devices, capacitors and resistor values, in which device
+terminals join other points of the wiring network, and the extracted figures move with them. The
+clean clones' `.ci/run` at 872ea51 and at 82c6982, of one layout, agree on P1dB within 0.0002 dB and
+on the largest Vds within 0.9 mV. The kick does not. Its worst decay ratio at fast_cold was 0.0100
+and 0.0118 in those two runs, and 0.0101, 0.0117 and 0.0061 in three runs of `signoff sim
+signoff/driver.toml kick --corner fast_cold` at 82c6982, where the ratio at OUT and 1 nH alone
+ranged from 0.0009 to 0.0101. On the extracted cell, where the drive itself repeats only to 5e-4 to
+7e-4 of its half swing, the figure shows the row met by a factor of 8 or more, and its digits beyond
+that do not repeat.
+
 The extracted driver loses 1.8 to 2.3 dB of gain, of which the stack's own extraction takes most
 (the held drive of `benches/stack_timing.py` lost 2.1 dB with the extracted stack alone). P1dB
 falls by 0.6 to 0.8 dB and stays 1.4 dB over the layout's 5.5 dBm budget at slow_hot. Flatness
@@ -499,10 +510,11 @@ match will have to answer for. In scratch runs of this held drive on the earlier
 the default solver took 148 s against 58 s with KLU while other runs shared the machine, and the
 output power and every Vds agreed to 0.1 mV and 0.001 dB.
 
-On the whole extracted driver the benches take longer still. `.ci/run` on a clean clone of 872ea51,
-held to two cores with `taskset -c 0,1` and alone on the machine, took 53.9 minutes: 7.5 minutes of
-unit tests and 45.3 minutes for the specification's benches, which is over the plan's 35 minutes for
-the sign-off but inside the 60 minutes of CI. On 8 cores shared with other runs, the compression
+On the whole extracted driver the benches take longer still. `.ci/run` on a clean clone, held to
+two cores with `taskset -c 0,1` and alone on the machine, took 53.9 minutes at 872ea51 (7.5 minutes
+of unit tests and 45.3 minutes for the specification's benches) and 47.1 minutes at 82c6982 (7.4 and
+38.6 minutes), with the same design. The benches are over the plan's 35 minutes for the sign-off,
+and the whole run is inside the 60 minutes of CI. On 8 cores shared with other runs, the compression
 bench took 15 minutes of wall time for its three corners (26.5 minutes of processor time) and the
 kick bench 23 minutes (48 minutes).
 
