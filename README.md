@@ -313,9 +313,9 @@ clean clones' `.ci/run` at 872ea51 and at 82c6982, of one layout, agree on P1dB 
 on the largest Vds within 0.9 mV. The kick does not. Its worst decay ratio at fast_cold was 0.0100
 and 0.0118 in those two runs, and 0.0101, 0.0117 and 0.0061 in three runs of `signoff sim
 signoff/driver.toml kick --corner fast_cold` at 82c6982, where the ratio at OUT and 1 nH alone
-ranged from 0.0009 to 0.0101. On the extracted cell, where the drive itself repeats only to 5e-4 to
-7e-4 of its half swing, the figure shows the row met by a factor of 8 or more, and its digits beyond
-that do not repeat.
+ranged from 0.0009 to 0.0101. The clean clone's `.ci/run` at acf97b8 gave 0.0047. On the extracted
+cell, where the drive itself repeats only to 5e-4 to 7e-4 of its half swing, the figure shows the
+row met by a factor of 8 or more, and its digits beyond that do not repeat.
 
 The extracted driver loses 1.8 to 2.3 dB of gain, of which the stack's own extraction takes most
 (the held drive of `benches/stack_timing.py` lost 2.1 dB with the extracted stack alone). P1dB
@@ -480,19 +480,20 @@ bench held the patched schematic's P1dB at 7.72, 6.42 and 8.11 dBm (typical, slo
 1.1 dB under the unpatched driver at slow_hot, with 2.5 to 2.7 dB less small-signal gain. The
 narrower stack still reaches the drain swing that Ropt sets, at 1.6 to 2.4 dB more drive, so P1dB
 stays over its 4 dBm row, and the fault has no `[[fault]]` entry. Now that the driver is drawn, the
-patched `make driver` stops: the halved stack would put 1.14 mA on each diffusion strip at its 25
-mA, against the 0.6 mA that a Metal2 drain strip carries, and the cascode refuses it, so the fault
+patched `make driver` stops: the halved stack would put 1.14 mA on each diffusion strip at its
+25 mA, against the 0.6 mA that a Metal2 drain strip carries, and the cascode refuses it, so the fault
 cannot be built on the layout either. It stays in `signoff/pending` with these figures.
 `tests/faults/double_mirror_ratio.patch` is judged on the extracted driver: in the clean clone's
 `.ci/run` at 872ea51 its Iq came to 15.90 to 15.98 mA, over the 12 mA row, with the mirror drawn in
 three rows.
 
-The layout runs these benches on an extracted netlist whose M1 and M2 are 180 finger devices.
-The case list holds the sized stack (`cascode_nmos_wf6_nf45_n2_l0p13_i25`, extracted with
+The layout runs these benches on an extracted netlist whose M1 and M2 are 180 finger devices. The
+case list holds the sized stack (`cascode_nmos_wf6_nf45_n2_l0p13_i25`, extracted with
 `parasitics = "rc"`, 1,404 resistors), and `benches/stack_timing.py` puts its extracted netlist in
-place of M1 and M2 in the driver's netlist and times one held drive and one kick run at slow_hot, one
-thread each, with nothing else running. At 872ea51, and at fb001e9 for the stack of the earlier
-sizing (Wf 6 um, Nf 48, n 2, 192 finger devices):
+place of M1 and M2 in the driver's netlist and times one held drive and one kick run at slow_hot,
+one thread each.
+At 872ea51, where runs of a few seconds shared the 8 cores for part of the time, and at fb001e9 for
+the stack of the earlier sizing (Wf 6 um, Nf 48, n 2, 192 finger devices):
 
 | netlist | held drive, 40 ns at reltol 1e-4 | kick run, 45.2 ns at reltol 3e-5 |
 |---|---|---|
