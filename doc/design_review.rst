@@ -57,8 +57,7 @@ Findings
        budget, Ropt and the peak current from the load line, and the width that carries that peak at
        the trough from a DC sweep at slow_hot. ``tests/test_driver_sizing.py`` holds step 3 against
        a hand calculation and step 4 against a target that cannot be met. The compression bench
-       judges the p1db row on the extracted driver, and in the clean clone's ``.ci/run`` at 872ea51
-       it held 6.90 dBm at slow_hot (7.40 at typical, 7.39 at fast_cold) against the 4 dBm row.
+       judges the p1db row on the extracted driver, with the figures in DR15.
    * - DR3
      - serious
      - A choke with series resistance at Q = 5 drops 0.2 to 0.6 V of DC headroom.
@@ -75,8 +74,7 @@ Findings
        1 pF, no divider on the cascode gate).
      - RB comes out of step 7 of the sizing script (1060 ohm), CIN is 1 pF and the cascode gate has
        no divider. The slowest pole is held under 4 ns at slow_hot, as in DR22. The kick bench
-       judges the kick row on the extracted driver, and in the clean clone's ``.ci/run`` at 872ea51
-       the worst decay ratio was 0.0100, at fast_cold, against the 0.1 row.
+       judges the kick row on the extracted driver, with the figures in DR22.
    * - DR5
      - serious
      - Uncontacted middle islands of a stacked cascode each extract as a net of their own and fail
@@ -309,8 +307,8 @@ Findings
        run (45.2 ns, reltol 3e-5) at slow_hot with this stack extracted with ``parasitics = "rc"``
        (180 finger devices, 1,404 resistors) in place of M1 and M2: 64.4 s and 80.9 s, against 1.6 s
        and 2.7 s on the schematic, with the KLU solver. That is over the plan's 40 s a held drive.
-       The extracted stack also cost 2.1 dB of gain at that drive. On the whole extracted driver
-       the specification's benches took 45.3 minutes on two cores (DR8).
+       The extracted stack also cost 2.1 dB of gain at that drive. DR8 gives the benches' time on
+       the whole extracted driver.
    * - DR21
      - serious
      - The sizing ignored ROUT and the choke's loss resistance, which sit across OUT, so a drain
@@ -333,9 +331,8 @@ Findings
        lowers RB until that pole is under 4 ns, a fifth under the limit for the extraction's wiring.
        ``test_bias_pole_from_the_step_agrees_with_pole_zero`` holds it within 5 % of ngspice's .pz
        on the committed sizes. In the sizing run of ``blocks/driver/sizing.py`` that wrote the
-       committed ``blocks/driver/sizing.json``: 3.81 ns with RB 1060 ohm, and a rerun at 872ea51
-       wrote the same file. The kick bench holds its drive for five times this pole before its
-       period check. At 872ea51 the worst decay ratio was 0.0075 on the schematic, at slow_hot,
+       committed ``blocks/driver/sizing.json``: 3.81 ns with RB 1060 ohm. The kick bench holds its
+       drive for five times this pole before its period check. At 872ea51 the worst decay ratio was 0.0075 on the schematic, at slow_hot,
        and 0.0100 on the extracted driver in the clean clone's ``.ci/run``, at fast_cold.
    * - DR23
      - serious

@@ -491,9 +491,8 @@ The layout runs these benches on an extracted netlist whose M1 and M2 are 180 fi
 case list holds the sized stack (`cascode_nmos_wf6_nf45_n2_l0p13_i25`, extracted with
 `parasitics = "rc"`, 1,404 resistors), and `benches/stack_timing.py` puts its extracted netlist in
 place of M1 and M2 in the driver's netlist and times one held drive and one kick run at slow_hot,
-one thread each.
-At 872ea51, where runs of a few seconds shared the 8 cores for part of the time, and at fb001e9 for
-the stack of the earlier sizing (Wf 6 um, Nf 48, n 2, 192 finger devices):
+one thread each. At 872ea51, where runs of a few seconds shared the 8 cores for part of the time,
+and at fb001e9 for the stack of the earlier sizing (Wf 6 um, Nf 48, n 2, 192 finger devices):
 
 | netlist | held drive, 40 ns at reltol 1e-4 | kick run, 45.2 ns at reltol 3e-5 |
 |---|---|---|
@@ -513,9 +512,10 @@ output power and every Vds agreed to 0.1 mV and 0.001 dB.
 
 On the whole extracted driver the benches take longer still. `.ci/run` on a clean clone, held to
 two cores with `taskset -c 0,1` and alone on the machine, took 53.9 minutes at 872ea51 (7.5 minutes
-of unit tests and 45.3 minutes for the specification's benches) and 47.1 minutes at 82c6982 (7.4 and
-38.6 minutes), with the same design. The benches are over the plan's 35 minutes for the sign-off,
-and the whole run is inside the 60 minutes of CI. On 8 cores shared with other runs, the compression
+of unit tests and 45.3 minutes for the specification's benches), 47.1 minutes at 82c6982 (7.4 and
+38.6 minutes) and 59.3 minutes at 2f0e59f (7.3 and 50.7 minutes), with the same design. The benches
+are over the plan's 35 minutes for the sign-off, and the slowest run was 43 s inside the 60 minutes
+of CI. On 8 cores shared with other runs, the compression
 bench took 15 minutes of wall time for its three corners (26.5 minutes of processor time) and the
 kick bench 23 minutes (48 minutes).
 
