@@ -216,7 +216,7 @@ def fresh(tmp_path_factory):
 
 
 def test_each_table_holds_a_fresh_run_at_the_committed_sizes(fresh):
-    point, finger, replica_row, flat = fresh
+    point, finger, replica_row, flat, spreads = fresh
     results = committed_results()
     base = study.base_replica(results)
     if base["fingers"] == replica_row["fingers"]:
@@ -225,7 +225,7 @@ def test_each_table_holds_a_fresh_run_at_the_committed_sizes(fresh):
         study.table(study.TARGET_HEADINGS, [study.target_cells(point)])[2],
         study.table(study.FINGER_HEADINGS, [study.finger_cells(finger)])[2],
         study.table(study.REPLICA_HEADINGS, [study.replica_cells(replica_row, base)])[2],
-        *study.table(study.CORNER_HEADINGS, [study.corner_cells(name, figures)
+        *study.table(study.CORNER_HEADINGS, [study.corner_cells(name, figures, spreads[name])
                                              for name, figures in point["corners"].items()])[2:],
         *study.table(study.FLATNESS_HEADINGS, [cells for row in flat for cells in study.flatness_cells(row)])[2:],
         *study.table(study.PARTS_HEADINGS, [cells for row in flat for cells in study.parts_cells(row)])[2:],
@@ -262,7 +262,7 @@ def hand_sigma_ma(sizes, row, kit):
 
 
 def test_sigma_of_iq_agrees_with_a_hand_estimate(fresh):
-    _, _, row, _ = fresh
+    _, _, row, _, _ = fresh
     sizes = study.replica_sizes(schematic.load(sizing.SIZING), row["fingers"])
     by_hand = hand_sigma_ma(sizes, row, kit_mismatch())
 
@@ -320,3 +320,23 @@ def test_results_of_another_sizing_are_refused():
     results["chosen_replica"] = 4
     with pytest.raises(study.StudyError, match="replica of 4 fingers"):
         study.check_committed(results, sizes)
+
+
+def test_a_corner_draws_its_own_mismatch_sections(tmp_path):
+    corners = sizing.load_limits()[0]
+    header = study.mismatch_header(3, corners["slow_hot"])
+    assert ".lib cornerMOSlv.lib mos_ss_mismatch" in header and ".lib cornerRES.lib res_wcs_mismatch" in header
+    assert ".temp 125" in header and ".option seed=3" in header
+    assert study.mismatch_header(3, corners["typical"]) == study.mismatch_header(3)
+    sizes = schematic.load(sizing.SIZING)
+    cell = sizing.netlist(sizes, tmp_path / "netlist")
+    hot = study.sample(tmp_path / "hot", cell, sizes["fixture"], 3, corners["slow_hot"])
+    assert hot != study.sample(tmp_path / "typical", cell, sizes["fixture"], 3)
+
+
+def test_a_corner_whose_mismatch_section_the_kit_lacks_fails(tmp_path):
+    sizes = schematic.load(sizing.SIZING)
+    cell = sizing.netlist(sizes, tmp_path / "netlist")
+    nokit = {"name": "nokit", "process": "zz", "res": "typ", "cap": "typ", "temp": 27}
+    with pytest.raises(study.StudyError):
+        study.sample(tmp_path, cell, sizes["fixture"], 1, nokit)

@@ -168,20 +168,21 @@ def write_header(folder, corner):
     return path
 
 
-def mismatch_header(seed):
-    """The typical corner with the kit's mismatch sections, in the order the sign-off writes them, so that
-    a seed draws the same sample as the sign-off's sample of that number."""
+def mismatch_header(seed, corner=None):
+    """A corner (typical if none) with the kit's mismatch sections, in the order the sign-off writes them, so
+    that at typical a seed draws the same sample as the sign-off's sample of that number."""
+    corner = corner or {"name": "typical", "process": "tt", "res": "typ", "cap": "typ", "temp": 27}
     return "\n".join([
-        f"* typical, mismatch seed {seed}",
-        ".lib cornerMOSlv.lib mos_tt_mismatch",
-        ".lib cornerMOShv.lib mos_tt_mismatch",
-        ".lib cornerRES.lib res_typ_mismatch",
-        ".lib cornerCAP.lib cap_typ_mismatch",
-        ".lib cornerHBT.lib hbt_typ_mismatch",
-        ".lib cornerDIO.lib dio_tt",
+        f"* {corner['name']}, mismatch seed {seed}",
+        f".lib cornerMOSlv.lib mos_{corner['process']}_mismatch",
+        f".lib cornerMOShv.lib mos_{corner['process']}_mismatch",
+        f".lib cornerRES.lib res_{corner['res']}_mismatch",
+        f".lib cornerCAP.lib cap_{corner['cap']}_mismatch",
+        f".lib cornerHBT.lib hbt_{corner['res']}_mismatch",
+        f".lib cornerDIO.lib dio_{corner['process']}",
         ".include sg13g2_bondpad.lib",
         f".option seed={seed}",
-        ".temp 27",
+        f".temp {corner['temp']}",
         f".param vdd={sizing.VDD}",
         "",
     ])
@@ -405,8 +406,8 @@ def replica_sizes(sizes, fingers):
     return found
 
 
-def sample(folder, cell, fixture, seed):
-    return quiescent(Path(folder) / f"seed_{seed}", cell, fixture, mismatch_header(seed))["iq_ma"]
+def sample(folder, cell, fixture, seed, corner=None):
+    return quiescent(Path(folder) / f"seed_{seed}", cell, fixture, mismatch_header(seed, corner))["iq_ma"]
 
 
 def spread(samples):
@@ -445,6 +446,29 @@ def replica_row(folder, sizes, fingers, seeds, score_seeds, workers):
             "score_mean_ma": score["mean_ma"],
             "area_um2": drawn_area(replica, max(mos.SMALL_CURRENT, nominal["replica_ua"] * 1e-3))
             + mirror_area(changed["mirror"]), **slopes}
+
+
+def corner_spread(folder, sizes, corners, replica, workers):
+    """Iq and its spread over the sign-off's 40 seeds at each corner. Typical is the replica table's row of
+    the committed replica, which drew the same samples; the other corners take the kit's mismatch sections
+    of their own process."""
+    folder = Path(folder).resolve()
+    try:
+        cell = sizing.netlist(sizes, folder / "netlist")
+    except sizing.SizingError as error:
+        raise StudyError(str(error)) from None
+    found = {}
+    for name, corner in corners.items():
+        if name == "typical":
+            found[name] = {key: replica[key] for key in ("iq_ma", "sigma_ma", "largest_ma", "largest_seed", "mean_ma")}
+            continue
+        nominal = quiescent(folder / name / "nominal", cell, sizes["fixture"],
+                            write_header(folder / name, corner).read_text())
+        jobs = [(folder / name, cell, sizes["fixture"], seed, corner) for seed in SEEDS]
+        drawn = dict(zip(SEEDS, pool_map(sample, jobs, workers)))
+        found[name] = {"iq_ma": nominal["iq_ma"], **{key: value for key, value in spread(drawn).items()
+                                                     if key != "samples"}}
+    return found
 
 
 # the whole study
@@ -504,16 +528,19 @@ def run(runs, workers):
     replicas = [replica_row(runs / f"replica_{count}", at["sizes"], count, SEEDS, SCORE_SEEDS, workers)
                 for count in REPLICA_FINGERS]
     flat = flatness_rows(runs / "flatness", at["sizes"], corners)
+    committed = next(row for row in replicas if row["fingers"] == at["sizes"]["replica"]["nf"])
+    spreads = corner_spread(runs / "corners", at["sizes"], corners, committed, workers)
     rule = widest_fit(at["options"])
     for point in points:
         point.pop("options")
     return {"targets": points, "chosen_target_dbm": chosen, "binding": binding, "fingers": finger_rows,
             "chosen_wf": rule, "replicas": replicas,
-            "chosen_replica": choose_replica(replicas), "flatness": flat}
+            "chosen_replica": choose_replica(replicas), "flatness": flat, "corner_iq": spreads}
 
 
 def fresh(runs, workers=WORKERS):
-    """The study's figures at the committed sizes alone: the target point, its finger row and its replica row."""
+    """The study's figures at the committed sizes alone: the target point, its finger row, its replica row,
+    the flatness rows and Iq with its spread at each corner."""
     corners, rows = sizing.load_limits()
     try:
         sizes = schematic.load(sizing.SIZING)
@@ -523,7 +550,8 @@ def fresh(runs, workers=WORKERS):
     point = {"target_dbm": sizing.default_target(rows), "sizes": sizes,
              **evaluate(runs / "committed", sizes, corners, workers)}
     replica = replica_row(runs / "committed_replica", sizes, sizes["replica"]["nf"], SEEDS, SCORE_SEEDS, workers)
-    return point, chosen_finger(point), replica, flatness_rows(runs / "flatness", sizes, corners)
+    return (point, chosen_finger(point), replica, flatness_rows(runs / "flatness", sizes, corners),
+            corner_spread(runs / "corners", sizes, corners, replica, workers))
 
 
 def check_committed(results, sizes):
@@ -556,7 +584,7 @@ FLATNESS_HEADINGS = ("Input network", "Shunt at IN (pF)", "Series from the port 
                      "S11 (dB)", "Gain (dB)")
 PARTS_HEADINGS = ("Input network", "Part", "2.4 GHz (dB)", "2.5 GHz (dB)", "2.6 GHz (dB)")
 CORNER_HEADINGS = ("Corner", "P1dB (dBm)", "Gain (dB)", "S11 (dB)", "Flatness (dB)", "k, cell plane",
-                   "Worst Vds (V)", "PAE (%)")
+                   "Worst Vds (V)", "PAE (%)", "Iq (mA)", "Sigma of Iq, 40 (mA)", "Largest Iq, 40 (mA)")
 
 
 def table(headings, cells):
@@ -589,10 +617,11 @@ def replica_cells(row, base):
             f"{row['score_largest_ma']:.3f}")
 
 
-def corner_cells(name, figures):
+def corner_cells(name, figures, spread):
     return (name, f"{figures['p1db_dbm']:.2f}", f"{figures['gain_db']:.2f}", f"{figures['s11_max_db']:.2f}",
             f"{figures['flatness_db']:.3f}", f"{figures['k_cell']:.3f}", f"{figures['vds_max_v']:.3f}",
-            f"{figures['pae_pct']:.1f}")
+            f"{figures['pae_pct']:.1f}", f"{spread['iq_ma']:.3f}", f"{spread['sigma_ma']:.3f}",
+            f"{spread['largest_ma']:.3f}")
 
 
 def flatness_cells(row):
@@ -656,8 +685,12 @@ def generated(results):
               "the transfer from IN with the output on its network.", ""]
     lines += table(FLATNESS_HEADINGS, [cells for row in results["flatness"] for cells in flatness_cells(row)]) + [""]
     lines += table(PARTS_HEADINGS, [cells for row in results["flatness"] for cells in parts_cells(row)]) + [""]
-    lines += ["### The chosen sizing at each corner", ""]
-    lines += table(CORNER_HEADINGS, [corner_cells(name, figures) for name, figures in point["corners"].items()])
+    lines += ["### The chosen sizing at each corner", "",
+              "Iq is the quiescent bench's at the corner, and its spread is over the sign-off's 40 mismatch seeds "
+              "with the kit's mismatch sections of the corner's process. The typical row's spread is the replica "
+              "table's row of the chosen replica.", ""]
+    lines += table(CORNER_HEADINGS, [corner_cells(name, figures, results["corner_iq"][name])
+                                     for name, figures in point["corners"].items()])
     lines += ["", END]
     return "\n".join(lines)
 
