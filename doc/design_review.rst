@@ -495,8 +495,8 @@ Findings
        46.5 ohm and the stack Wf 6 um, Nf 45, n 2. The first pass of the script starts near the
        sized values, because a lossless start refused targets over 6 dBm at step 8. ROUT went to
        200 ohm and CSTAB to 1.5 pF with the layout, for k.
-     - The study's run at 0217b0f: 7.54 dBm at slow_hot (8.13 typical, 8.18 fast_cold). The README
-       gives the extracted driver's figures beside the schematic's.
+     - The study's runs at 0217b0f and c41d043: 7.54 dBm at slow_hot (8.13 typical, 8.18
+       fast_cold). The README gives the extracted driver's figures beside the schematic's.
    * - DR35
      - minor
      - Iq spreads more than the 40 fixed samples show, mostly through the replica's two fingers.
@@ -504,17 +504,19 @@ Findings
        others. Two fingers stay, because their 40 samples all stay under 9.5 mA at the least
        current. Larger replicas narrow the spread less than their area promises, because each
        instance's length offset and the mirror do not shrink with them.
-     - The study's run at 0217b0f: sigma 0.308 mA over the 40 and 0.395 mA over the 200, largest
-       9.33 and 10.03 mA. ``tests/test_driver_study.py`` holds the 200 samples' sigma within 30 %
-       of a Pelgrom estimate (0.375 mA). The README gives the extracted driver's 40 samples.
+     - The study's runs at 0217b0f and c41d043: sigma 0.308 mA over the 40 and 0.395 mA over the
+       200, largest 9.33 and 10.03 mA. The run at c41d043 also drew the 40 at the other corners,
+       sigma 0.269 mA at slow_hot and 0.336 mA at fast_cold, largest 9.24 and 9.52 mA.
+       ``tests/test_driver_study.py`` holds the 200 samples' sigma within 30 % of a Pelgrom
+       estimate (0.375 mA). The README gives the extracted driver's 40 samples.
    * - DR36
      - minor
      - Flatness missed its 0.5 dB stretch row at typical and slow_hot.
      - The input network, not the cell or the output network, sets the slope (the gain from IN to
        the output port varies by 0.04 dB over the band). Step 8 of the sizing script now takes
        the flattest \|S21\| among input networks whose worst S11 at typical stays under -15.1 dB.
-     - The sp bench in the study's run at 0217b0f: 0.418, 0.477 and 0.336 dB (typical, slow_hot,
-       fast_cold), against 0.486, 0.525 and 0.434 dB with the lowest-S11 network, and S11 at
+     - The sp bench in the study's runs at 0217b0f and c41d043: 0.418, 0.477 and 0.336 dB
+       (typical, slow_hot, fast_cold), against 0.486, 0.525 and 0.434 dB with the lowest-S11 network, and S11 at
        fast_cold -12.8 dB against -16.8 dB. ``tests/test_driver_sizing.py`` holds the design's
        flatness within 0.01 dB of the sp bench. On the extracted driver it is 0.53 to 0.70 dB, over
        the stretch row.
