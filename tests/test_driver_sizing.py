@@ -351,3 +351,29 @@ def test_only_refuses_a_name_that_was_not_asked_for():
     assert sizing.parse(text, ["x"]) == {"x": 1.0, "nokit": 2.0}
     with pytest.raises(sizing.SizingError, match="cannot parse the result line 'result nokit 2'"):
         sizing.parse(text, ["x"], only=True)
+
+
+# step 8 again, on another netlist of the driver
+
+def test_step_8_on_the_schematic_gives_the_committed_match(tmp_path):
+    sizes = schematic.load(sizing.SIZING)
+    cell = sizing.netlist(sizes, tmp_path / "netlist")
+    changed, found = sizing.rematched(sizes, cell, tmp_path / "match")
+    assert changed == sizes
+    assert found["s11_max_db"] == pytest.approx(sizes["figures"]["s11_max_db"], abs=1e-3)
+
+
+def test_a_match_on_a_missing_netlist_fails_and_writes_nothing(tmp_path, capsys):
+    out = tmp_path / "sizing.json"
+    assert sizing.main(["--match-on", str(tmp_path / "none.spice"), "--out", str(out),
+                        "--runs", str(tmp_path / "runs")]) == 1
+    assert "no netlist" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_a_match_on_a_netlist_without_the_driver_fails_and_writes_nothing(tmp_path, capsys):
+    cell = tmp_path / "other.spice"
+    cell.write_text(".subckt other A B\nR1 A B 1k\n.ends other\n")
+    out = tmp_path / "sizing.json"
+    assert sizing.main(["--match-on", str(cell), "--out", str(out), "--runs", str(tmp_path / "runs")]) == 1
+    assert not out.exists()

@@ -922,13 +922,21 @@ def one_pass(corners, rows, state, folder):
     steps[7] = {"operating": operating, "margins_v": margins, "pole_ns": pole, "rb_ohm": state["rb"]}
 
     # 8. matching at typical
+    sizes["fixture"], steps[8] = match(typical, cell, steps[3]["r_net"], folder)
+    return sizes, steps
+
+
+def match(corner, cell, r_net, folder):
+    """Step 8 on a cell's netlist: the output network that presents r_net at OUT, and the flattest input
+    network whose worst S11 stays S11_GUARD_DB under the target, with the fixture's figures at 0 nH."""
+    folder = Path(folder)
     ideal_output = [f"VFEED FEED 0 {VDD}", "LFEED FEED OUT 1", "RIN IN 0 50"]
-    outward = impedances(typical, cell, ideal_output, "OUT", folder / "z_out")
+    outward = impedances(corner, cell, ideal_output, "OUT", folder / "z_out")
     at_carrier = min(outward, key=lambda row: abs(row[0] - FREQUENCY))[1]
-    output = output_design(1 / at_carrier, steps[3]["r_net"])
+    output = output_design(1 / at_carrier, r_net)
     loaded = output_lines(output["choke"], output["blocking"])
-    inward = impedances(typical, cell, loaded + ["LIN IN 0 1"], "IN", folder / "z_in")
-    onward = transfers(typical, cell, loaded, folder / "transfer")
+    inward = impedances(corner, cell, loaded + ["LIN IN 0 1"], "IN", folder / "z_in")
+    onward = transfers(corner, cell, loaded, folder / "transfer")
     if [round(frequency) for frequency, _ in onward] != [round(frequency) for frequency, _ in inward]:
         raise StepError(8, "the impedance and the transfer runs gave different frequencies")
     matched = input_design(inward, [transfer for _, transfer in onward], S11_TARGET_DB - S11_GUARD_DB)
@@ -936,16 +944,28 @@ def one_pass(corners, rows, state, folder):
                "iref_ua": IREF_UA, "choke_nh": round(output["choke"] * 1e9, 4),
                "blocking_pf": round(output["blocking"] * 1e12, 4), "shunt_pf": round(matched["shunt"] * 1e12, 4),
                "feed_nh": round(matched["feed"] * 1e9, 4)}
-    worst, gain, flat = fixture_sp(typical, cell, fixture, folder / "fixture_sp")
+    worst, gain, flat = fixture_sp(corner, cell, fixture, folder / "fixture_sp")
     if worst > S11_TARGET_DB:
-        raise StepError(8, f"S11 reaches {worst:.2f} dB in band at typical through the fixture, over "
+        raise StepError(8, f"S11 reaches {worst:.2f} dB in band at {corner['name']} through the fixture, over "
                            f"{S11_TARGET_DB:g} dB")
-    steps[8] = {"out_admittance_ms": (1e3 / at_carrier), "in_impedance_ohm": min(
+    return fixture, {"out_admittance_ms": (1e3 / at_carrier), "in_impedance_ohm": min(
         inward, key=lambda row: abs(row[0] - FREQUENCY))[1], "fixture": fixture, "s11_max_db": worst,
         "predicted_s11_db": matched["worst_db"], "predicted_flatness_db": matched["flatness_db"],
         "gain_db": gain, "flatness_db": flat}
-    sizes["fixture"] = fixture
-    return sizes, steps
+
+
+def rematched(sizes, cell, folder):
+    """The committed sizes with step 8 chosen again on another netlist of the same driver (an extracted one),
+    and the figures of that match."""
+    corners, _ = load_limits()
+    if not Path(cell).is_file():
+        raise SizingError(f"no netlist at {cell}")
+    fixture, found = match(corners["typical"], Path(cell).resolve(), sizes["figures"]["r_net_ohm"], folder)
+    changed = json.loads(json.dumps(sizes))
+    changed["fixture"] = fixture
+    changed["figures"].update(s11_max_db=round(found["s11_max_db"], 3), gain_db=round(found["gain_db"], 3),
+                              flatness_db=round(found["flatness_db"], 3))
+    return changed, found
 
 
 def default_target(rows):
@@ -1067,7 +1087,23 @@ def main(argv=None):
                                                       f"minimum and {P1DB_MARGIN_DB:g} dB)")
     parser.add_argument("--finger-width", type=float, help="finger width in um, in place of step 5's choice")
     parser.add_argument("--replica-fingers", type=int, default=REPLICA_FINGERS)
+    parser.add_argument("--match-on", type=Path, metavar="NETLIST",
+                        help="keep the committed sizes and choose only step 8's match again, on this netlist of "
+                             "the driver (an extracted one)")
     args = parser.parse_args(argv)
+    if args.match_on:
+        try:
+            sizes, found = rematched(schematic.load(SIZING), args.match_on, args.runs / "match")
+        except (SizingError, schematic.SizingError) as error:
+            print(f"sizing: {error}", file=sys.stderr)
+            return 1
+        fixture = sizes["fixture"]
+        print(f"step 8 on {args.match_on}: choke {fixture['choke_nh']:g} nH, blocking {fixture['blocking_pf']:g} pF, "
+              f"shunt {fixture['shunt_pf']:g} pF, feed {fixture['feed_nh']:g} nH; at typical S11 "
+              f"{found['s11_max_db']:.2f} dB, gain {found['gain_db']:.2f} dB, flatness {found['flatness_db']:.3f} dB")
+        args.out.write_text(json.dumps(sizes, indent=2) + "\n")
+        print(f"wrote {args.out}")
+        return 0
     try:
         corners, rows = load_limits()
         sizes, steps = converge(corners, rows, args.runs, target=args.target, finger_width=args.finger_width,

@@ -143,10 +143,9 @@ TopMetal1 sheet (PLUS) and over one Metal5 sheet, which ends in a 2 um Metal5 ba
 `ValueError` naming `rows`, `columns`, `w` and `l` (or `cap_w` and `cap_l`), so one array holds at
 most 32 units of 72.9 um (4 by 8, for example). The sign-off checks every cell of
 `signoff/driver.toml` as one layout, so the cases and the driver's own decoupling must stay under
-the rule together. The driver's decoupling is not drawn yet and counts as the design review's
-estimate of 8,700 um2 (finding DR30). At 6e0c4f5,
+the rule together (finding DR30). At 22bdf11,
 `test_the_cases_and_the_driver_decoupling_stay_under_the_chip_budget` in `tests/test_cases.py`
-measured 77,970 um2 of MIM in the cases, 86,670 um2 with the driver's decoupling.
+measured 77,970 um2 of MIM in the cases and 8,312 um2 in the drawn driver, 86,282 um2 in all.
 
 `beamlay/tech.py` reads the kit's technology parameters and layer map, and `beamlay/route.py` holds
 the via arrays, via stacks, straps and pins that blocks are wired with. `beamlay/ngspice.py` runs one
@@ -178,7 +177,7 @@ carries `.subckt bias_mirror`. It also writes the fixture's values as `.param` l
 
 The script follows the eight steps of the plan and prints the numbers of each. It runs ngspice on
 one thread a run, two runs at a time, in `build/sizing/`, and repeats the steps until the sizes
-settle (four passes today). The targets are P1dB of 7 dBm at slow_hot (the row's 4 dBm and 3 dB),
+settle (four passes today). The targets are P1dB of 6.5 dBm at slow_hot (the row's 4 dBm and 2.5 dB),
 a peak Vds 0.1 V under the row, about 8 mA in the stack, 50 uA of reference and Q = 5 matching. The
 first pass starts from 500 um, a 5 nH choke and 0.6 dB of output loss, near the sized values, because
 a narrow, lossless start biases the stack high and puts R_net under the port at targets over 6 dBm.
@@ -208,7 +207,9 @@ a narrow, lossless start biases the stack high and puts R_net under the port at 
 The script exits with a message naming the step when a target cannot be met, when an ngspice run
 fails or prints no value, and when a size falls outside the model's or a primitive's limits.
 `--target`, `--finger-width` and `--replica-fingers` size the driver at another P1dB target, finger
-width or replica size, which is how the sizing study runs it. A run at 872ea51, which wrote the
+width or replica size, which is how the sizing study runs it. `--match-on NETLIST` keeps the
+committed sizes and runs step 8 alone on another netlist of the driver, such as the one that
+`signoff extract` writes, and writes the sizing with that match and its figures at typical. A run at 872ea51, which wrote the
 committed `sizing.json` again unchanged, gave these sizes against the plan's:
 
 | part | plan | sizing script |
@@ -282,9 +283,7 @@ The extracted driver's figures are from the clean clone's `.ci/run` at 872ea51, 
 from `signoff sim signoff/driver.toml BENCH --schematic` at 872ea51, but for the sp and smallsignal
 rows, which are from the same command at e86ac48. k is the worse of both planes and every supply
 inductance, and the other sp figures are through the fixture at 0 nH. The fixture's match is step
-8's, chosen on the schematic at typical; it was not chosen again on the extracted cell. A scratch
-run on the first drawn cell, not kept, chose it there and lost gain by it (9.27 against 9.77 dB at
-fast_cold).
+8's, chosen on the schematic at typical.
 
 | row | typical, schematic | typical, extracted | slow_hot, schematic | slow_hot, extracted | fast_cold, schematic | fast_cold, extracted |
 |---|---|---|---|---|---|---|
@@ -316,6 +315,32 @@ signoff/driver.toml kick --corner fast_cold` at 82c6982, where the ratio at OUT 
 ranged from 0.0009 to 0.0101. The clean clone's `.ci/run` at acf97b8 gave 0.0047. On the extracted
 cell, where the drive itself repeats only to 5e-4 to 7e-4 of its half swing, the figure shows the
 row met by a factor of 8 or more, and its digits beyond that do not repeat.
+
+A chip team would choose the match on the extracted cell, and `sizing.py --match-on` does that
+with the committed sizes. On the netlist of `signoff extract signoff/driver.toml driver` at 22bdf11
+it took a 4.20 nH choke in place of 5.23 nH, because extraction adds capacitance at OUT, the same
+2.354 pF blocking capacitor, and 0.006 pF and 10.0 nH at the input in place of 0.003 pF and 11.0 nH.
+`signoff sim signoff/driver.toml BENCH --corner typical` with that match, against the clean clone's
+`.ci/run` at 22bdf11 with the committed one, both on the extracted driver at typical:
+
+| row at typical, extracted | match chosen on the schematic | match chosen on the extracted cell |
+|---|---|---|
+| gain (dB) | 10.76 | 10.91 |
+| S11 max (dB) | -13.83 | -15.10 |
+| k, worse plane | 1.195 | 1.195 |
+| |delta| max | 0.985 | 0.985 |
+| flatness (dB) | 0.629 | 0.452 |
+| .ac against transient (dB) | 0.0068 | 0.0044 |
+| P1dB (dBm) | 7.40 | 7.40 |
+| worst Vds at P1dB (V) | 1.091 | 1.082 |
+| PAE (%) | 26.2 | 25.9 |
+| decay ratio | 0.0087 | 0.0171 |
+
+The match on the extracted cell brings flatness under the 0.5 dB stretch row at typical and buys
+0.15 dB of gain. The decay ratio doubled, at OUT and 0 nH, but extractions of one layout already
+spread that figure by a factor of 2.5 (see below). The committed match stays the schematic's for
+now, because the sizing study, the schematic's rows and the sizing's own check of S11 are all
+taken with it. The Vds figures of this table read M2 at the port (DR42).
 
 The extracted driver loses 1.8 to 2.3 dB of gain, of which the stack's own extraction takes most
 (the held drive of `benches/stack_timing.py` lost 2.1 dB with the extracted stack alone). P1dB
