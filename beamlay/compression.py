@@ -202,9 +202,9 @@ def locate(folder, header, netlist, reltol=RELTOL, step=STEP):
     levels = " ".join(f"{time:.6e} {value:.6e}" for time, value in points)
     text = deck(STEPPED_DECK, header, netlist, reltol=reltol, step=step, stop=stop, levels=levels)
     names, rows = simulate(folder, "stepped", text, "stepped", stop)
-    wave = columns(names, rows, ["time", "level", "out"])
+    wave = columns(names, rows, ["time", "drive_v", "port_v"])
     try:
-        small, drives = sweep_gains(wave["time"], wave["level"], wave["out"], SWEEP_DBM)
+        small, drives = sweep_gains(wave["time"], wave["drive_v"], wave["port_v"], SWEEP_DBM)
     except rf.RfError as error:
         raise CompressionError(f"the stepped sweep: {error}") from None
     pin, _ = one_db_point(drives, small)
@@ -229,10 +229,10 @@ def held_figures(names, rows, dbm, step=STEP):
     devices = [name for name in names if name.startswith("vds_")]
     if not devices:
         raise CompressionError("the held drive's table has no vds_ column")
-    wave = columns(names, rows, ["time", "out", "i_choke", "i_vdd"] + devices)
+    wave = columns(names, rows, ["time", "port_v", "i_choke", "i_vdd"] + devices)
     times = wave["time"]
     try:
-        grid, out = uniform(times, wave["out"], READ_PERIODS, step)
+        grid, out = uniform(times, wave["port_v"], READ_PERIODS, step)
         last = rf.fundamental(grid, out, rf.CARRIER, SETTLED_PERIODS)
         cut = len(grid) - round(PERIOD / step) * SETTLED_PERIODS
         before = rf.fundamental(grid[:cut], out[:cut], rf.CARRIER, SETTLED_PERIODS)

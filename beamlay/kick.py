@@ -14,7 +14,7 @@ from beamlay.compression import CompressionError, PERIOD, STEP
 KICK_DECK = compression.ROOT / "benches" / "kick.spice"
 SIZING = compression.ROOT / "blocks" / "driver" / "sizing.json"
 
-# node of the deck, and its column in the deck's table
+# node of the deck by the name that the figures use; the deck's table gives each as NAME_v
 NODES = {"gate": "xdut.g1", "mid": "xdut.mid", "out": "out"}
 INDUCTANCES_NH = (0.0, 1.0)
 
@@ -115,11 +115,11 @@ def kick_run(folder, header, netlist, drive_dbm, nh, node, at, stop, start, curr
                             node=NODES[node], current=f"{current:g}", at=f"{at:.9g}", edge=f"{EDGE:g}",
                             width=f"{WIDTH - EDGE:g}")
     names, rows = compression.simulate(folder, "kick", text, "kick", stop)
-    wave = compression.columns(names, rows, ["time"] + list(NODES))
+    wave = compression.columns(names, rows, ["time"] + [f"{name}_v" for name in NODES])
     count = round((stop - STEP - start) / step) + 1
     try:
         return ([start + index * step for index in range(count)],
-                {name: rf.resample(wave["time"], wave[name], start, step, count) for name in NODES})
+                {name: rf.resample(wave["time"], wave[f"{name}_v"], start, step, count) for name in NODES})
     except rf.RfError as error:
         raise CompressionError(f"{folder}: {error}") from None
 

@@ -282,13 +282,13 @@ def smallsignal_figures(folder, periods):
     if names[0] != "frequency" or len(rows) != 1 or abs(rows[0][0] / CARRIER - 1) > EDGE:
         raise RfError(f"{folder}/ac: not one point at {CARRIER / 1e9:g} GHz")
     names, rows = read_table(Path(folder) / "tran")
-    if names != ["time", "source", "out"]:
-        raise RfError(f"{folder}/tran: the columns are {' '.join(names)}, not time source out")
+    if names != ["time", "source", "port_v"]:
+        raise RfError(f"{folder}/tran: the columns are {' '.join(names)}, not time source port_v")
     times = [row[0] for row in rows]
     source = settled_fundamental(times, [row[1] for row in rows], CARRIER, periods)
     out = settled_fundamental(times, [row[2] for row in rows], CARRIER, periods)
     try:
-        gain_ac = transducer_gain_db(ac["source"][0], ac["out"][0])
+        gain_ac = transducer_gain_db(ac["source"][0], ac["port_v"][0])
     except KeyError as error:
         raise RfError(f"{folder}/ac: no column {error}") from None
     gain_tran = transducer_gain_db(source, out)

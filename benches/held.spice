@@ -12,8 +12,10 @@ set wr_singlescale
 set wr_vecnames
 tran ${step} ${stop} ${start} ${step}
 
+* the port's voltage, under a name that is no node of the deck, so that v(out) below reads OUT (DR42)
+let port_v = v(rfout)
+
 * supply currents, positive out of the sources
-let out = v(rfout)
 let i_choke = -i(v.xfix.vsupply)
 let i_vdd = -i(v.xfix.xsupply.vpin)
 
@@ -24,6 +26,6 @@ let vds_m1r = v(xdut.midr)
 let vds_m2r = v(xdut.gr) - v(xdut.midr)
 let vds_mp1 = v(vdd) - v(iref)
 let vds_mp2 = v(vdd) - v(xdut.gr)
-wrdata held out i_choke i_vdd vds_m1 vds_m2 vds_m1r vds_m2r vds_mp1 vds_mp2
+wrdata held port_v i_choke i_vdd vds_m1 vds_m2 vds_m1r vds_m2r vds_mp1 vds_mp2
 .endc
 .end

@@ -12,9 +12,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran ${step} ${stop} ${start} ${step}
-let gate = v(xdut.g1)
-let mid = v(xdut.mid)
-let out = v(out)
-wrdata kick gate mid out
+let gate_v = v(xdut.g1)
+let mid_v = v(xdut.mid)
+let out_v = v(out)
+wrdata kick gate_v mid_v out_v
 .endc
 .end

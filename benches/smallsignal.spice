@@ -13,8 +13,8 @@ set wr_vecnames
 
 ac lin 1 2.5g 2.5g
 let source = v(rfin) - 50 * i(v.xfix.vport1)
-let out = v(rfout)
-wrdata ac source out
+let port_v = v(rfout)
+wrdata ac source port_v
 
 * 50 RF periods, the last 10 read; the step divides the 400 ps period, and at this tolerance a 5 ps step
 * reads the gain as closely as 1 ps did at ngspice's default
@@ -22,7 +22,7 @@ wrdata ac source out
 tran 5p 20n 14n 5p
 linearize
 let source = v(rfin) - 50 * i(v.xfix.vport1)
-let out = v(rfout)
-wrdata tran source out
+let port_v = v(rfout)
+wrdata tran source port_v
 .endc
 .end

@@ -16,8 +16,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran ${step} ${stop} 0 ${step}
-let level = v(level)
-let out = v(rfout)
-wrdata stepped level out
+let drive_v = v(level)
+let port_v = v(rfout)
+wrdata stepped drive_v port_v
 .endc
 .end

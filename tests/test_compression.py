@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from beamlay import compression, rf
+from beamlay import compression, ngspice, rf
 from beamlay.compression import CompressionError, PERIOD
 from blocks.driver import netlist as schematic
 from blocks.driver import sizing
@@ -113,7 +113,7 @@ def held_table(amplitude=0.5, growth=0.0, stop=40e-9):
     """A held drive's table over its last 11 periods: OUT a sine, 10 mA from the choke, 0.5 mA at the
     VDD pin, and two devices."""
     times = jittered(stop, stop - 11 * PERIOD)
-    names = ["time", "out", "i_choke", "i_vdd", "vds_m1", "vds_m2"]
+    names = ["time", "port_v", "i_choke", "i_vdd", "vds_m1", "vds_m2"]
     rows = []
     for t in times:
         wave = math.sin(2 * math.pi * rf.CARRIER * t)
@@ -296,3 +296,96 @@ def test_drives_that_never_reach_two_on_a_side_fail(monkeypatch):
     # a gain that drops by 2 dB at -5.45 dBm, and a sweep 3.5 dB high, leave every drive over the point
     with pytest.raises(CompressionError, match="where two on each side are needed"):
         placed(monkeypatch, lambda dbm: 12.0 if dbm < -5.45 else 10.0, sweep=-2.0)
+
+
+# one held drive's peak Vds against a second simulation of its own (DR42)
+
+# devices of the held bench by the names of its vds_ figures, as instance paths of the driver's netlist
+DEVICES = {"m1": ["XM1"], "m2": ["XM2"], "m1r": ["XM1R"], "m2r": ["XM2R"], "mp1": ["XMIR", "XM1"],
+           "mp2": ["XMIR", "XM2"]}
+# the driver's ports as the benches connect XDUT
+PORTS = {"IN": "in", "OUT": "out", "VDD": "vdd", "IREF": "iref", "VSS": "0"}
+SECOND = CASES / "held_vds.spice"
+
+
+def subcircuits(text):
+    """{name: (ports, {instance: nodes})} of a netlist."""
+    found, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1]
+            found[current] = (words[2:], {})
+        elif words[0].lower().startswith(".ends"):
+            current = None
+        elif current:
+            found[current][1][words[0]] = [word for word in words[1:] if "=" not in word]
+    return found
+
+
+def drain_and_source(netlist, path):
+    """The bench's names of a device's drain and source nodes, from the netlist itself."""
+    cells = subcircuits(netlist)
+    cell, names = "driver", {port: PORTS[port] for port in cells["driver"][0]}
+    for instance in path[:-1]:
+        nodes = cells[cell][1][instance]
+        inner = nodes[-1]
+        names = {port: names.get(node, f"xdut.{node.lower()}") for port, node in zip(cells[inner][0], nodes)}
+        cell = inner
+    drain, _, source = cells[cell][1][path[-1]][:3]
+    return tuple(names.get(node, f"xdut.{node.lower()}") for node in (drain, source))
+
+
+def second_peaks(folder, header, netlist, dbm):
+    """Each device's peak |Vds| over the held bench's window, from the .meas lines of SECOND."""
+    fixture = folder / "fixture.spice"
+    fixture.parent.mkdir(parents=True, exist_ok=True)
+    fixture.write_text(compression.FIXTURE.read_text().replace("$ROOT/build/netlists/driver_fixture.spice",
+                                                                str(compression.FIXTURE_VALUES)))
+    text = SECOND.read_text().format(header=header, netlist=netlist, fixture=fixture,
+                                     drive=f"{compression.amplitude(dbm):.9g}")
+    output = ngspice.run(folder, "second.spice", text)
+    found = {}
+    for line in output.splitlines():
+        words = line.replace("=", " = ").split()
+        if len(words) >= 3 and words[1] == "=" and words[0].endswith(("_max", "_min")):
+            found[words[0]] = float(words[2])
+    peaks = {}
+    for device in DEVICES:
+        missing = [f"{device}_{end}" for end in ("max", "min") if f"{device}_{end}" not in found]
+        assert not missing, f"the second deck printed no {missing}"
+        peaks[device] = max(abs(found[f"{device}_max"]), abs(found[f"{device}_min"]))
+    return peaks
+
+
+def test_the_second_deck_reads_each_device_at_its_drain_and_source(driver_netlist):
+    text = SECOND.read_text().lower()
+    netlist = Path(driver_netlist).read_text()
+    for device, path in DEVICES.items():
+        drain, source = drain_and_source(netlist, path)
+        probe = f"v({drain})" if source == "0" else f"par('v({drain})-v({source})')"
+        assert f".meas tran {device}_max max {probe} " in text, device
+
+
+def test_each_peak_vds_of_a_held_drive_is_that_of_a_second_simulation(driver_netlist, fixture_values, tmp_path):
+    # near the 1 dB point at typical, where a read of the port in place of OUT put M2 0.04 to 0.07 V low
+    bench = compression.held(tmp_path / "bench", fixture_values, driver_netlist, -3.4)["vds_v"]
+    second = second_peaks(tmp_path / "second", fixture_values, driver_netlist, -3.4)
+    assert sorted(bench) == sorted(second)
+    assert {device: round(abs(bench[device] - second[device]), 4) for device in bench
+            if abs(bench[device] - second[device]) > 0.005} == {}
+
+
+def test_a_bench_that_reads_the_port_for_the_drain_misses_the_second_simulation(driver_netlist, fixture_values,
+                                                                                tmp_path, monkeypatch):
+    copy = tmp_path / "held.spice"
+    done = subprocess.run(["patch", "-s", "-o", str(copy), str(compression.HELD_DECK),
+                           str(CASES / "port_for_drain.patch")], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    monkeypatch.setattr(compression, "HELD_DECK", copy)
+    bench = compression.held(tmp_path / "bench", fixture_values, driver_netlist, -3.4)["vds_v"]
+    second = second_peaks(tmp_path / "second", fixture_values, driver_netlist, -3.4)
+    assert abs(bench["m2"] - second["m2"]) > 0.005
+    assert abs(bench["m1"] - second["m1"]) < 0.005

@@ -310,9 +310,9 @@ def test_the_transient_gain_of_a_linear_two_port_is_the_hand_calculation(tmp_pat
 def test_smallsignal_tables_that_are_missing_or_short_fail(tmp_path):
     with pytest.raises(rf.RfError, match="no such file"):
         rf.smallsignal_figures(tmp_path, 10)
-    (tmp_path / "ac").write_text(" frequency source source out out\n 2.5e9 1 0 2 0\n")
+    (tmp_path / "ac").write_text(" frequency source source port_v port_v\n 2.5e9 1 0 2 0\n")
     times, values = sine(0.02, 0.0, periods=6)
-    (tmp_path / "tran").write_text(" time source out\n" + "".join(f" {t:.10e} {v:.10e} {2 * v:.10e}\n"
+    (tmp_path / "tran").write_text(" time source port_v\n" + "".join(f" {t:.10e} {v:.10e} {2 * v:.10e}\n"
                                                                    for t, v in zip(times, values)))
     with pytest.raises(rf.RfError, match="periods need"):
         rf.smallsignal_figures(tmp_path, 10)

@@ -554,7 +554,13 @@ check on a clean drive, a subharmonic at -60 dBc (2e-3) and a drift, and the dec
 exponential against its hand value. One held drive of the driver at typical is held against the
 quiescent bench (the supplies' mean current within 1 % of Iq and M1's peak Vds within 20 mV of the
 middle node at -30 dBm), and its PAE against a hand calculation from its own output power and
-currents.
+currents. Each device's peak Vds at one held drive near P1dB (-3.4 dBm at typical) is held within
+5 mV of a second simulation of the same drive, `tests/cases/compression/held_vds.spice`, which
+measures each device between its drain and source nodes with .meas, nodes that the test reads from
+the driver's netlist. A patch of the held deck that reads M2's drain at the port again
+(`tests/cases/compression/port_for_drain.patch`, applied to a copy) misses it by more than 5 mV.
+`tests/test_decks.py` holds every deck of `benches/` to define no vector under the name of a node of
+its circuit, because such a vector shadows the node in every later `v()` (DR42).
 
 `beamlay/rf.py` exits with 1 and prints no figure when a table is missing or empty, when a line
 holds a word that is not a number, a value that is not finite or a count that differs from the
