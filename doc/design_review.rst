@@ -9,8 +9,8 @@ schematic and fixture cover and the pending row that holds the rest. The
 repair of the transistor and cascode for current and gate access found five faults, which fall under
 DR18, DR19 (three rows) and DR23. A third round drew 350 random parameter points of the primitives
 through the sign-off's DRC and LVS and ran the kit's own decks on 27 cells, and its four findings
-(DR28 to DR31) follow DR26. DR32 came with the compression benches, and DR33, DR35 and DR36 of a
-fourth round with the sizing study. A second reading of the plan added four cases about the
+(DR28 to DR31) follow DR26. DR32 came with the compression benches, DR33, DR35 and DR36 of a
+fourth round with the sizing study, and DR42 of a fifth round with the repair of the held bench. A second reading of the plan added four cases about the
 testbench fixture, listed after them.
 
 The coupling figures below come from ``signoff extract`` with ``parasitics = "rc"`` on the stack
@@ -516,10 +516,28 @@ Findings
        the output port varies by 0.04 dB over the band). Step 8 of the sizing script now takes
        the flattest \|S21\| among input networks whose worst S11 at typical stays under -15.1 dB.
      - The sp bench in the study's runs at 0217b0f and c41d043: 0.418, 0.477 and 0.336 dB
-       (typical, slow_hot, fast_cold), against 0.486, 0.525 and 0.434 dB with the lowest-S11 network, and S11 at
-       fast_cold -12.8 dB against -16.8 dB. ``tests/test_driver_sizing.py`` holds the design's
-       flatness within 0.01 dB of the sp bench. On the extracted driver it is 0.53 to 0.70 dB, over
-       the stretch row.
+       (typical, slow_hot, fast_cold), against 0.486, 0.525 and 0.434 dB with the lowest-S11
+       network, and S11 at fast_cold -12.8 dB against -16.8 dB. ``tests/test_driver_sizing.py``
+       holds the design's flatness within 0.01 dB of the sp bench. On the extracted driver it is
+       0.53 to 0.70 dB, over the stretch row.
+   * - DR42
+     - serious
+     - In ``benches/held.spice``, ``let out = v(rfout)`` made a vector named ``out``, and
+       ``v(out)`` in M2's Vds then read that vector, the port side of the blocking capacitor,
+       instead of the node OUT. The vds_p1db row and the sizing study's Vds column read 0.04 to
+       0.1 V low.
+     - No vector of a bench takes a node's name. The port's waveform is ``port_v``, the sweep's
+       drive ``drive_v``, and the kick's three nodes ``gate_v``, ``mid_v`` and ``out_v``. Every
+       ``vds_`` figure reads its device's drain and source nodes.
+     - ``tests/test_compression.py`` holds each device's peak Vds at one held drive (-3.4 dBm at
+       typical) within 5 mV of a second simulation with its own .meas of each drain and source
+       (``tests/cases/compression/held_vds.spice``), with the nodes read from the netlist. At
+       48d90f6 they agree to 5 uV, and the same drive through a copy of the held deck patched to
+       read the port again (``port_for_drain.patch``) misses M2 by 72 mV. ``tests/test_decks.py``
+       holds every deck of ``benches/`` to name no vector after a node. ``signoff sim
+       signoff/driver.toml compression`` at 48d90f6 gave M2 1.279, 1.217 and 1.269 V on the
+       schematic (typical, slow_hot, fast_cold) and 1.159, 1.111 and 1.146 V extracted, against
+       1.207, 1.147 and 1.231 V and 1.091, 1.039 and 1.108 V before, all under the 1.56 V row.
 
 Second reading of the plan
 --------------------------

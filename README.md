@@ -281,8 +281,11 @@ at slow_hot and cost the schematic 0.6 dB of gain (the sizing study was run agai
 
 The extracted driver's figures are from the clean clone's `.ci/run` at 872ea51, and the schematic's
 from `signoff sim signoff/driver.toml BENCH --schematic` at 872ea51, but for the sp and smallsignal
-rows, which are from the same command at e86ac48. k is the worse of both planes and every supply
-inductance, and the other sp figures are through the fixture at 0 nH. The fixture's match is step
+rows, which are from the same command at e86ac48, and the worst Vds, which is from `signoff sim
+signoff/driver.toml compression` on both netlists at 48d90f6, once the held bench read M2's drain at
+OUT (DR42). Before that the bench had given 1.207, 1.147 and 1.231 V on the schematic and 1.091,
+1.039 and 1.108 V extracted, at the port side of the blocking capacitor. k is the worse of both
+planes and every supply inductance, and the other sp figures are through the fixture at 0 nH. The fixture's match is step
 8's, chosen on the schematic at typical.
 
 | row | typical, schematic | typical, extracted | slow_hot, schematic | slow_hot, extracted | fast_cold, schematic | fast_cold, extracted |
@@ -294,7 +297,7 @@ inductance, and the other sp figures are through the fixture at 0 nH. The fixtur
 | flatness (dB) | 0.418 | 0.629 | 0.477 | 0.701 | 0.336 | 0.532 |
 | .ac against transient (dB) | 0.0004 | 0.0068 | 0.0014 | 0.0081 | 0.0004 | 0.0061 |
 | P1dB (dBm) | 8.13 | 7.40 | 7.54 | 6.90 | 8.18 | 7.39 |
-| worst Vds at P1dB (V) | 1.207 | 1.091 | 1.147 | 1.039 | 1.231 | 1.108 |
+| worst Vds at P1dB (V) | 1.279 | 1.159 | 1.217 | 1.111 | 1.269 | 1.146 |
 | PAE (%) | 29.4 | 26.2 | 27.8 | 24.6 | 28.8 | 25.8 |
 | decay ratio | 0.0033 | 0.0085 | 0.0075 | 0.0090 | 0.0044 | 0.0100 |
 | Iq (mA) | 8.645 | 8.416 | 8.652 | 8.445 | 8.754 | 8.505 |
@@ -478,23 +481,26 @@ signoff sim signoff/driver.toml kick --schematic --corner slow_hot --at compare=
 ```
 
 At 872ea51, `signoff sim signoff/driver.toml compression --schematic` and the same command for kick
-gave these figures of the schematic, the same as at 0217b0f. The stepped sweep's figure is the
-output power at its own 1 dB point, from the line that the bench writes to its log. The largest Vds
-is M2's at every corner, and PAE is taken at the first held drive over P1dB.
+gave these figures of the schematic, the same as at 0217b0f. The Vds figures are from the same
+compression command at 48d90f6, which gave the table's other compression figures again to the digits
+shown. Before 48d90f6 the bench read M2's drain at the port, and gave 1.207, 1.147 and 1.231 V for
+it (DR42). The stepped sweep's figure is the output power at its own 1 dB point, from the line that
+the bench writes to its log. The largest Vds is M2's at every corner, and PAE is taken at the first
+held drive over P1dB.
 
 | corner | P1dB, held (dBm) | stepped sweep (dBm) | small-signal gain (dB) | Vds M1, M2, M1R, M2R (V) | Vds MP1, MP2 (V) | PAE (%) | kick drive (dBm) | decay ratio, worst |
 |---|---|---|---|---|---|---|---|---|
-| typical | 8.13 | 7.93 | 12.82 | 0.895, 1.207, 0.511, 0.090 | 0.623, 0.659 | 29.4 | -3.39 | 0.0033 (M1 gate, 0 nH) |
-| slow_hot | 7.54 | 7.33 | 12.63 | 0.889, 1.147, 0.505, 0.092 | 0.653, 0.654 | 27.8 | -3.80 | 0.0075 (M1 gate, 0 nH) |
-| fast_cold | 8.18 | 7.94 | 12.58 | 0.908, 1.231, 0.501, 0.074 | 0.574, 0.679 | 28.8 | -3.14 | 0.0044 (OUT, 0 nH) |
+| typical | 8.13 | 7.93 | 12.82 | 0.895, 1.279, 0.511, 0.090 | 0.623, 0.659 | 29.4 | -3.39 | 0.0033 (M1 gate, 0 nH) |
+| slow_hot | 7.54 | 7.33 | 12.63 | 0.889, 1.217, 0.505, 0.092 | 0.653, 0.654 | 27.8 | -3.80 | 0.0075 (M1 gate, 0 nH) |
+| fast_cold | 8.18 | 7.94 | 12.58 | 0.908, 1.269, 0.501, 0.074 | 0.574, 0.679 | 28.8 | -3.14 | 0.0044 (OUT, 0 nH) |
 
 The decay ratio at each node (M1 gate, `mid`, OUT) was 0.0033, 0.00022 and 0.0019 at 0 nH and 0.0033,
 0.00021 and 0.0019 at 1 nH at typical, 0.0075, 0.00043 and 0.0034 and then 0.0075, 0.00043 and 0.0035
 at slow_hot, and 0.0015, 0.0013 and 0.0044 and then 0.0015, 0.00014 and 0.0014 at fast_cold. The
 period check's largest one-period figure over the three nodes and both inductances was 3.4e-5 at
 typical, 5.2e-5 at slow_hot and 3.4e-4 at fast_cold, and the largest two-period figure 7.2e-5, 1.1e-4
-and 3.1e-4. `--at refine=1,2` at slow_hot gave P1dB of 7.537 and 7.524 dBm (0.013 dB apart) and the
-largest Vds to 2 mV. At 872ea51, `--at compare=1` at slow_hot gave a decay ratio of 0.00739 with
+and 3.1e-4. `--at refine=1,2` at slow_hot gave P1dB of 7.537 and 7.524 dBm (0.013 dB apart), and at
+48d90f6 M2's Vds of 1.2166 and 1.2153 V. At 872ea51, `--at compare=1` at slow_hot gave a decay ratio of 0.00739 with
 the continuation from a run of its own and 0.00751 from the repeated period. The two continuations
 differed by at most 1.2e-4 of the residual's early peak over 20 to 22 ns (7.5e-5 at fb001e9, on the
 sizing at 5.5 dBm), so the bench relies on the repeated period and saves the undisturbed run.
