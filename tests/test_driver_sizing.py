@@ -63,6 +63,43 @@ def test_the_script_exits_naming_the_step_for_a_20_dbm_target(monkeypatch, tmp_p
     assert not out.exists()
 
 
+@pytest.mark.parametrize("arguments, option", [
+    (["--target", "3.99"], "--target"),
+    (["--target", "nan"], "--target"),
+    (["--finger-width", "5"], "--finger-width"),
+    (["--replica-fingers", "1"], "--replica-fingers"),
+    (["--replica-fingers", "0"], "--replica-fingers"),
+])
+def test_the_script_refuses_an_option_out_of_range_naming_it(tmp_path, capsys, arguments, option):
+    out = tmp_path / "sizing.json"
+    assert sizing.main([*arguments, "--out", str(out), "--runs", str(tmp_path / "runs")]) == 1
+    assert f"sizing: {option} " in capsys.readouterr().err
+    assert not out.exists()
+    assert not (tmp_path / "runs").exists()
+
+
+def test_options_just_inside_their_range_pass():
+    least = ROWS["p1db"]["min"]
+    sizing.check_options(ROWS, least, 1.0, 2)
+    sizing.check_options(ROWS, None, None, 2)
+    with pytest.raises(sizing.SizingError, match="--target"):
+        sizing.check_options(ROWS, least - 0.01, None, 2)
+
+
+def test_a_garbled_option_fails():
+    with pytest.raises(SystemExit):
+        sizing.main(["--replica-fingers", "two"])
+
+
+@pytest.mark.parametrize("text", [None, "[[corner]\n", "[[corner]]\nname = \"typical\"\n"])
+def test_missing_or_garbled_limits_fail(tmp_path, text):
+    path = tmp_path / "driver.limits.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(sizing.SizingError, match=str(path)):
+        sizing.load_limits(path)
+
+
 def test_width_grows_with_the_peak_current(slow_stack):
     narrow = sizing.width_for(slow_stack, 0.8, 10.0, 20.0)["width_um"]
     wide = sizing.width_for(slow_stack, 0.8, 15.0, 30.0)["width_um"]
@@ -134,6 +171,59 @@ def test_a_resistor_under_its_minimum_length_fails_at_step_6():
     sizing.check_drawn({"RSTAB": {"w": 1.0, "l": 0.5}}, capacitors)
 
 
+def test_a_resistor_that_cannot_be_drawn_is_named():
+    with pytest.raises(sizing.StepError, match="step 6: RB cannot be drawn: l = 0.35 um is outside its range of 0.5"):
+        sizing.check_drawn({"RB": {"w": 1.0, "l": 0.35}}, {})
+    with pytest.raises(sizing.StepError, match="step 6: CG cannot be drawn: w x l"):
+        sizing.check_drawn({}, {"CG": {"w": 200.0, "l": 200.0}})
+
+
+def replica_of(wf, fingers):
+    return {"kind": "nmos", "wf": wf, "nf": fingers, "n": 1, "l1": sizing.LENGTH, "l2": sizing.LENGTH}
+
+
+@pytest.mark.parametrize("fingers", [2, 4, 64])
+def test_an_even_replica_is_drawn(fingers):
+    sizing.check_replica(replica_of(4.0, fingers))
+
+
+@pytest.mark.parametrize("fingers, message", [
+    (3, "dummies need an even nf"),
+    (1, "dummies need an even nf"),
+    (66, "nf = 66"),
+])
+def test_a_replica_the_layout_cannot_draw_is_refused_with_the_primitive_reason(fingers, message):
+    with pytest.raises(sizing.StepError, match=f"step 6: a replica of {fingers} fingers cannot be drawn: {message}"):
+        sizing.check_replica(replica_of(4.0, fingers))
+
+
+def test_the_script_refuses_an_odd_replica_with_the_primitive_reason(tmp_path, capsys):
+    out = tmp_path / "sizing.json"
+    assert sizing.main(["--finger-width", "6", "--replica-fingers", "3", "--out", str(out),
+                        "--runs", str(tmp_path / "runs")]) == 1
+    error = capsys.readouterr().err
+    assert "step 6: a replica of 3 fingers cannot be drawn: dummies need an even nf" in error
+    assert not out.exists()
+
+
+def committed_with_fingers(wf, nf, n, replica_fingers):
+    sizes = schematic.load(sizing.SIZING)
+    sizes["stack"].update(wf=wf, nf=nf, n=n)
+    sizes["replica"].update(wf=wf, nf=replica_fingers)
+    return sizes
+
+
+def test_the_committed_driver_draws():
+    sizing.check_layout(schematic.load(sizing.SIZING))
+
+
+def test_a_driver_the_layout_cannot_draw_is_refused_with_its_reason():
+    # a replica of 1 um fingers leaves its source tie too short for a Via1
+    with pytest.raises(sizing.StepError, match="step 6: the layout cannot draw the driver.*no Via1 fits"):
+        sizing.check_layout(committed_with_fingers(1.0, 62, 10, 12))
+    sizing.check_layout(committed_with_fingers(2.0, 58, 5, 6))
+
+
 # step 6
 
 @pytest.mark.parametrize("ratio, expected", [
@@ -183,6 +273,106 @@ def test_bias_pole_from_the_step_agrees_with_the_gate_impedance(driver_netlist, 
     corner_hz = next(frequency for frequency, z in rows if z < rows[0][1] / math.sqrt(2))
     assert stepped == pytest.approx(1e9 / (2 * math.pi * corner_hz), rel=0.05)
     assert stepped < sizing.POLE_LIMIT_NS
+
+
+def test_least_rb_is_the_shortest_rppd(tmp_path):
+    typical = CORNERS["typical"]
+    least = sizing.least_rb(typical, tmp_path / "least")
+    shortest = sizing.resistor_sizes(typical, {"RB": least}, {"RB": sizing.RESISTOR_WIDTH}, tmp_path / "at")
+    sizing.check_drawn(shortest, {})
+    under = sizing.resistor_sizes(typical, {"RB": least - 10}, {"RB": sizing.RESISTOR_WIDTH}, tmp_path / "under")
+    with pytest.raises(sizing.StepError, match="RB cannot be drawn: l = .* is outside its range"):
+        sizing.check_drawn(under, {})
+
+
+@pytest.mark.parametrize("rb, pole, least, before, expected", [
+    (1500, 4.75, 200, None, (1200, False)),
+    (1500, 4.0, 200, None, (1500, False)),
+    (1500, 4.75, 1300, None, (1300, False)),
+    (1300, 4.6, 1300, (1500, 4.75), (1300, True)),
+    (1200, 4.2, 200, (1500, 4.2), (1500, True)),
+    (1200, 4.19, 200, (1500, 4.2), (1080, False)),
+])
+def test_lowered_follows_the_pole_down_to_the_least_rb(rb, pole, least, before, expected):
+    assert sizing.lowered(rb, pole, least, before) == expected
+
+
+def looped(monkeypatch, pole_of, least=200.0):
+    """converge() on passes whose bias pole is pole_of(RB) and whose other sizes stay put, and the RB of
+    every pass."""
+    tried = []
+
+    def one_pass(corners, rows, state, folder):
+        tried.append(state["rb"])
+        steps = {3: {"r_net": 70.0}, 4: {"width_um": 540.0, "gate_swing_v": 0.2},
+                 5: {"chosen": {"wf": 6.0, "nf": 45, "n": 2, "width_um": 540.0}}, 6: {"m": 2, "k": 7},
+                 7: {"pole_ns": pole_of(state["rb"]), "rb_ohm": state["rb"]}}
+        return {"fixture": {"choke_nh": 5.2}}, steps
+
+    monkeypatch.setattr(sizing, "corner_ratios", lambda corners, folder: {"typical": 1.0, "slow_hot": 1.1})
+    monkeypatch.setattr(sizing, "least_rb", lambda corner, folder: least)
+    monkeypatch.setattr(sizing, "one_pass", one_pass)
+    monkeypatch.setattr(sizing, "check_layout", lambda sizes: None)
+    return tried
+
+
+def test_rb_falls_with_a_pole_that_follows_it(monkeypatch, tmp_path):
+    tried = looped(monkeypatch, lambda rb: 4.75 * rb / 1500)
+    _, steps = sizing.converge(CORNERS, ROWS, tmp_path)
+    assert tried == [1500, 1200, 1200]
+    assert steps[7]["rb_ohm"] == 1200 and steps[7]["pole_ns"] == pytest.approx(3.8)
+
+
+def test_rb_goes_back_where_the_pole_rises_as_it_falls(monkeypatch, tmp_path):
+    tried = looped(monkeypatch, lambda rb: 4.5 * 1500 / rb)
+    _, steps = sizing.converge(CORNERS, ROWS, tmp_path)
+    assert tried == [1500, 1260, 1500, 1500]
+    assert steps[7]["rb_ohm"] == 1500 and steps[7]["pole_ns"] == pytest.approx(4.5)
+
+
+@pytest.mark.parametrize("pole, rb", [(4.0, 1500), (4.01, 1500), (4.99, 1500)])
+def test_a_pole_that_rb_cannot_move_stops_under_the_limit(monkeypatch, tmp_path, pole, rb):
+    looped(monkeypatch, lambda _: pole)
+    _, steps = sizing.converge(CORNERS, ROWS, tmp_path)
+    assert steps[7]["rb_ohm"] == rb
+
+
+def test_a_pole_that_rb_cannot_move_is_refused_at_the_limit(monkeypatch, tmp_path):
+    tried = looped(monkeypatch, lambda _: 5.0)
+    with pytest.raises(sizing.StepError, match="step 7: the slowest bias pole is 5.00 ns at slow_hot with RB 1500 "
+                                               "ohm, not under the 5 ns limit, and a lower RB did not make it faster"):
+        sizing.converge(CORNERS, ROWS, tmp_path)
+    assert min(tried) == 1140
+
+
+def test_a_rising_pole_is_refused_naming_its_value_and_rb(monkeypatch, tmp_path):
+    looped(monkeypatch, lambda rb: 5.2 * 1500 / rb)
+    with pytest.raises(sizing.StepError, match="bias pole is 5.20 ns at slow_hot with RB 1500 ohm"):
+        sizing.converge(CORNERS, ROWS, tmp_path)
+
+
+@pytest.mark.parametrize("start, accepted", [(4.8, True), (6.0, False)])
+def test_rb_stops_at_the_least_that_rppd_draws(monkeypatch, tmp_path, start, accepted):
+    tried = looped(monkeypatch, lambda rb: start * (rb / 1500) ** 0.1, least=1300.0)
+    if accepted:
+        _, steps = sizing.converge(CORNERS, ROWS, tmp_path)
+        assert steps[7]["rb_ohm"] == 1300
+    else:
+        with pytest.raises(sizing.StepError, match="with RB 1300 ohm, not under the 5 ns limit, and rppd draws no "
+                                                   "lower RB"):
+            sizing.converge(CORNERS, ROWS, tmp_path)
+    assert min(tried) == 1300
+
+
+def test_the_loop_refuses_the_sizes_that_the_layout_cannot_draw(monkeypatch, tmp_path):
+    looped(monkeypatch, lambda rb: 3.5)
+
+    def refuse(sizes):
+        raise sizing.StepError(6, "the layout cannot draw the driver at these sizes: no Via1 fits")
+
+    monkeypatch.setattr(sizing, "check_layout", refuse)
+    with pytest.raises(sizing.StepError, match="no Via1 fits"):
+        sizing.converge(CORNERS, ROWS, tmp_path)
 
 
 def test_committed_pole_is_under_the_target():

@@ -16,7 +16,8 @@ ROOT = HERE.parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from beamlay import cascode, decap, mirror, ngspice, rcnet, rf  # noqa: E402
+from beamlay import cascode, decap, mirror, ngspice, rcnet, rf, tech  # noqa: E402
+from blocks.driver import layout as drawing  # noqa: E402
 from blocks.driver import netlist as schematic  # noqa: E402
 
 SIZING = HERE / "sizing.json"
@@ -551,19 +552,40 @@ def check_stack(chosen):
         raise StepError(5, f"the stack cannot be drawn: {error}") from None
 
 
+def check_replica(replica):
+    """Step 6's replica as the layout draws it, with a dummy gate at each end of its rows."""
+    try:
+        cascode.check(replica["kind"], replica["wf"], replica["nf"], replica["n"], replica["l1"], replica["l2"],
+                      dummies=True)
+    except ValueError as error:
+        raise StepError(6, f"a replica of {replica['nf']} fingers cannot be drawn: {error}") from None
+
+
 def check_drawn(resistors, capacitors):
     """Step 6's resistors and capacitors against the primitives' limits, RSTAB with CSTAB across it."""
-    try:
-        for name, size in resistors.items():
+    for name, size in resistors.items():
+        try:
             if name == "RSTAB":
                 across = capacitors["CSTAB"]
                 rcnet.check(size["w"], size["l"], across["w"], across["l"])
             else:
                 rcnet.check(size["w"], size["l"])
-        for size in capacitors.values():
+        except ValueError as error:
+            raise StepError(6, f"{name} cannot be drawn: {error}") from None
+    for name, size in capacitors.items():
+        try:
             decap.check(size["w"], size["l"], 1, 1)
-    except ValueError as error:
-        raise StepError(6, f"a resistor or capacitor cannot be drawn: {error}") from None
+        except ValueError as error:
+            raise StepError(6, f"{name} cannot be drawn: {error}") from None
+
+
+def check_layout(sizes):
+    """The whole driver drawn in memory by blocks/driver/layout.py, which refuses what no single part's check
+    can see, such as a tie with no room for its via."""
+    try:
+        drawing.driver(tech.new_layout(), sizes)
+    except (drawing.LayoutError, ValueError, RuntimeError) as error:
+        raise StepError(6, f"the layout cannot draw the driver at these sizes: {error}") from None
 
 
 # the whole cell
@@ -872,10 +894,8 @@ def one_pass(corners, rows, state, folder):
 
     # 6. bias
     replica_fingers = state["replica_fingers"]
-    try:
-        cascode.check("nmos", chosen["wf"], replica_fingers, 1, LENGTH, LENGTH)
-    except ValueError as error:
-        raise StepError(6, f"a replica of {replica_fingers} fingers cannot be drawn: {error}") from None
+    replica = {"kind": "nmos", "wf": chosen["wf"], "nf": replica_fingers, "n": 1, "l1": LENGTH, "l2": LENGTH}
+    check_replica(replica)
     ratio = chosen["nf"] * chosen["n"] / replica_fingers
     replica_ua = IQ_TARGET_MA * 1e3 / ratio
     m, k = mirror_ratio(replica_ua / IREF_UA)
@@ -892,7 +912,7 @@ def one_pass(corners, rows, state, folder):
         "generator": GENERATOR,
         "stack": {"kind": "nmos", "wf": chosen["wf"], "nf": chosen["nf"], "n": chosen["n"],
                   "l1": LENGTH, "l2": LENGTH, "current": STACK_CURRENT_MA},
-        "replica": {"kind": "nmos", "wf": chosen["wf"], "nf": replica_fingers, "n": 1, "l1": LENGTH, "l2": LENGTH},
+        "replica": replica,
         "mirror": {**MIRROR_UNIT, "m": m, "k": k, "iref_ua": IREF_UA, "vout_v": MIRROR_VOUT},
         "resistors": {name: {key: size[key] for key in ("ohm", "w", "l")} for name, size in resistors.items()},
         "capacitors": capacitors,
@@ -973,11 +993,34 @@ def default_target(rows):
     return rows["p1db"]["min"] + P1DB_MARGIN_DB
 
 
-def lowered(rb, pole_ns):
-    """RB for the next pass: scaled with the pole where it is over the target, in steps of 10 ohm."""
+def least_rb(corner, folder):
+    """The least RB that rppd draws at RB's width, at its shortest length, rounded up to 10 ohm."""
+    shortest = {"RB": (RESISTOR_WIDTH, tech.quantity("rppd_minL"))}
+    found, _ = simulate(folder, resistor_deck(corner, shortest), ["RB"])
+    return math.ceil(found["RB"] / 10) * 10.0
+
+
+def lowered(rb, pole_ns, least, before=None):
+    """RB for the next pass, and whether it is held there from now on. RB is scaled with the pole where that
+    is over the target, in steps of 10 ohm and down to least at most. before is the (RB, pole) of the pass
+    before this one. Where RB fell since then and the pole did not, a lower RB gains nothing, so RB goes
+    back to that pass's and is held."""
+    if before and rb < before[0] and pole_ns >= before[1]:
+        return before[0], True
     if pole_ns <= POLE_TARGET_NS:
-        return rb
-    return math.floor(rb * 0.95 * POLE_TARGET_NS / pole_ns / 10) * 10.0
+        return rb, False
+    scaled = max(least, math.floor(rb * 0.95 * POLE_TARGET_NS / pole_ns / 10) * 10.0)
+    return scaled, scaled == rb
+
+
+def check_pole(pole_ns, rb, least):
+    """Refuses a settled pole that is not under the limit of the bias settling row, with the reason RB went no
+    lower."""
+    if pole_ns < POLE_LIMIT_NS:
+        return
+    why = "rppd draws no lower RB" if rb <= least else "a lower RB did not make it faster"
+    raise StepError(7, f"the slowest bias pole is {pole_ns:.2f} ns at slow_hot with RB {rb:g} ohm, not under "
+                       f"the {POLE_LIMIT_NS:g} ns limit, and {why}")
 
 
 def converge(corners, rows, folder, passes=PASSES, target=None, finger_width=None, replica_fingers=REPLICA_FINGERS):
@@ -990,25 +1033,35 @@ def converge(corners, rows, folder, passes=PASSES, target=None, finger_width=Non
              "r_choke": choke_loss(FIRST_CHOKE), "wf": finger_width or 4.0, "width": FIRST_WIDTH, "gate_swing": 0.0, "rb": RESISTORS["RB"],
              "target": default_target(rows) if target is None else target,
              "finger_width": finger_width, "replica_fingers": replica_fingers}
-    previous = None
+    least = least_rb(corners["typical"], Path(folder) / "least_rb")
+    previous = before = None
+    held = False
     for index in range(1, passes + 1):
         sizes, steps = one_pass(corners, rows, state, Path(folder) / f"pass_{index}")
         chosen = steps[5]["chosen"]
         choke = sizes["fixture"]["choke_nh"]
+        pole = steps[7]["pole_ns"]
         print(f"pass {index}: W {steps[4]['width_um']:.1f} um, Wf {chosen['wf']:g} Nf {chosen['nf']} "
               f"n {chosen['n']}, mirror {steps[6]['m']}:{steps[6]['k']}, choke {choke:.3f} nH, "
-              f"R_net {steps[3]['r_net']:.2f} ohm, RB {state['rb']:g} ohm, pole {steps[7]['pole_ns']:.2f} ns", flush=True)
+              f"R_net {steps[3]['r_net']:.2f} ohm, RB {state['rb']:g} ohm, pole {pole:.2f} ns", flush=True)
         key = (chosen["wf"], chosen["nf"], chosen["n"], steps[6]["m"], steps[6]["k"], state["rb"])
-        if previous and previous[0] == key and abs(previous[1] / choke - 1) < 0.01 and \
-                steps[7]["pole_ns"] <= POLE_TARGET_NS:
+        settled = previous and previous[0] == key and abs(previous[1] / choke - 1) < 0.01
+        if settled and (pole <= POLE_TARGET_NS or held):
+            check_pole(pole, state["rb"], least)
+            check_layout(sizes)
             return sizes, steps
         previous = (key, choke)
+
+        # RB for the next pass
+        if not held:
+            rb, held = lowered(state["rb"], pole, least, before)
+            before = (state["rb"], pole)
+            state["rb"] = rb
         state.update(wf=chosen["wf"], width=chosen["width_um"], r_choke=choke_loss(choke * 1e-9),
-                     gate_swing=steps[4]["gate_swing_v"], rb=lowered(state["rb"], steps[7]["pole_ns"]),
-                     loss_db=output_loss_db(steps[3]["r_net"]) or 0.0)
+                     gate_swing=steps[4]["gate_swing_v"], loss_db=output_loss_db(steps[3]["r_net"]) or 0.0)
     if steps[7]["pole_ns"] >= POLE_LIMIT_NS:
-        raise StepError(7, f"the slowest bias pole is {steps[7]['pole_ns']:.2f} ns at slow_hot, not under "
-                           f"{POLE_LIMIT_NS:g} ns, after {passes} passes")
+        raise StepError(7, f"the slowest bias pole is {steps[7]['pole_ns']:.2f} ns at slow_hot with RB "
+                           f"{steps[7]['rb_ohm']:g} ohm, not under {POLE_LIMIT_NS:g} ns, after {passes} passes")
     raise SizingError(f"the sizes did not settle in {passes} passes")
 
 
@@ -1049,7 +1102,9 @@ def report(steps):
     for name, point in seven["operating"].items():
         say(7, f"{name}: middle {point['mid_v']:.3f} V, M1 {point['m1_vds_v'] - point['m1_vdss_v']:.3f} V and M1R "
                f"{point['m1r_vds_v'] - point['m1r_vdss_v']:.3f} V over saturation")
-    say(7, f"slowest bias pole {seven['pole_ns']:.2f} ns at slow_hot with RB {seven['rb_ohm']:g} ohm")
+    over = "" if seven["pole_ns"] <= POLE_TARGET_NS else \
+        f", over the {POLE_TARGET_NS:g} ns target and under the {POLE_LIMIT_NS:g} ns limit"
+    say(7, f"slowest bias pole {seven['pole_ns']:.2f} ns at slow_hot with RB {seven['rb_ohm']:g} ohm{over}")
     fixture = eight["fixture"]
     say(8, f"Y(OUT) {eight['out_admittance_ms'].real:.3f}{eight['out_admittance_ms'].imag:+.3f}j mS, "
            f"Z(IN) {eight['in_impedance_ohm'].real:.2f}{eight['in_impedance_ohm'].imag:+.2f}j ohm at typical")
@@ -1079,6 +1134,19 @@ def figures(steps):
     }
 
 
+def check_options(rows, target, finger_width, replica_fingers):
+    """The command line's target, finger width and replica size, before any run."""
+    least = rows["p1db"]["min"]
+    if target is not None and not (math.isfinite(target) and target >= least):
+        raise SizingError(f"--target {target:g} dBm is not at or over the {least:g} dBm P1dB row")
+    if finger_width is not None and finger_width not in FINGER_WIDTHS:
+        raise SizingError(f"--finger-width {finger_width:g} um is not one of "
+                          f"{', '.join(f'{wf:g}' for wf in FINGER_WIDTHS)} um")
+    if replica_fingers < 2:
+        raise SizingError(f"--replica-fingers {replica_fingers} is under 2, the fewest that the layout draws "
+                          "with the replica's dummy gates")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=SIZING, type=Path, help="sizing file to write")
@@ -1106,6 +1174,7 @@ def main(argv=None):
         return 0
     try:
         corners, rows = load_limits()
+        check_options(rows, args.target, args.finger_width, args.replica_fingers)
         sizes, steps = converge(corners, rows, args.runs, target=args.target, finger_width=args.finger_width,
                                 replica_fingers=args.replica_fingers)
     except SizingError as error:

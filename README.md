@@ -193,11 +193,14 @@ a narrow, lossless start biases the stack high and puts R_net under the port at 
 5. Cgg, Cgd, gm and gds per um from .ac runs, never from the operating-point printout, and the
    widest finger whose gate corner 1 / (2 pi Rg Cgg) stays 20 times over 2.5 GHz, with Rg from
    `cascode.gate_resistance()`. Nf is at most 64 and n = ceil(W / (Wf Nf)).
-6. The replica (two fingers of Wf) and the mirror ratio for 8 mA, and the rppd and cap_cmim sizes of
-   every resistor and capacitor, with the rppd lengths fitted by ngspice.
+6. The replica (two fingers of Wf, an even count because the layout draws it with dummy gates) and
+   the mirror ratio for 8 mA, and the rppd and cap_cmim sizes of every resistor and capacitor, with
+   the rppd lengths fitted by ngspice.
 7. Operating points at every corner (M1 and M1R at least 0.1 V over saturation), and the slowest
    bias pole at slow_hot with rppd and cap_cmim at wcs, from the decay of a small current step into
-   the M1 gate. RB is lowered until that pole is under 4 ns.
+   the M1 gate. RB is lowered until that pole is under 4 ns, but never under what the shortest rppd
+   draws. Where a lower RB did not make the pole faster, RB goes back to the value before and stays
+   there, and the sizing then keeps a pole under the 5 ns limit or refuses it, naming the pole and RB.
 8. The fixture's matching at typical: a choke that cancels the cell's output susceptance with a
    series capacitor that presents R_net, and a series inductor and shunt capacitor at IN chosen for
    the flattest |S21| over 2.4 to 2.6 GHz among those whose worst S11 stays 0.1 dB under -15 dB,
@@ -205,7 +208,10 @@ a narrow, lossless start biases the stack high and puts R_net under the port at 
    through the fixture by the sp bench.
 
 The script exits with a message naming the step when a target cannot be met, when an ngspice run
-fails or prints no value, and when a size falls outside the model's or a primitive's limits.
+fails or prints no value, when a size falls outside the model's or a primitive's limits, and when
+`blocks/driver/layout.py` cannot draw the driver at the final sizes, which it tries in memory. A
+target under the P1dB row, an unlisted finger width or fewer than two replica fingers are refused
+before any run, naming the option.
 `--target`, `--finger-width` and `--replica-fingers` size the driver at another P1dB target, finger
 width or replica size, which is how the sizing study runs it. `--match-on NETLIST` keeps the
 committed sizes and runs step 8 alone on another netlist of the driver, such as the one that
