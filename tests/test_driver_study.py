@@ -123,6 +123,22 @@ def test_a_replica_size_that_the_primitive_refuses_fails_naming_it(fingers, mess
         study.check_replica(fingers, STACK)
 
 
+@pytest.mark.parametrize("fingers", [3, 5])
+def test_an_odd_replica_is_refused_as_the_layout_draws_it_with_dummies(fingers):
+    with pytest.raises(study.StudyError, match=f"^replica size: {fingers} fingers of 6 um: dummies need an even nf"):
+        study.check_replica(fingers, STACK)
+    assert study.check_replica(fingers + 1, STACK) == fingers + 1
+
+
+def test_the_replica_of_each_finger_width_is_one_the_layout_draws():
+    sizes = schematic.load(sizing.SIZING)
+    found = {wf: study.replica_for(wf, sizes) for wf in sizing.FINGER_WIDTHS}
+    # the committed replica is 12 um wide, so 3 fingers at 4 um would match it but cannot carry dummies
+    assert found == {1.0: 12, 2.0: 6, 3.0: 4, 4.0: 4, 6.0: 2, 8.0: 2}
+    for wf, fingers in found.items():
+        study.check_replica(fingers, {**sizes["stack"], "wf": wf})
+
+
 def test_a_replica_as_wide_as_the_stack_is_refused():
     with pytest.raises(study.StudyError, match="^replica size: .*not under"):
         study.check_replica(4, {**STACK, "nf": 2, "n": 2})

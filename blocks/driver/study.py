@@ -76,11 +76,12 @@ def check_finger_width(wf):
 
 
 def check_replica(fingers, stack):
-    """A replica of fingers fingers of the stack's Wf, which the cascode and the mirror must draw."""
+    """A replica of fingers fingers of the stack's Wf, which the cascode must draw with a dummy gate at each
+    end of its rows, as the layout draws the replica."""
     if not isinstance(fingers, int) or fingers < 1:
         raise StudyError(f"replica size: {fingers!r} fingers is not a positive whole number")
     try:
-        cascode.check("nmos", stack["wf"], fingers, 1, stack["l1"], stack["l2"])
+        cascode.check("nmos", stack["wf"], fingers, 1, stack["l1"], stack["l2"], dummies=True)
     except ValueError as error:
         raise StudyError(f"replica size: {fingers} fingers of {stack['wf']:g} um: {error}") from None
     if stack["nf"] * stack["n"] <= fingers:
@@ -338,9 +339,10 @@ def target_point(folder, corners, rows, target):
 
 def replica_for(wf, sizes):
     """Replica fingers of wf um that keep the replica of sizes about as wide, so that its bias pole and its
-    mismatch stay those of the chosen sizing."""
+    mismatch stay those of the chosen sizing. The count is even, because the layout draws the replica with
+    dummy gates."""
     width = sizes["replica"]["wf"] * sizes["replica"]["nf"]
-    return max(1, round(width / wf))
+    return max(2, 2 * round(width / wf / 2))
 
 
 def finger_point(folder, corners, rows, target, wf, replica_fingers):
