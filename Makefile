@@ -4,7 +4,7 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 BLOCKS := bias_mirror driver
 
-.PHONY: all cases blocks $(BLOCKS) touchstone sizing sizing_study datasheets study test unit rings signoff clean
+.PHONY: all cases blocks $(BLOCKS) touchstone sizing variants sizing_study datasheets study test unit rings signoff clean
 
 all: cases blocks driver touchstone
 
@@ -20,6 +20,7 @@ bias_mirror:
 driver:
 	$(PYTHON) blocks/driver/netlist.py --out build/netlists/driver.spice --fixture build/netlists/driver_fixture.spice
 	$(PYTHON) blocks/driver/layout.py --out build
+	$(PYTHON) blocks/driver/variants.py --out build
 
 # S-parameters of the driver at its own pins, one .s2p a corner, in build/touchstone
 touchstone: driver
@@ -28,6 +29,10 @@ touchstone: driver
 # rewrites blocks/driver/sizing.json, which is committed, from the driver's targets
 sizing:
 	$(PYTHON) blocks/driver/sizing.py
+
+# rewrites the variants' sizing files in blocks/driver/variants, which are committed; about 5 minutes
+variants:
+	$(PYTHON) blocks/driver/variants.py --size
 
 # rewrites doc/driver_sizing.md, its two figures and doc/driver_sizing.json, which are committed, from the
 # trade-off study's runs on the schematic; it needs matplotlib (pip install .[study]) and takes about
@@ -50,7 +55,8 @@ unit:
 
 rings: cases blocks
 	@cells="$$($(PYTHON) tests/cases/build.py --names --ringed) $(BLOCKS)" || exit 1; \
-	for cell in $$cells; do \
+	variants="$$($(PYTHON) blocks/driver/variants.py --names)" || exit 1; \
+	for cell in $$cells $$variants; do \
 		$(PYTHON) -m beamlay.rings build/gds/$$cell.gds || exit 1; \
 	done
 	@cells="$$($(PYTHON) tests/cases/build.py --names --resistors)" || exit 1; \

@@ -6,6 +6,7 @@ import klayout.db as db
 import pytest
 
 from beamlay import decap, guard, rcnet, tech
+from blocks.driver import variants
 from tests.cases import build
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,7 +22,7 @@ def test_signoff_lists_every_block_and_case_cell_once():
         config = tomllib.load(handle)
     listed = config["library"]["cells"]
     assert "bias_mirror" in blocks()
-    assert sorted(listed) == sorted(build.names() + blocks())
+    assert sorted(listed) == sorted(build.names() + blocks() + variants.names())
     assert len(set(listed)) == len(listed)
 
 
@@ -99,13 +100,14 @@ def mim_area(cell):
     return db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("MIM")))).merged().area() * tech.DBU ** 2
 
 
-def driver_mim():
-    """MIM of the drawn driver in um2 (finding DR30)."""
+def driver_mim(sizing=None):
+    """MIM of the drawn driver in um2 (finding DR30), at the committed sizes or those of a variant's file."""
     spec = importlib.util.spec_from_file_location("driver_layout", ROOT / "blocks" / "driver" / "layout.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     layout = tech.new_layout()
-    return mim_area(module.driver(layout, module.schematic.load()))
+    sizes = module.schematic.load(sizing) if sizing else module.schematic.load()
+    return mim_area(module.driver(layout, sizes))
 
 
 def test_the_cases_and_the_driver_stay_under_the_chip_budget():
@@ -119,8 +121,9 @@ def test_the_cases_and_the_driver_stay_under_the_chip_budget():
     driver = driver_mim()
     # CG 6, CVDD 2, CGR 2, CSTAB 2 and CIN 1 pF, about 8,700 um2 of plate
     assert 8000 < driver < 9500
-    total = sum(cases.values()) + driver
+    others = sum(driver_mim(variants.path(cell)) for cell in variants.names())
+    total = sum(cases.values()) + driver + others
     limit = tech.deck_rule("Mim.gR")
-    print(f"MIM of the cases {sum(cases.values()):,.0f} um2, with the driver's {driver:,.0f} um2 {total:,.0f} um2, "
-          f"against {limit:,.0f} um2 of MIM.gR")
+    print(f"MIM of the cases {sum(cases.values()):,.0f} um2, with the driver's {driver:,.0f} um2 and its "
+          f"variants' {others:,.0f} um2 {total:,.0f} um2, against {limit:,.0f} um2 of MIM.gR")
     assert total < limit, f"{total:,.0f} um2 of MIM is over the {limit:,.0f} um2 of MIM.gR"

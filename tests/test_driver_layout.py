@@ -176,3 +176,57 @@ def test_a_size_that_a_primitive_refuses_writes_no_gds(tmp_path, capsys):
     assert load_block().main(["--out", str(tmp_path / "out"), "--sizing", str(path)]) == 1
     assert "nf" in capsys.readouterr().err
     assert not (tmp_path / "out" / "gds" / "driver.gds").exists()
+
+
+# variants of the driver (DR37)
+
+SPACING = {"Metal1": "M1.b", "Metal2": "Mn.b", "Metal3": "Mn.b", "Metal4": "Mn.b", "Metal5": "Mn.b",
+           "TopMetal1": "TM1.b"}
+
+
+def drawn_variant(cell):
+    from blocks.driver import variants
+    module = load_block()
+    layout = tech.new_layout()
+    top = module.driver(layout, module.schematic.load(variants.path(cell)), cell)
+    top.layout_keep = layout
+    return top
+
+
+def stack_height(top):
+    return max(instance.dbbox().height() for instance in top.each_inst() if instance.cell.name.startswith("cascode"))
+
+
+@pytest.fixture(scope="module")
+def tallest():
+    from blocks.driver import variants
+    drawn = [drawn_variant(cell) for cell in variants.names()]
+    return max(drawn, key=stack_height)
+
+
+def test_the_tallest_variant_is_taller_than_the_driver(top, tallest):
+    assert stack_height(tallest) > stack_height(top) + 10
+
+
+@pytest.mark.parametrize("which", ["driver", "tallest"])
+def test_out_keeps_the_spacing_rule_from_vdd(request, which):
+    # ROUT and RG once sat at heights fixed for one sizing, and a taller stack put OUT's via stack on RG's
+    # VDD end
+    cell = request.getfixturevalue("top" if which == "driver" else "tallest")
+    nets = net_shapes(cell)
+    assert "OUT" in nets and "VDD" in nets
+    for metal, name in SPACING.items():
+        out, supply = nets["OUT"][metal], nets["VDD"][metal]
+        assert (out & supply).is_empty(), metal
+        assert out.separation_check(supply, tech.to_dbu(tech.deck_rule(name))).is_empty(), metal
+
+
+def test_every_finger_width_the_script_allows_is_drawn():
+    from blocks.driver import variants
+    study = json.loads((BLOCK.parent.parent / "doc" / "driver_sizing.json").read_text())
+    allowed = {row["wf"] for row in study["fingers"] if "refused" not in row}
+    drawn = {load_block().schematic.load(variants.path(cell))["stack"]["wf"] for cell in variants.names()}
+    drawn.add(load_block().schematic.load()["stack"]["wf"])
+    assert allowed and allowed <= drawn
+    for cell in variants.names():
+        drawn_variant(cell)

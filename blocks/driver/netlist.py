@@ -306,7 +306,7 @@ def library_path():
     return str(ROOT / "blocks")
 
 
-def write(out=OUT, sizing=SIZING):
+def write(out=OUT, sizing=SIZING, cell="driver"):
     out = Path(out).resolve()
     out.unlink(missing_ok=True)
     sizes = load(sizing)
@@ -336,10 +336,16 @@ def write(out=OUT, sizing=SIZING):
         # first line names the sources instead of the absolute paths xschem writes
         lines = [line for line in netlist.read_text().splitlines()
                  if not line.startswith(("** sch_path:", "** sym_path:"))]
-        header = (f"* driver, written by blocks/driver/netlist.py with xschem from {relative(SCHEMATIC)} "
+        header = (f"* {cell}, written by blocks/driver/netlist.py with xschem from {relative(SCHEMATIC)} "
                   f"and {relative(sizing)}")
         text = "\n".join([header] + lines) + "\n"
         check(text, sizes)
+        # a variant of the driver is the same subcircuit under a name of its own
+        if cell != "driver":
+            named = text.replace(".subckt driver IN OUT VDD IREF VSS\n", f".subckt {cell} IN OUT VDD IREF VSS\n", 1)
+            if named == text:
+                raise NetlistError(f"xschem wrote no '.subckt driver IN OUT VDD IREF VSS' line to rename to {cell}")
+            text = named
 
         out.parent.mkdir(parents=True, exist_ok=True)
         partial = out.with_name(out.name + ".partial")
