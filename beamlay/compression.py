@@ -6,6 +6,7 @@ import math
 import os
 import string
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from beamlay import ngspice, rf
@@ -282,8 +283,10 @@ def compression(folder, header, netlist, reltol=RELTOL, step=STEP, report=print)
                f"{result['pdc_mw']:.2f} mW from the supplies")
         return result
 
-    small = run(SMALL_DBM)
-    drives = [run(sweep_in + offset) for offset in OFFSETS_DB]
+    # the small-signal drive and the first held drives are independent, so they share the run's cores
+    levels = [SMALL_DBM] + [sweep_in + offset for offset in OFFSETS_DB]
+    with ThreadPoolExecutor(max_workers=min(len(levels), len(os.sched_getaffinity(0)))) as pool:
+        small, *drives = list(pool.map(run, levels))
     for _ in range(MORE_DRIVES):
         under, over = sides([(d["pin_dbm"], d["gain_db"]) for d in drives], small["gain_db"])
         if under >= 2 and over >= 2:

@@ -6,6 +6,7 @@ import json
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from beamlay import compression, rf
@@ -145,24 +146,28 @@ def kick(folder, header, netlist, reltol=RELTOL, step=STEP, report=print):
     report(f"# drive {drive:.2f} dBm, {OVER_DB:g} dB over the stepped sweep's 1 dB point; pulse at {at * 1e9:.1f} ns, after "
            f"{HOLD_POLES} times the {pole:g} ns bias pole and {CHECK_PERIODS} periods")
 
+    # The six runs are independent, so they share the cores that the run may use, one thread each. The
+    # last corner of the sign-off then no longer runs alone on one core.
+    runs = [(nh, node) for nh in INDUCTANCES_NH for node in NODES]
+    with ThreadPoolExecutor(max_workers=min(len(runs), len(os.sched_getaffinity(0)))) as pool:
+        futures = [pool.submit(kick_run, folder / f"{node}_{rf.nh_name(nh)}", header, netlist, drive, nh, node, at,
+                               stop, start, reltol=reltol, step=step) for nh, node in runs]
     figures = {"drive_dbm": drive}
     ratios = {}
-    for nh in INDUCTANCES_NH:
-        for node in NODES:
-            name = f"{node}_{rf.nh_name(nh)}"
-            times, samples = kick_run(folder / name, header, netlist, drive, nh, node, at, stop, start,
-                                      reltol=reltol, step=step)
-            checks, ratio = analyse(times, samples, node, at, step)
-            # the three runs of an inductance share their drive before the pulse, so the worst is kept
-            for seen, (one, two) in checks.items():
-                for apart, value in (("one", one), ("two", two)):
-                    key = f"period_{apart}_{seen}_{rf.nh_name(nh)}"
-                    figures[key] = max(value, figures.get(key, 0.0))
-            if any(one >= PERIODIC for one, _ in checks.values()):
-                report(f"# {name}: the drive does not repeat every period before the pulse, so the ratio is 1")
-                ratio = 1.0
-            figures[f"decay_ratio_{name}"] = ratio
-            ratios[name] = ratio
+    for (nh, node), future in zip(runs, futures):
+        name = f"{node}_{rf.nh_name(nh)}"
+        times, samples = future.result()
+        checks, ratio = analyse(times, samples, node, at, step)
+        # the three runs of an inductance share their drive before the pulse, so the worst is kept
+        for seen, (one, two) in checks.items():
+            for apart, value in (("one", one), ("two", two)):
+                key = f"period_{apart}_{seen}_{rf.nh_name(nh)}"
+                figures[key] = max(value, figures.get(key, 0.0))
+        if any(one >= PERIODIC for one, _ in checks.values()):
+            report(f"# {name}: the drive does not repeat every period before the pulse, so the ratio is 1")
+            ratio = 1.0
+        figures[f"decay_ratio_{name}"] = ratio
+        ratios[name] = ratio
     key, ratio = worst(ratios)
     report(f"# the worst decay is at {key}")
     figures["decay_ratio"] = ratio

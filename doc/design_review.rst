@@ -10,7 +10,8 @@ repair of the transistor and cascode for current and gate access found five faul
 DR18, DR19 (three rows) and DR23. A third round drew 350 random parameter points of the primitives
 through the sign-off's DRC and LVS and ran the kit's own decks on 27 cells, and its four findings
 (DR28 to DR31) follow DR26. DR32 came with the compression benches, DR33, DR35 and DR36 of a
-fourth round with the sizing study, and DR42 of a fifth round with the repair of the held bench. A second reading of the plan added four cases about the
+fourth round with the sizing study, and DR37, DR38 and DR42 of a fifth round with the driver's
+variants and the repair of the held bench. A second reading of the plan added four cases about the
 testbench fixture, listed after them.
 
 The coupling figures below come from ``signoff extract`` with ``parasitics = "rc"`` on the stack
@@ -520,6 +521,44 @@ Findings
        network, and S11 at fast_cold -12.8 dB against -16.8 dB. ``tests/test_driver_sizing.py``
        holds the design's flatness within 0.01 dB of the sp bench. On the extracted driver it is
        0.53 to 0.70 dB, over the stretch row.
+   * - DR37
+     - serious
+     - The driver's layout held at one sizing only. Of eight random sizings drawn by a review, four
+       shorted OUT to VDD in DRC and LVS, because ROUT and RG sat at heights fixed over the drain
+       strap while OUT's via stack follows the strap's middle. At Wf 3 the Metal2 block from CG's
+       tap stopped 0.09 um short of the cascode gate's upper feed (M2.a), and at Wf 1 the replica's
+       source tie found no room for its Via1.
+     - ``blocks/driver/layout.py`` places ROUT's OUT end just under the middle of the drain strap
+       and RG above it, runs the block from CG's tap at least to the top of the upper gate feed, and
+       trims the ends of a source's tie only where the strap leaves room for its vias. ``driver()``
+       is the placement and the routing of each net, one function each, as the README's table of
+       nets reads. ``blocks/driver/variants.py`` writes nine variants of the driver (every finger
+       width the script allows at the committed target, replicas of 4 and 8 fingers, targets of 5.5
+       and 7.5 dBm and a stack of three cells), each drawn and netlisted under a cell name of its
+       own.
+     - The nine variants are cells of ``signoff/driver.toml`` (drc, lvs and pex) and of ``make
+       rings``. ``tests/test_driver_layout.py`` holds OUT at each metal's spacing rule from VDD in
+       the driver and in the tallest variant, and draws every variant, among them every finger
+       width that the study lists as allowed. At 68d2cdf the driver and its nine variants passed
+       DRC, LVS and extraction in ``signoff run --only drc,lvs,pex`` on a copy of the configuration
+       that lists them alone, and ``make rings``.
+   * - DR38
+     - serious
+     - The sizing script refused for the wrong reason and accepted what the layout cannot draw. The
+       loop that lowers RB for the bias pole had no floor and never checked that the pole followed
+       (a pole of 7.72 ns, and "l = 0.35 um is outside its range", at 6.84 dBm, Wf 4 and a replica of
+       8). Step 6 and the study checked the replica without the dummy gates that the layout draws,
+       so they accepted an odd replica.
+     - RB falls with the pole down to the shortest rppd, goes back where the pole did not follow,
+       and a pole over the 4 ns aim is kept under the 5 ns limit or refused naming the pole and RB.
+       Step 6 checks the replica with ``cascode.check(..., dummies=True)``, and the script draws
+       the final sizes with the layout's own ``driver()`` in memory, refusing with its message. The
+       study's replica for each finger width is an even count.
+     - ``tests/test_driver_sizing.py``: the RB loop with a pole that falls and one that rises, a
+       pole of 4.99 ns kept and 5.0 ns refused, the rppd floor, an odd replica refused with the
+       primitive's reason, options out of range refused before any run. In runs of ``sizing.py``
+       at 8ee0b40 the two sizings that had failed settled, 6.84 dBm, Wf 4 and replica 8 at RB
+       1500 ohm and 4.22 ns, and 5.65 dBm, Wf 6 and replica 4 at 1340 ohm and 4.07 ns.
    * - DR42
      - serious
      - In ``benches/held.spice``, ``let out = v(rfout)`` made a vector named ``out``, and

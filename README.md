@@ -143,9 +143,10 @@ TopMetal1 sheet (PLUS) and over one Metal5 sheet, which ends in a 2 um Metal5 ba
 `ValueError` naming `rows`, `columns`, `w` and `l` (or `cap_w` and `cap_l`), so one array holds at
 most 32 units of 72.9 um (4 by 8, for example). The sign-off checks every cell of
 `signoff/driver.toml` as one layout, so the cases and the driver's own decoupling must stay under
-the rule together (finding DR30). At 22bdf11,
-`test_the_cases_and_the_driver_decoupling_stay_under_the_chip_budget` in `tests/test_cases.py`
-measured 77,970 um2 of MIM in the cases and 8,312 um2 in the drawn driver, 86,282 um2 in all.
+the rule together (finding DR30), with the driver's variants. At 68d2cdf,
+`test_the_cases_and_the_driver_stay_under_the_chip_budget` in `tests/test_cases.py` measured
+77,970 um2 of MIM in the cases, 8,312 um2 in the drawn driver and 74,809 um2 in its nine variants,
+161,091 um2 in all, 13,700 um2 under the rule.
 
 `beamlay/tech.py` reads the kit's technology parameters and layer map, and `beamlay/route.py` holds
 the via arrays, via stacks, straps and pins that blocks are wired with. `beamlay/ngspice.py` runs one
@@ -276,6 +277,42 @@ port shape they name, so the benches can probe them on the extracted netlist and
 No g1 metal crosses or comes within 1 um of OUT metal, which `tests/test_driver_layout.py` checks
 with KLayout's connectivity, and the top cell's own TopMetal1 on OUT and VSS is nowhere narrower than
 25 mA needs at 15 mA/um. `make rings` runs the ring check on the driver too.
+
+`driver()` is the placement and the routing of each net in turn, one function each, as the table
+reads. Every part is placed from the extents of what is drawn before it, never at a height fixed for
+one sizing. ROUT's OUT end sits just under the middle of the drain strap, where OUT leaves it, with
+RG above it, and the Metal2 block from CG's tap reaches at least the top of the cascode gate's upper
+feed. A source's tie to the ring keeps 0.5 um off each end of the source strap, or less where a
+narrow finger's strap leaves too little room for its vias (a 0.94 um strap at Wf 1).
+
+### Variants of the driver
+
+A chip team sizes the driver for its own targets, so the layout must come out clean at every sizing
+that the script writes, not only at the committed one. `blocks/driver/variants.py` lists nine
+variants, each a sizing file in `blocks/driver/variants/` that `make variants` writes again (about
+5 minutes; the files are committed). `make driver` draws and netlists each under its own cell name,
+and the variants join the cells of `signoff/driver.toml` for DRC, LVS and extraction and the ring
+check of `make rings`. The specification's rows are judged on the committed driver alone. The
+finger widths keep about the committed replica's 12 um of width in an even count of fingers, which
+the replica's dummy gates need. `driver_n3` is the committed sizing with the stack's `n` raised to 3
+by hand, a stack that no target of the script reaches, and its `generator` field says so.
+
+`signoff run signoff/driver.toml --only drc,lvs,pex` on a copy of the configuration that lists the driver and its
+variants alone, at 68d2cdf, passed all ten in DRC, LVS and extraction, and `make rings` passed on them. Their
+sizes and the areas it measured:
+
+| cell | sizing | stack Wf / Nf / n | replica | mirror | RB (ohm) | bias pole (ns) | area (um2) |
+|---|---|---|---|---|---|---|---|
+| driver | committed | 6 / 45 / 2 | 2 | 2:7 | 1060 | 3.81 | 19,575 |
+| driver_wf1 | `--finger-width 1 --replica-fingers 12` | 1 / 62 / 10 | 12 | 7:22 | 1110 | 4.58 | 26,363 |
+| driver_wf2 | `--finger-width 2 --replica-fingers 6` | 2 / 58 / 5 | 6 | 3:10 | 900 | 3.93 | 20,617 |
+| driver_wf3 | `--finger-width 3 --replica-fingers 4` | 3 / 62 / 3 | 4 | 2:7 | 1030 | 3.84 | 18,843 |
+| driver_wf4 | `--finger-width 4 --replica-fingers 4` | 4 / 46 / 3 | 4 | 3:14 | 1260 | 3.97 | 19,664 |
+| driver_replica4 | `--replica-fingers 4` | 6 / 45 / 2 | 4 | 2:14 | 1330 | 3.77 | 18,756 |
+| driver_replica8 | `--replica-fingers 8` | 6 / 45 / 2 | 8 | 1:14 | 1500 | 3.88 | 18,483 |
+| driver_target5p5 | `--target 5.5` | 6 / 47 / 2 | 2 | 7:24 | 900 | 3.95 | 20,121 |
+| driver_target7p5 | `--target 7.5` | 6 / 44 / 2 | 2 | 5:18 | 1090 | 3.81 | 19,302 |
+| driver_n3 | committed, n = 3 | 6 / 45 / 3 | 2 | 2:7 | 1060 | 3.81 | 22,999 |
 
 The first drawn cell had k on the cell plane of 0.52 at slow_hot, far under the schematic's 1.22. In
 scratch runs (not kept) on its extracted netlist, shorting the wiring resistors of one net at a time,
@@ -475,6 +512,14 @@ two-period figure twice the one-period one. The kick runs use reltol 3e-5, becau
 simulator's steps vary from period to period and a clean drive repeated only to 8e-4 of its swing at
 typical (2.4e-4 at 3e-5). Gear integration at 1e-4 repeated as well, but its damping would also
 shorten a residual that rings, so the kick keeps the trapezoidal rule.
+
+The kick bench's six runs are independent once the sweep has set the drive, and so are the
+compression bench's small-signal drive and its first four held drives. Each bench runs them at the
+same time on the cores that its process may use (two under `taskset -c 0,1`), one thread each, so
+that the sign-off's last corner no longer runs alone on one of the two cores. The figures do not
+depend on it: `signoff sim signoff/driver.toml compression --schematic` and the same for kick gave
+every figure to the digits printed, with the runs side by side, as with the runs one after another
+at 48d90f6.
 
 The parameter `refine` divides the step and reltol of both benches, which is how the figures are
 shown to have converged, and `compare` turns the kick bench into the comparison of the two ways of
