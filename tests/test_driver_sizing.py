@@ -218,9 +218,15 @@ def test_the_committed_driver_draws():
 
 
 def test_a_driver_the_layout_cannot_draw_is_refused_with_its_reason():
-    # a replica of 1 um fingers leaves its source tie too short for a Via1
-    with pytest.raises(sizing.StepError, match="step 6: the layout cannot draw the driver.*no Via1 fits"):
-        sizing.check_layout(committed_with_fingers(1.0, 62, 10, 12))
+    # half the stack's fingers put 1.14 mA of its 25 mA on each diffusion strip, which a drain strip cannot carry
+    with pytest.raises(sizing.StepError, match="step 6: the layout cannot draw the driver.*diffusion strip"):
+        sizing.check_layout(committed_with_fingers(6.0, 22, 2, 2))
+    sizing.check_layout(committed_with_fingers(6.0, 45, 2, 2))
+
+
+def test_narrow_fingers_draw():
+    # a replica of 1 um fingers once left its source tie too short for a Via1
+    sizing.check_layout(committed_with_fingers(1.0, 62, 10, 12))
     sizing.check_layout(committed_with_fingers(2.0, 58, 5, 6))
 
 
