@@ -541,7 +541,8 @@ Findings
        the driver and in the tallest variant, and draws every variant, among them every finger
        width that the study lists as allowed. At 68d2cdf the driver and its nine variants passed
        DRC, LVS and extraction in ``signoff run --only drc,lvs,pex`` on a copy of the configuration
-       that lists them alone, and ``make rings``.
+       that lists them alone, and ``make rings``. The clean clone's ``.ci/run`` at 9a5f672 passed
+       all 80 cells in drc, lvs and pex, the ring check and the specification (SIGNOFF PASS).
    * - DR38
      - serious
      - The sizing script refused for the wrong reason and accepted what the layout cannot draw. The

@@ -230,3 +230,32 @@ def test_every_finger_width_the_script_allows_is_drawn():
     assert allowed and allowed <= drawn
     for cell in variants.names():
         drawn_variant(cell)
+
+
+@pytest.mark.parametrize("text, message", [(None, "cannot read it"), ("", "is empty"), ("{", "is not valid JSON")])
+def test_a_variant_whose_sizing_file_is_missing_or_garbled_writes_nothing(tmp_path, monkeypatch, text, message):
+    from blocks.driver import variants
+    sizing = tmp_path / "driver_wf2.json"
+    if text is not None:
+        sizing.write_text(text)
+    monkeypatch.setattr(variants, "FOLDER", tmp_path)
+    with pytest.raises(variants.VariantError, match=f"driver_wf2: .*driver_wf2.json.*{message}"):
+        variants.build("driver_wf2", tmp_path / "out")
+    assert not (tmp_path / "out").exists()
+
+
+def test_a_variant_that_the_layout_refuses_writes_nothing(tmp_path, monkeypatch):
+    from blocks.driver import variants
+    sizes = json.loads(variants.path("driver_wf2").read_text())
+    sizes["stack"]["nf"] = 8
+    (tmp_path / "driver_wf2.json").write_text(json.dumps(sizes))
+    monkeypatch.setattr(variants, "FOLDER", tmp_path)
+    with pytest.raises(variants.VariantError, match="diffusion strip"):
+        variants.build("driver_wf2", tmp_path / "out")
+    assert not (tmp_path / "out").exists()
+
+
+def test_an_unknown_variant_is_refused_naming_the_variants(tmp_path):
+    from blocks.driver import variants
+    with pytest.raises(variants.VariantError, match="no variant driver_nokit; the variants are driver_wf1"):
+        variants.size("driver_nokit", tmp_path)

@@ -32,7 +32,7 @@ SIZED = {
     "driver_target5p5": ["--target", "5.5"],
     "driver_target7p5": ["--target", "7.5"],
 }
-# cell: the stack's n, raised by hand on the committed sizing, which no target of the script reaches
+# cell: the stack's n on the committed sizing, raised to a height that no target of the script reaches
 RAISED = {"driver_n3": 3}
 
 
@@ -75,9 +75,9 @@ def build(cell, out):
     out = Path(out)
     try:
         sizes = schematic.load(path(cell))
-        schematic.write(out / "netlists" / f"{cell}.spice", path(cell), cell)
         layout = tech.new_layout()
         drawing.driver(layout, sizes, cell)
+        schematic.write(out / "netlists" / f"{cell}.spice", path(cell), cell)
     except (schematic.SizingError, schematic.NetlistError, drawing.LayoutError, ValueError, OSError) as error:
         raise VariantError(f"{cell}: {error}") from None
     gds = out / "gds"

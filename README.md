@@ -295,7 +295,7 @@ and the variants join the cells of `signoff/driver.toml` for DRC, LVS and extrac
 check of `make rings`. The specification's rows are judged on the committed driver alone. The
 finger widths keep about the committed replica's 12 um of width in an even count of fingers, which
 the replica's dummy gates need. `driver_n3` is the committed sizing with the stack's `n` raised to 3
-by hand, a stack that no target of the script reaches, and its `generator` field says so.
+by `variants.py`, a stack that no target of the script reaches, and its `generator` field says so.
 
 `signoff run signoff/driver.toml --only drc,lvs,pex` on a copy of the configuration that lists the driver and its
 variants alone, at 68d2cdf, passed all ten in DRC, LVS and extraction, and `make rings` passed on them. Their
@@ -322,14 +322,14 @@ oscillate, so the gate strap is now fed at both ends from a wide block, which to
 then went from 250 to 200 ohm and CSTAB from 2 to 1.5 pF in the sizing script, which took k to 1.18
 at slow_hot and cost the schematic 0.6 dB of gain (the sizing study was run again with them).
 
-The extracted driver's figures are from the clean clone's `.ci/run` at 872ea51, and the schematic's
-from `signoff sim signoff/driver.toml BENCH --schematic` at 872ea51, but for the sp and smallsignal
-rows, which are from the same command at e86ac48, and the worst Vds, which is from `signoff sim
-signoff/driver.toml compression` on both netlists at 48d90f6, once the held bench read M2's drain at
-OUT (DR42). Before that the bench had given 1.207, 1.147 and 1.231 V on the schematic and 1.091,
-1.039 and 1.108 V extracted, at the port side of the blocking capacitor. k is the worse of both
-planes and every supply inductance, and the other sp figures are through the fixture at 0 nH. The fixture's match is step
-8's, chosen on the schematic at typical.
+The extracted driver's figures are from the clean clone's `.ci/run` at 9a5f672, with every part
+placed from what is drawn before it (DR37). The schematic's are from `signoff sim
+signoff/driver.toml BENCH --schematic` at 22bdf11, but for the worst Vds, which is from the same
+command at 48d90f6, once the held bench read M2's drain at OUT (DR42). Before that the bench had
+given 1.207, 1.147 and 1.231 V on the schematic and 1.091, 1.039 and 1.108 V extracted, at the port
+side of the blocking capacitor. k is the worse of both planes and every supply inductance, and the
+other sp figures are through the fixture at 0 nH. The fixture's match is step 8's, chosen on the
+schematic at typical.
 
 | row | typical, schematic | typical, extracted | slow_hot, schematic | slow_hot, extracted | fast_cold, schematic | fast_cold, extracted |
 |---|---|---|---|---|---|---|
@@ -342,14 +342,14 @@ planes and every supply inductance, and the other sp figures are through the fix
 | P1dB (dBm) | 8.13 | 7.40 | 7.54 | 6.90 | 8.18 | 7.39 |
 | worst Vds at P1dB (V) | 1.279 | 1.159 | 1.217 | 1.111 | 1.269 | 1.146 |
 | PAE (%) | 29.4 | 26.2 | 27.8 | 24.6 | 28.8 | 25.8 |
-| decay ratio | 0.0033 | 0.0085 | 0.0075 | 0.0090 | 0.0044 | 0.0100 |
+| decay ratio | 0.0033 | 0.0104 | 0.0075 | 0.0090 | 0.0044 | 0.0120 |
 | Iq (mA) | 8.645 | 8.416 | 8.652 | 8.445 | 8.754 | 8.505 |
 
-The kick's worst on the extracted driver is OUT at 1 nH at typical and fast_cold and the M1 gate at
-0 nH at slow_hot. Its period check's largest one-period figure is 7.3e-4 at typical, 5.8e-4 at
-slow_hot and 5.3e-4 at fast_cold (two periods apart 5.9e-4, 6.6e-4 and 4.6e-4), against at most
-3.4e-4 on the schematic, so the numerical floor of the extracted cell at reltol 3e-5 leaves less
-than a factor of 1.4 under the 1e-3 that fails a run.
+In the same run the kick's worst on the extracted driver is OUT at 1 nH at typical and fast_cold
+and the M1 gate at 0 nH at slow_hot. Its period check's largest one-period figure is 7.3e-4 at
+typical, 6.1e-4 at slow_hot and 5.5e-4 at fast_cold (two periods apart 5.4e-4, 6.7e-4 and 6.3e-4),
+against at most 3.4e-4 on the schematic, so the numerical floor of the extracted cell at reltol
+3e-5 leaves less than a factor of 1.4 under the 1e-3 that fails a run.
 
 `signoff extract` does not give the same wiring network twice. Three extractions of the driver at
 82c6982 gave three netlists with the same devices, capacitors and resistor values, in which device
@@ -358,7 +358,8 @@ clean clones' `.ci/run` at 872ea51 and at 82c6982, of one layout, agree on P1dB 
 on the largest Vds within 0.9 mV. The kick does not. Its worst decay ratio at fast_cold was 0.0100
 and 0.0118 in those two runs, and 0.0101, 0.0117 and 0.0061 in three runs of `signoff sim
 signoff/driver.toml kick --corner fast_cold` at 82c6982, where the ratio at OUT and 1 nH alone
-ranged from 0.0009 to 0.0101. The clean clone's `.ci/run` at acf97b8 gave 0.0047. On the extracted
+ranged from 0.0009 to 0.0101. The clean clones' `.ci/run` at acf97b8, 22bdf11 and 9a5f672 gave
+0.0047, 0.0047 and 0.0120. On the extracted
 cell, where the drive itself repeats only to 5e-4 to 7e-4 of its half swing, the figure shows the
 row met by a factor of 8 or more, and its digits beyond that do not repeat.
 
@@ -392,13 +393,15 @@ The extracted driver loses 1.8 to 2.3 dB of gain, of which the stack's own extra
 (the held drive of `benches/stack_timing.py` lost 2.1 dB with the extracted stack alone). P1dB
 falls by 0.6 to 0.8 dB and stays 1.4 dB over the layout's 5.5 dBm budget at slow_hot. Flatness
 misses its stretch row after extraction. The drawn cell's area is 19,575 um2 of the 20,000 um2
-stretch row, and its MIM 8,312 um2, which `tests/test_cases.py` adds to the case list's MIM under
-rule MIM.gR (86,282 um2 of 174,800 um2). `signoff extract` with `parasitics = "rc"` gives 1.33 fF from
-OUT to g1, over the 1 fF the plan asked for; the stack cell alone gives 1.23 fF of it, between its
+stretch row, and its MIM 8,312 um2, which `tests/test_cases.py` adds to the MIM of the cases and
+the variants under rule MIM.gR. The extracted netlist of the run at 9a5f672 has 1.332 fF from OUT
+to g1, over the 1 fF the plan asked for. The stack cell alone gives 1.23 fF of it, between its
 drain strips and the gate bars of its own rows, so the driver's wiring adds 0.1 fF.
 
-Over the 40 mismatch samples at typical, Iq has a sigma of 0.271 mA on the extracted netlist (largest
-8.94 mA, sample 14) and 0.308 mA on the schematic (largest 9.33 mA, sample 20). The extracted
+Over the 40 mismatch samples at typical, Iq has a sigma of 0.285 mA on the extracted netlist in the
+run at 9a5f672 (largest 9.00 mA, sample 17; 0.271 mA and 8.94 mA, sample 14, at 22bdf11, because
+the extraction lists the devices in another order and the seeds fall on other fingers) and 0.308 mA
+on the schematic (largest 9.33 mA, sample 20). The extracted
 netlist lists each of the stack's 180 fingers as a device, and the kit draws a threshold, a current
 factor and a width and a length offset for each, so the stack's share of the spread averages over
 its fingers. On the schematic the stack is one instance with `m = 2`, which draws one length offset
@@ -595,9 +598,12 @@ output power and every Vds agreed to 0.1 mV and 0.001 dB.
 On the whole extracted driver the benches take longer still. `.ci/run` on a clean clone, held to
 two cores with `taskset -c 0,1` and alone on the machine, took 53.9 minutes at 872ea51 (7.5 minutes
 of unit tests and 45.3 minutes for the specification's benches), 47.1 minutes at 82c6982 (7.4 and
-38.6 minutes) and 59.3 minutes at 2f0e59f (7.3 and 50.7 minutes), with the same design. The benches
-are over the plan's 35 minutes for the sign-off, and the slowest run was 43 s inside the 60 minutes
-of CI. On 8 cores shared with other runs, the compression
+38.6 minutes) and 59.3 minutes at 2f0e59f (7.3 and 50.7 minutes), with the same design. At
+9a5f672, with the nine variants in DRC, LVS and extraction and the benches' transients side by side,
+it took 57.4 minutes (9.7 minutes of unit tests, the sign-off's spec check 46 minutes by its own
+count) with the machine otherwise quiet. Runs that shared the machine with other work took 58.4
+minutes at 22bdf11 and 66.5 minutes at 2cf47e2, over the 60 minutes of CI. The benches are over
+the plan's 35 minutes for the sign-off. On 8 cores shared with other runs, the compression
 bench took 15 minutes of wall time for its three corners (26.5 minutes of processor time) and the
 kick bench 23 minutes (48 minutes).
 
