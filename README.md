@@ -88,8 +88,8 @@ and `mos.gate_resistance()` give the effective gate resistance of each gate net 
 the cell draws: the poly sheet (7 ohm per square) over each finger, a third of it for a finger
 contacted at one end and a twelfth at both, the poly beyond the active area, the contacts (15 ohm
 each) and the Metal1 bars, each a line fed from one or both ends. The extraction gives the poly no
-resistance and the kit's model adds none outside its RF mode, so the driver's benches will add the
-poly part.
+resistance and the kit's model adds none outside its RF mode, and the driver's benches add none, so
+every extracted figure here is without it.
 
 With `dummies=True` every row carries one more gate at each end, with its gate and both its
 diffusions on S, so that a small device (a replica or a mirror unit) sees the row ends of the wide
@@ -329,7 +329,10 @@ command at 48d90f6, once the held bench read M2's drain at OUT (DR42). Before th
 given 1.207, 1.147 and 1.231 V on the schematic and 1.091, 1.039 and 1.108 V extracted, at the port
 side of the blocking capacitor. k is the worse of both planes and every supply inductance, and the
 other sp figures are through the fixture at 0 nH. The fixture's match is step 8's, chosen on the
-schematic at typical.
+schematic at typical. The rows are held at these three corners only, and the corners do not bound
+the conditions between them. At 125 C with typical or fast transistors the gain at 2.5 GHz falls
+under the 10 dB row, and at -40 C with slow transistors k on the cell plane falls under 1 as the
+benches take it, without the gates' poly resistance.
 
 | row | typical, schematic | typical, extracted | slow_hot, schematic | slow_hot, extracted | fast_cold, schematic | fast_cold, extracted |
 |---|---|---|---|---|---|---|
@@ -639,7 +642,9 @@ the driver.
 `make touchstone` (part of `make`) runs the sp bench at every corner outside the sign-off and writes
 the cell plane at 0 nH as `build/touchstone/driver_typical.s2p` and the like through scikit-rf:
 port 1 on IN, port 2 on OUT, 50 ohm, the bias fed as in the bench. A chip team that simulates the
-driver in its own tools adds its matching and supply wiring to these files.
+driver in its own tools adds its matching and supply wiring to these files. These files are of the
+schematic and carry no layout parasitics, so they give the schematic's gain and k, not the drawn
+cell's.
 
 The testbench of the bias mirror, `benches/bias_mirror/run.py`, runs ngspice at the three corners
 of the specification and rewrites the generated tables of its datasheet, `doc/bias_mirror.rst`
